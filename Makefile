@@ -1,0 +1,50 @@
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+
+CONFIG := signoff/ashquad.toml
+PYTHON ?= python3
+
+.PHONY: all cosim data test unit rtl-test signoff sim headroom crossings clean
+
+all: cosim data
+
+# BUILD
+cosim:
+	$(MAKE) -C rtl cosim
+
+# Generated files are committed; rebuilding them here must leave them unchanged.
+data:
+	$(PYTHON) benches/codes.py > /dev/null
+	$(PYTHON) benches/headroom_gen.py
+	git diff --exit-code -- benches/data benches/headroom.sp
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	$(MAKE) -C rtl lint test
+
+signoff: cosim
+	signoff run $(CONFIG) | tee build/signoff.log
+	@echo "Pending rows:"
+	@cat signoff/pending
+
+test: all unit rtl-test signoff
+
+# WHOLE CIRCUIT AT TYPICAL
+sim: cosim
+	signoff sim $(CONFIG) top --corner tt --samples 0
+
+# RECORDS OUTSIDE CI
+headroom:
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$corner; done
+
+crossings: cosim
+	signoff sim $(CONFIG) headroom --corner ss_cold --at temp=125
+	signoff sim $(CONFIG) headroom --corner ff_hot --at vdd=1.62
+	signoff sim $(CONFIG) gm --corner ss_cold --at temp=125
+	signoff sim $(CONFIG) gm --corner ff_hot --at vdd=1.62
+
+clean:
+	rm -rf build spec

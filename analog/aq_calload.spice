@@ -1,0 +1,73 @@
+.subckt aq_calload outp_i outn_i outp outn legp legn cal_load cal_swap vdda vssa
+
+* CONTROL DECODE
+* pin_en = !cal_load, straight_en = cal_load & !cal_swap, cross_en = cal_load & cal_swap.
+* Each leg enable falls only once the other has risen, so the converter outputs always
+* see a closed path while the legs are swapped.
+xild_n pin_en cal_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xild_p pin_en cal_load vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
+xipn_n pin_en_n pin_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xipn_p pin_en_n pin_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
+xisw_n swap_n cal_swap vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xisw_p swap_n cal_swap vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
+
+* straight_en = !(pin_en | (cal_swap & cross_en))
+xst_na straight_en cal_swap nst_m vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; series pair, wider
+xst_nb nst_m cross_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; series pair, wider
+xst_nc straight_en pin_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xst_pa pst_m cal_swap vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series with xst_pc
+xst_pb pst_m cross_en vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series with xst_pc
+xst_pc straight_en pin_en pst_m vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series pair, wider
+xist_n straight_en_n straight_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xist_p straight_en_n straight_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
+
+* cross_en = !(pin_en | (swap_n & straight_en))
+xcr_na cross_en swap_n ncr_m vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; series pair, wider
+xcr_nb ncr_m straight_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; series pair, wider
+xcr_nc cross_en pin_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xcr_pa pcr_m swap_n vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series with xcr_pc
+xcr_pb pcr_m straight_en vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series with xcr_pc
+xcr_pc cross_en pin_en pcr_m vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series pair, wider
+xicr_n cross_en_n cross_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xicr_p cross_en_n cross_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
+
+* TRANSMISSION GATES
+* Each path carries 41.5 uA at 0.76 to 0.96 V. The low-threshold pfet does most of
+* the work at 1.62 V and -40 C. Its n-well sits on the converter side, which is the
+* higher end of the path, to remove the body effect. The nfet helps at the low end
+* and stays regular-threshold, since a low-threshold one leaks 5 nA into the legs at 125 C.
+xtpin_pp outp_i pin_en_n outp outp_i sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; below 2 kOhm at ss_cold
+xtpin_pn outp_i pin_en outp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular threshold keeps leg leakage low at ff_hot
+xtpin_np outn_i pin_en_n outn outn_i sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; below 2 kOhm at ss_cold
+xtpin_nn outn_i pin_en outn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular threshold keeps leg leakage low at ff_hot
+
+xtst_pp outp_i straight_en_n legp outp_i sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; below 2 kOhm at ss_cold
+xtst_pn outp_i straight_en legp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular threshold keeps leg leakage low at ff_hot
+xtst_np outn_i straight_en_n legn outn_i sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; below 2 kOhm at ss_cold
+xtst_nn outn_i straight_en legn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular threshold keeps leg leakage low at ff_hot
+
+xtcr_pp outp_i cross_en_n legn outp_i sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; below 2 kOhm at ss_cold
+xtcr_pn outp_i cross_en legn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular threshold keeps leg leakage low at ff_hot
+xtcr_np outn_i cross_en_n legp outn_i sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; below 2 kOhm at ss_cold
+xtcr_nn outn_i cross_en legp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular threshold keeps leg leakage low at ff_hot
+
+* CALIBRATION LEGS
+* One identical 20 kOhm instance for each leg, so both carry the same head resistance.
+xrcal_p legp vssa vssa sky130_fd_pr__res_high_po w=2 l=121.75 ; 20 kOhm at tt, wide for matching
+xrcal_n legn vssa vssa sky130_fd_pr__res_high_po w=2 l=121.75 ; 20 kOhm at tt, wide for matching
+
+* LEG CAPACITORS
+* Top plate on the leg, bottom plate switched to vssa during calibration only.
+xccal_p legp cbot_p sky130_fd_pr__cap_mim_m3_1 w=45 l=44 ; 4 pF, 2 MHz pole with 20 kOhm
+xccal_n legn cbot_n sky130_fd_pr__cap_mim_m3_1 w=45 l=44 ; 4 pF, 2 MHz pole with 20 kOhm
+xcsw_p cbot_p load_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 300 Ohm, zero far above 2 MHz
+xcsw_n cbot_n load_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 300 Ohm, zero far above 2 MHz
+xild2_n load_b pin_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xild2_p load_b pin_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
+
+* WIRE LOADS
+Cwire_outp_i outp_i vssa 40f ; wire estimate
+Cwire_outn_i outn_i vssa 40f ; wire estimate
+Cwire_legp legp vssa 30f ; wire estimate
+Cwire_legn legn vssa 30f ; wire estimate
+.ends aq_calload

@@ -1,0 +1,37 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, its cause and the fix. Figures are from the schematic.
+
+Converter and bias
+------------------
+
+- **Cross-quad latched with the ladder in front.** Driven through 20 kΩ, the M1 gates followed their sources at high frequency, the effective gm of M1 fell and the cross-coupling loop gain passed one. The inputs jumped between two states within a period. Fix: a 1 pF MIM from each converter input to vssa, which costs about 0.8% of amplitude at 1 MHz and also smooths code edges.
+- **pfet_01v8_lvt at L = 0.35 µm has a negative |Vtp| at ff_hot.** At 50 µA the VSG was -0.05 to +0.04 V, so the source of M1 sat below its gate and no fold node fitted under it. Fix: L = 1 µm, which gives about 0.2 V at ff_hot and 0.7 V at ss_cold.
+- **Output mirrors of pfet_01v8 left no room for the fold cascode.** Their VSG of 1.2 V at 40 µA put the mirror input near 0.6 V at tt and below the fold node at ss_cold. Fix: pfet_01v8_lvt mirrors, main devices at L = 2 µm for a larger VSG at ff_hot, cascodes at 160/0.5 µm.
+- **Gm·R read 0.88 with 1:1 mirrors.** M1 and M2 at L = 0.75 µm have gds/gm of about 3%, and the two followers in each branch lose that share twice over (M2's drain swings against its gate). Fix: L = 1 µm and output mirrors of 9 to 8 fingers. gm_r is 1.007 at tt but 0.946 at ss_cold and 0.960 at ff_hot, because the loss does not track the corners. A lasting fix (bootstrapping the drain of M1 from its source, or a longer L with a larger Cbat) is open.
+- **H3 of the converter is near -37 dBc at tt.** The same output conductance, whose value moves with VSD over the swing, makes the residue compressive. sfdr is 36.8 dB at tt against 40 dB. Open, with the fix above.
+- **The bias master's port was left open.** The NMOS master diode was drawn on net vbn while the port was ibias, so no bias current flowed. Fix: the master diode sits on ibias and reaches vbn through a 7 kΩ and 0.8 pF gate filter.
+- **res_high_po was sized as 2 kΩ per square.** The kit's res_high_po is about 320 Ω per square. Fix: Rdeg halves of w = 2 µm, l = 29.6 µm (10.0 kΩ at tt), the VB shift resistor at l = 180 µm.
+- **M2 ran in triode with VB only 50 mV above vrefh.** The VSD of M2 is VG2 minus the input, so VB must clear vrefh by the half swing, the VSG spread and a saturation voltage. Fix: 5 µA through the shift resistor, about 0.32 V. M2 still dips to -0.12 V of margin at ss_cold in the headroom bench, at the ladder's code-edge overshoot.
+- **Mirror cascode bias was moved the wrong way.** A smaller W/L for the bias diode lowers vcp, which starves the input-side cascode. Fix: a 1.5/1 µm lvt diode at 5 µA. The input cascode still has -0.18 V of margin at ff_hot, where |Vtp| is too small to hold two saturation voltages.
+
+Ladder
+------
+
+- **Switch overlap shorted the references.** With a plain inverter for the complement, the vrefh switch turned on before the vrefl switch turned off, so the reference current was 29.8 µA at tt. Fix: break-before-make from an inverter and two cross-coupled NOR gates per bit, 17.1 µA.
+- **Code-edge distortion from the resistor units' own capacitance.** Each 20 kΩ unit at w = 2 µm has about 40 fF to substrate, so each bit arrives about 1 ns later than the one above it and a major carry overshoots by about 25 LSB. The two ladders alone give 40.7 dB SFDR at ss_cold. Open. A narrower unit (w = 1 µm gave 52.6 dB) doubles the mismatch, and a 10 kΩ unit doubles the reference current.
+- **A transient sweep of all 256 codes took 145 s.** Fix: a DC sweep of the codes, 35 s.
+
+Logic and co-simulation
+-----------------------
+
+- **vlnggen names its library after the first argument ending in .v,** so with .sv sources it wrote a hidden file named ".so", and it exits 0 when Verilator fails. Fix: rtl/Makefile renames the library and checks the log and the result.
+- **An asynchronous reset held low from time 0 never fires** in Icarus or in d_cosim, since no negedge arrives. Fix: the reset test drives rst_n from X to 0, and the whole-circuit bench releases reset at 1.2 µs after holding it low over several clocks.
+- **before is a SystemVerilog keyword,** and Icarus 12 does not support break. Fix: renamed variable, loop condition.
+
+Benches
+-------
+
+- **A nested min() of 29 measures made ngspice crawl** in the headroom bench (over 10 minutes for a 2 µs run). Fix: the least margin is kept by comparisons.
+- **Param measures failed on their second evaluation.** With .meas cards and a run command in .control, ngspice evaluated the param measures twice and the second pass failed ("insertnumber: fails"). Fix: the whole-circuit bench measures in .control.
