@@ -1,10 +1,10 @@
 .subckt aq_comp inp inn comp_az comp_clk comp_out ibias_comp vdda vssa
 
 * BIAS
-* ibias_comp brings 5.0 uA. The tail takes twice that and the reference branch half.
+* ibias_comp brings 5.0 uA and the tail takes twice that. The diode voltage, 0.6 to
+* 0.75 V over corners, is also the level at which the latch inputs are held.
 xbias ibias_comp ibias_comp vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long L for mirror accuracy
 xtail tail ibias_comp vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA, low saturation voltage
-xrefsink vref ibias_comp vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2.5 uA
 
 * PREAMPLIFIER
 * Low-threshold inputs keep the tail above its saturation voltage at a 0.76 V input
@@ -13,13 +13,6 @@ xinp dp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd
 xinn dn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xinp
 xloadp vdda dp vssa sky130_fd_pr__res_high_po w=0.69 l=276 ; 130 kOhm load
 xloadn vdda dn vssa sky130_fd_pr__res_high_po w=0.69 l=276 ; 130 kOhm load
-
-* LATCH REFERENCE
-* A copy of the load at a quarter of the tail current holds vref about 0.33 V below
-* vdda. There the autozero pfets are fully on at every corner, even after an overdrive
-* has pushed a latch input far below vref; at the preamplifier output common mode
-* they were not at 1.62 V and -40 C.
-xloadref vdda vref vssa sky130_fd_pr__res_high_po w=0.69 l=276 ; same drawing as the loads
 
 * BANDWIDTH LIMIT
 * The differential capacitor holds the preamplifier noise bandwidth near 2 MHz while
@@ -33,14 +26,17 @@ xcfilt dp dn sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, limited by autozero
 * The drain of the inn device drives the latch input xp, so xp follows inp.
 xcoupp xp dn sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, five times the latch input
 xcoupn xn dp sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, five times the latch input
-xazp xp az_n vref vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; small, for little injected charge
-xazn xn az_n vref vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; matches xazp
+* The latch inputs are held at the bias diode voltage. Their charges after an
+* overdrive are equal and opposite, so the diode sees no net kick.
+xazp xp az ibias_comp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low threshold, fully on at 1.62 V and -40 C
+xazn xn az ibias_comp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xazp
 
 * STRONGARM LATCH
-* Reset while ck is low. Output oa falls when xp is above xn.
+* Reset while ck is low. Output oa falls when xp is above xn. Low-threshold inputs
+* at 0.6 to 0.75 V run at a moderate overdrive, where the latch offset is smallest.
 xlt tn ck vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; clocked tail
-xl1 da xp tn vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; large area for latch offset
-xl2 db xn tn vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; matches xl1
+xl1 da xp tn vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; large area for latch offset
+xl2 db xn tn vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; matches xl1
 xl3 oa ob da vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cross-coupled pair, sized for offset
 xl4 ob oa db vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cross-coupled pair, sized for offset
 xl5 oa ob vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cross-coupled pair, sized for offset
@@ -79,12 +75,14 @@ xc2n ck ck_n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xc2p ck ck_n vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives tail and four resets
 xa1n az_n comp_az vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
 xa1p az_n comp_az vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
+xa2n az az_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xa2p az az_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
 
 * WIRE LOADS
 Cwire_dp dp vssa 10f ; wire estimate
 Cwire_dn dn vssa 10f ; wire estimate
 Cwire_xp xp vssa 5f ; wire estimate
 Cwire_xn xn vssa 5f ; wire estimate
-Cwire_vref vref vssa 10f ; wire estimate
+Cwire_bias ibias_comp vssa 10f ; wire estimate
 Cwire_out comp_out vssa 10f ; wire estimate
 .ends aq_comp

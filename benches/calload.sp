@@ -14,8 +14,9 @@ isn nsn outn_i 41.0u
 rsn nsn outn_i 10meg
 
 * CONTROLS
+* Pins until 1 us, legs straight until 3 us, then crossed. load0 = 1 holds the legs
+* from the start, for the sweep of the path resistance.
 .param load0=0
-* Pins until 1 us, legs straight until 3 us, then crossed.
 vload cl 0 pwl(0 {load0*vccd} 1u {load0*vccd} 1.0002u {vccd})
 vswap cs 0 pwl(0 0 3u 0 3.0002u {vccd})
 rload cl al 1k
@@ -36,8 +37,9 @@ cln outn 0 1p
 vcm vcm 0 0.9
 
 * COMPARATOR INPUT LOAD
-xgp 0 legp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgn 0 legn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The gates of the aq_comp input devices, with their channels formed.
+xgp 0 legp 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgn 0 legn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 set num_threads=1
@@ -57,7 +59,6 @@ meas tran m_legleak find v(legp) at=0.95u > /dev/null
 let r_pinp = (m_vpi - m_vp)/m_ip
 let r_pinn = (m_vni - m_vn)/m_in
 let ron_pin_ohm = max(r_pinp, r_pinn)
-let leak_leg_na = m_legleak/20k*1e9
 
 * LEGS STRAIGHT
 meas tran m_spi find v(outp_i) at=2.95u > /dev/null
@@ -68,6 +69,9 @@ meas tran m_sip find ip at=2.95u > /dev/null
 meas tran m_sin find in at=2.95u > /dev/null
 let r_stp = (m_spi - m_slp)/m_sip
 let r_stn = (m_sni - m_sln)/m_sin
+
+* Leakage from both converter outputs into legp while the pins are served
+let leak_leg_na = m_legleak/(m_slp/m_sip)*1e9
 
 * LEGS CROSSED
 meas tran m_cpi find v(outp_i) at=4.95u > /dev/null
@@ -91,7 +95,8 @@ let chop_mv = ((m_slp - m_sln) - (m_clp - m_cln))*1e3
 let chop_ideal_mv = (m_sip - m_sin)*(m_slp/m_sip + m_sln/m_sin)*1e3
 
 * SETTLING AFTER CAL_SWAP
-meas tran m_tswap when v(cal_swap)={vccd/2} rise=1 > /dev/null
+let vckmid = vecmax(v(vccd))/2
+meas tran m_tswap when v(cal_swap)=$&vckmid rise=1 > /dev/null
 meas tran m_dfin find vdleg at=4.95u > /dev/null
 let derr = abs(vdleg - m_dfin)
 meas tran m_tset when derr=0.2m fall=last from=3u to=4.95u > /dev/null

@@ -69,7 +69,7 @@ let ccoup = 0.25e-12
 * The band is 100 kHz to 10 GHz, since the chopped sequence removes lower frequencies.
 * An estimate, since devices are silent in a transient.
 op
-let comp_vref_v = v(xdut.vref)
+let comp_vref_v = v(ibias_comp)
 print comp_vref_v
 ac lin 1 100k 100k
 let comp_gain = abs(v(xdut.dn) - v(xdut.dp))/abs(v(inp) - v(inn))

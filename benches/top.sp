@@ -89,6 +89,7 @@ xanalog cp7 cp6 cp5 cp4 cp3 cp2 cp1 cp0 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0
 .control
 run
 wrdata top_wave.txt i(vmeasp) i(vmeasn) i(vvdda)
+rusage totcputime
 
 * CALIBRATION TIME AND CODE
 * 0.8 V lies near half of every corner's logic supply

@@ -57,7 +57,8 @@ set num_threads=1
 option reltol=1e-6 vntol=1e-9
 
 * CODE SWEEP AT 0.9 V
-* Each code is read 40 ns before its interval ends, on a 2 ns grid.
+* Each code is read 40 ns before its interval ends, on a 2 ns grid. The indices
+* below assume tcode = 400 ns.
 tran 2n 26.4u
 let diff = i(vap) - i(van)
 let idd = i(vdut)

@@ -93,9 +93,9 @@ Second review
    * - 11
      - VB followed vdda, so a supply fall after calibration pushed node A above the new supply and the sine was lost while ready stayed high.
      - serious
-     - VB is now vrefh plus a resistor shift (5 µA through a res_high_po of about 64 kΩ) and does not depend on vdda.
-     - a run that calibrates at 1.98 V and continues at 1.62 V
-     - no (pending)
+     - VB is now vrefh plus a resistor shift (5 µA through a res_high_po of about 69 kΩ) and does not depend on vdda.
+     - supply_fall bench and row: the QFG short opens at 1.98 V, the supply falls to 1.62 V, and each output's fundamental must stay within 20 to 30 µA at every corner
+     - yes
    * - 12
      - offset_after has only a max, so a large negative offset passed.
      - serious

@@ -13,7 +13,8 @@ Converter and bias
 - **H3 of the converter is near -37 dBc at tt.** The same output conductance, whose value moves with VSD over the swing, makes the residue compressive. sfdr is 36.8 dB at tt against 40 dB. Open, with the fix above.
 - **The bias master's port was left open.** The NMOS master diode was drawn on net vbn while the port was ibias, so no bias current flowed. Fix: the master diode sits on ibias and reaches vbn through a 7 kΩ and 0.8 pF gate filter.
 - **res_high_po was sized as 2 kΩ per square.** The kit's res_high_po is about 320 Ω per square. Fix: Rdeg halves of w = 2 µm, l = 29.6 µm (10.0 kΩ at tt), the VB shift resistor at l = 180 µm.
-- **M2 ran in triode with VB only 50 mV above vrefh.** The VSD of M2 is VG2 minus the input, so VB must clear vrefh by the half swing, the VSG spread and a saturation voltage. Fix: 5 µA through the shift resistor, about 0.32 V. M2 still dips to -0.12 V of margin at ss_cold in the headroom bench, at the ladder's code-edge overshoot.
+- **M2 ran in triode with VB only 50 mV above vrefh.** The VSD of M2 is VG2 minus the input, so VB must clear vrefh by the half swing, the VSG spread and a saturation voltage. Fix: 5 µA through a shift resistor of w = 1 µm, l = 210 µm. A longer resistor (l = 240 µm) pushed the top sources into triode at ss_cold and gm_r to 1.15 there, a shorter one (l = 180 µm) left M2 short of room. At l = 210 µm the top sources keep 2 mV at ss_cold and gm_r reads 1.052.
+- **The floating gates' DC level in benches without calibration.** In an operating point the pseudo-resistors are so weak at -40 °C that ngspice's gmin and junction leakage set the gates, 231 mV below VB at ss_cold (9 mV at tt). The first sfdr and gm runs at ss_cold were therefore wrong (19 dB and a false triode of M2). Fix: transient benches open the QFG short at code 128 as the calibration does, and AC benches hold each gate at VB through 1 GΩ, which is negligible at 1 MHz.
 - **Mirror cascode bias was moved the wrong way.** A smaller W/L for the bias diode lowers vcp, which starves the input-side cascode. Fix: a 1.5/1 µm lvt diode at 5 µA. The input cascode still has -0.18 V of margin at ff_hot, where |Vtp| is too small to hold two saturation voltages.
 
 Ladder

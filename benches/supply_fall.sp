@@ -1,0 +1,17 @@
+Ashquad sine after a supply fall from 1.98 V, at calibration, to 1.62 V
+.include include/supplies.inc
+.include include/loads.inc
+.include include/static_logic.inc
+.include include/code_stream.inc
+.include ../analog/ashquad_analog.spice
+* SUPPLY FALL
+* the QFG short opens at 1.98 V, then the supply falls to the bottom of its range before the sine is measured
+Vvdda vdda 0 pwl(0 1.98 1.5u 1.98 2.5u 1.62)
+
+.include include/converter.inc
+
+.tran 1n 5u
+.control
+run
+wrdata supply_wave.txt i(vmeasp) i(vmeasn)
+.endc

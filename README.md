@@ -17,7 +17,33 @@ Ashquad is a self-calibrating 8-bit excitation DAC for an inductive position sen
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic, since no block is drawn yet. The rows were measured by `signoff run signoff/ashquad.toml` on 2026-12-24 in this repository (verdict SIGNOFF FAIL before the pending list was written, every failing item now listed in signoff/pending), except sfdr, headroom and supply_fall, which come from `signoff sim signoff/ashquad.toml BENCH --corner CORNER` runs of the same circuit that day. Rows with samples give the range over the fixed-seed mismatch samples.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| function_typical, fundamental per output (µA) | 23.75 to 26.25, tt | 24.45 | | | met |
+| function (µA) | 20 to 30 | 24.45 | 24.53 | 25.35 | met |
+| cal_time, enable to ready (µs) | ≤ 25 | 11.52 | 11.52 | 11.52 | met |
+| supply_current (mA) | ≤ 0.7, tt | 0.303 | | | met |
+| loop_gain, peak over frequency | ≤ 0.9 | 0.335 | 0.330 | 0.404 | met |
+| ripple, 8 samples (nA) | ≤ 20 | 0.4 to 4.1 | 1.1 to 13.7 | 0.5 to 2.0 | met |
+| ripple_stretch (nA) | ≤ 6 | as above | as above | as above | stretch, missed at ss_cold |
+| gm_r, Gm × replica R at 1 MHz | 0.97 to 1.03 | 1.011 | 1.052 | 0.966 | pending |
+| sfdr within 16 MHz (dB) | ≥ 40 | 40.8 | 37.4 | 34.4 | pending |
+| sfdr_stretch (dB) | ≥ 50, tt | 40.8 | | | stretch, missed |
+| offset_after, magnitude, 6 samples (µA) | ≤ 0.2 | 0.023 to 0.399 | 0.71 to 6.26 | 0.05 to 0.22 | pending |
+| offset_before, 8 samples (µA) | stated | -1.41 to 1.75 | -1.70 to 1.91 | -1.06 to 1.41 | stated |
+| headroom, least VDS - Vdsat (V) | ≥ 0, project row | 0.047 | 0.002 | -0.188 | pending |
+| supply_fall, fundamental after 1.98 V to 1.62 V (µA) | 20 to 30, project row | 24.4 | 25.8 | 25.2 | met |
+| model_agreement, logic and flow rows | | | | | not built, pending |
+
+The nominal runs of the whole circuit end with offsets of 0.048 µA (tt), 0.040 µA (ss_cold) and 0.095 µA (ff_hot) after calibration. At ss_cold the search picks wrong codes in every mismatch sample, which is the main open fault of this cut.
+
+Headroom is the design's tightest point. At tt every saturated device keeps at least 47 mV (the output mirrors' main devices). At ss_cold the top current sources keep only 2 mV at the top of the swing and the fold cascodes 22 mV, so the stack closes with almost nothing to spare. At ff_hot the input cascode of each output mirror sits 188 mV inside triode, because the lvt mirror's VSG at 125 °C cannot hold two saturation voltages, and M1 keeps 54 mV above the fold node. The per-device margins are printed by `make headroom`.
+
+The whole-circuit bench takes about 7 minutes of CPU time per run (421 s of analysis at tt), and a whole `signoff run` took 23 minutes of wall time on 8 cores (112 minutes of CPU), of which 21 runs of the whole-circuit bench and one planted fault made most.
+
+![Output currents through power-up, calibration and the sine, schematic, tt](doc/top_tt.png)
 
 ## Commands
 
