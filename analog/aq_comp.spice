@@ -47,7 +47,7 @@ xr3 da ck vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58
 xr4 db ck vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; internal reset against memory
 
 * OUTPUT LATCH
-* Inverters give both latch outputs the same load whatever the stored state; the
+* Inverters give both latch outputs the same load whatever the stored state. The
 * NOR set-reset latch is set by oa low, reset by ob low, and holds while both are high.
 xia_n sa oa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
 xia_p sa oa vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility

@@ -1,4 +1,4 @@
-aq_comp block bench: four chopped decisions, supply current, delay and noise
+aq_comp block bench: chopped decisions, overdrive recovery, supply current, delay and noise
 .param vcm=0.84 voff=20m dv=1m dbig=100m tc=1.5u tstep=770n azhi=1
 
 * SUPPLIES

@@ -24,6 +24,19 @@ Ladder
 - **Code-edge distortion from the resistor units' own capacitance.** Each 20 kΩ unit at w = 2 µm has about 40 fF to substrate, so each bit arrives about 1 ns later than the one above it and a major carry overshoots by about 25 LSB. The two ladders alone give 40.7 dB SFDR at ss_cold. Open. A narrower unit (w = 1 µm gave 52.6 dB) doubles the mismatch, and a 10 kΩ unit doubles the reference current.
 - **A transient sweep of all 256 codes took 145 s.** Fix: a DC sweep of the codes, 35 s.
 
+Trim, calibration load and comparator
+-------------------------------------
+
+- **The trim bench read nA errors.** With reltol 1e-4, microvolt node errors read as tens of nA through the 1 kΩ loads, and the half step read -51.9 nA. Fix: the trim bench solves with reltol 1e-6 and vntol 1e-9.
+- **Trim units copied with m= share one mismatch draw,** which misstates the trim's mismatch. Open. A version with every unit as its own instance was drawn up but not adopted in this cut, because it came after the sign-off runs and needs its generating script committed beside it.
+- **The comparator held its last state.** A NAND set-reset latch loaded the StrongARM outputs unequally depending on the stored state, and the latch kept its old state with 9 mV at its inputs. Fix: inverters, then a NOR set-reset latch.
+- **Overdrive recovery failed at ss_cold.** PMOS autozero switches sat at the preamplifier's output level (0.88 V at ss_cold) and were nearly off. Fix: the latch inputs are held at the ibias_comp diode voltage through lvt nfets.
+- **Latch offset too large.** With regular nfet latch inputs near 1.65 V one of six ff_hot samples had about 1.1 mV of input-referred offset. Fix: lvt latch inputs at 0.6 to 0.75 V, 0.1 to 0.2 mV on that sample.
+- **Autozero too slow.** 0.5 pF band limit and 0.5 pF coupling gave 195 ns, so a saturated decision left up to 2 mV. Fix: 0.25 pF each (100 to 130 ns).
+- **Leakage into the legs.** lvt nfets in the transmission gates leaked 5.8 nA into the legs at ff_hot while the pins were served. Fix: regular nfets, 1.4 nA.
+- **Gap at the swap.** The first decode left both leg paths open at cal_swap, a 90 mV spike on the converter outputs at ss_cold. Fix: make-before-break decode with AOI gates (49 mV, gone within 2 ns).
+- **Leg settling at ss_cold is 502 ns** against the 500 ns swap window, set by 20 kΩ and 4 pF. Open. It shrinks the chopped signal by about 1% and cannot flip a decision.
+
 Logic and co-simulation
 -----------------------
 
