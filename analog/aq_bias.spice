@@ -15,7 +15,7 @@ XMn1 vbp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 p
 XMp0 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=2 ad=14.5 as=14.5 pd=101 ps=101
 
 * QFG BIAS
-* VB sits a fixed shift above vrefh, so M2 keeps its headroom whatever the supply does
+* VB sits a fixed shift above vrefh (about 0.34 V at tt), so M2 keeps its headroom whatever the supply does
 XMpvb vb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
 XRvb vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=210
 

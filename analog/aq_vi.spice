@@ -16,7 +16,7 @@ XRdega a rmid vssa sky130_fd_pr__res_high_po w=2 l=29.6
 XRdegb rmid b vssa sky130_fd_pr__res_high_po w=2 l=29.6
 
 * CROSS-QUAD
-* M1 and M2 identical so their VSG curves cancel; L = 1 keeps |Vtp| near 0.2 V at ff_hot for the fold below and doubles the intrinsic gain of L = 0.75
+* M1 and M2 identical so their VSG curves cancel; L = 1 keeps |Vtp| near 0.2 V at ff_hot for the fold below and gives half as much again intrinsic gain as L = 0.75
 XM2a xa ga a a sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
 XM1a fa inp xa xa sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
 XM2b xb gb b b sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
