@@ -17,7 +17,7 @@ Ashquad is a self-calibrating 8-bit excitation DAC for an inductive position sen
 
 ## Results
 
-All figures come from the schematic, since no block is drawn yet. The rows were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone on 2026-12-24, except supply_fall, which comes from `signoff sim signoff/ashquad.toml supply_fall --corner CORNER` runs of the same circuit that day. Every failing item of that run is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples.
+All figures come from the schematic, since no block is drawn yet. The rows were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone on 2026-12-24, which ended SIGNOFF OPEN. Every failing item of that run is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The nominal runs of the whole circuit end with offsets of 0.048 µA (tt), 0.040 
 
 Headroom is the design's tightest point. At tt every saturated device keeps at least 47 mV (the output mirrors' main devices). At ss_cold the top current sources keep only 2 mV at the top of the swing and the fold cascodes 22 mV, so the stack closes with almost nothing to spare. At ff_hot the input cascode of each output mirror sits 188 mV inside triode, because the lvt mirror's VSG at 125 °C cannot hold two saturation voltages, and M1 keeps 54 mV above the fold node. The per-device margins are printed by `make headroom`.
 
-The whole-circuit bench takes about 7 minutes of CPU time per run (421 s of analysis at tt), and the whole `.ci/run` took 23 minutes of wall time on 8 cores (120 minutes of CPU), of which 21 runs of the whole-circuit bench and one planted fault made most.
+The whole-circuit bench takes about 7 minutes of CPU time per run (421 s of analysis at tt), and the whole `.ci/run` took 15 minutes of wall time on 8 cores (92 minutes of CPU), of which 21 runs of the whole-circuit bench and one planted fault made most.
 
 ![Output currents through power-up, calibration and the sine, schematic, tt](doc/top_tt.png)
 
