@@ -32,9 +32,9 @@ XMpra ga ga vb vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 XMprb gb gb vb vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * QFG SHORT
-* narrow and long, about 20 kOhm, so the noise frozen on Cbat at release stays small
-XMsha ga qfg_short vb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMshb gb qfg_short vb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* lvt, so the switch still conducts at ss_cold with 1.62 V on its gate and its source at VB: about 18 kOhm there (31 kOhm with VB at 0.7 V) and 10 kOhm at ff_hot
+XMsha ga qfg_short vb vssa sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XMshb gb qfg_short vb vssa sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * FOLD SINKS
 * 90 uA at 9x the bias diode
