@@ -2,7 +2,7 @@
 
 * NMOS MASTER
 * 10 uA from the bench; the fold sinks are 9x this device
-XMn0 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+XMn0 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=2 ad=11.6 as=11.6 pd=81 ps=81
 
 * GATE LINE FILTER
 * keeps the master's noise out of the fold sinks, whose noise lands on the calibration legs
@@ -11,32 +11,36 @@ XCfilt vbn vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * PMOS MASTER
 * 10 uA; the top sources are 5x this device
-XMn1 vbp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+XMn1 vbp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=2 ad=11.6 as=11.6 pd=81 ps=81
 XMp0 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=2 ad=14.5 as=14.5 pd=101 ps=101
 
 * QFG BIAS
-* VB sits a fixed shift above vrefh (about 0.34 V at tt), so M2 keeps its headroom whatever the supply does
-XMpvb vb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
-XRvb vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=210
+* VB = vrefh + 10 uA x R2, where the current is n UT ln(K I1/I2) / R1 from a pair at a density ratio of 8; the shift is a ratio of like resistors times a PTAT voltage, so it ignores vdda and the resistor corner and grows with temperature as M2's saturation voltage does
+XMpd1 vgd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
+XMnd1 vgd vgd vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
+XMnd2 nd2 vgd ns2 vssa sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=16 ad=46.4 as=46.4 pd=330 ps=330
+XR1 ns2 vssa vssa sky130_fd_pr__res_high_po w=1 l=36
+XMpd2 nd2 nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
+XMpvb vb nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=2 ad=14.5 as=14.5 pd=101 ps=101
+XR2 vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=83
 
-* FOLD CASCODE BIAS
-* M1 replica with its gate at ground sits one vrefl below the lowest source node of M1, and the cascode replica on it sets F about that far below
-XMpx xr vbp vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.4 as=4.4 pd=31 ps=31
-XMpc vcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.5 as=1.5 pd=11 ps=11
-XMncr vcn vcn xr vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=21 ps=21
-XM1r vssa vssa xr xr sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.2 as=5.2 pd=37 ps=37
+* FOLD LEVEL
+* the same PTAT current into a like resistor; the fold level rises with temperature as the sinks' saturation voltage does, and stays low at ss_cold where the boosters and the mirror input need the room
+XMpf vcn nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
+XR3 vcn vssa vssa sky130_fd_pr__res_high_po w=1 l=64
 
 * MIRROR CASCODE BIAS
 * a diode of low W/L so the mirror devices keep about one extra saturation voltage
-XMncp vcp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=21 ps=21
+XMncp vcp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41
 XMpcp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
 
 * REFERENCES FOR TRIM AND COMPARATOR
-XMnt ibias_trim vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XMnt ibias_trim vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.3 as=2.3 pd=17 ps=17
 XMpcomp ibias_comp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
 
 * WIRE LOADS
 Cwirevb vb vssa 20f
 Cwirevcn vcn vssa 20f
+Cwirens2 ns2 vssa 10f
 Cwirevcp vcp vssa 20f
 .ends aq_bias

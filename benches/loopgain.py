@@ -15,6 +15,12 @@ def open_converter(netlist):
     found = re.search(r"(?ims)^\.subckt aq_vi (.*?)$(.*?)^\.ends\b.*?$", netlist)
     if not found:
         raise SystemExit("the netlist has no aq_vi")
+    # each gate's pseudo-resistor (drain and gate on the gate) and the bias node it returns to
+    returns = {}
+    for line in found[2].split("\n"):
+        words = line.split()
+        if len(words) > 5 and words[0].lower().startswith("x") and words[1] == words[2] and "pfet" in words[5]:
+            returns[words[1].lower()] = words[3]
     lines, moved = [], set()
     for line in found[2].split("\n"):
         words = line.split()
@@ -24,10 +30,13 @@ def open_converter(netlist):
                 raise SystemExit(f"battery {words[0]} does not sit on {source}: {line}")
             moved.add(words[0].lower())
             replica = words[0] + "_replica"
+            if words[1].lower() not in returns:
+                raise SystemExit(f"no pseudo-resistor on the gate of battery {words[0]}")
+            bias = returns[words[1].lower()]
             lines.append(" ".join([words[0], words[1], port, *words[3:]]))
-            # The source node keeps the load of its battery, whose top plate keeps its pseudo-resistor.
+            # The source node keeps the load of its battery, whose top plate keeps a pseudo-resistor to the gate's own bias node.
             lines.append(" ".join([replica, f"{replica}_top", source, *words[3:]]))
-            lines.append(f"{replica}_bias {replica}_top {replica}_top vb vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15")
+            lines.append(f"{replica}_bias {replica}_top {replica}_top {bias} {bias} sky130_fd_pr__pfet_01v8 w=0.42 l=0.15")
         else:
             lines.append(line)
     if moved != set(BATTERIES):

@@ -1,6 +1,5 @@
 * SUPPLIES AND REFERENCES
-* The references sit 50 mV above the plan's 0.05 V and 0.30 V, which the plan allows, to give M1 room above the fold at ff_hot.
-.param vrefh_level=0.35 vrefl_level=0.10
+.param vrefh_level=0.31 vrefl_level=0.06
 Vvccd vccd 0 {vccd}
 Vrefh refh_source 0 {vrefh_level}
 Rrefh refh_source vrefh 20
