@@ -12,17 +12,17 @@ XCfilt vbn vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * PMOS MASTER
 * 10 uA; the top sources are 5x this device
 XMn1 vbp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=2 ad=11.6 as=11.6 pd=81 ps=81
-XMp0 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=2 ad=14.5 as=14.5 pd=101 ps=101
+XMp0 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=4 nf=8 ad=58 as=58 pd=404 ps=404
 
 * QFG BIAS
 * VB = vrefh + 10 uA x R2, where the current is n UT ln(K I1/I2) / R1 from a pair at a density ratio of 8; the shift is a ratio of like resistors times a PTAT voltage, so it ignores vdda and the resistor corner and grows with temperature as M2's saturation voltage does
-XMpd1 vgd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
+XMpd1 vgd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
 XMnd1 vgd vgd vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
 XMnd2 nd2 vgd ns2 vssa sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=16 ad=46.4 as=46.4 pd=330 ps=330
 XR1 ns2 vssa vssa sky130_fd_pr__res_high_po w=1 l=36
 XMpd2 nd2 nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
 XMpvb vb nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=2 ad=14.5 as=14.5 pd=101 ps=101
-XR2 vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=83
+XR2 vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=88
 
 * FOLD LEVEL
 * the same PTAT current into a like resistor; the fold level rises with temperature as the sinks' saturation voltage does, and stays low at ss_cold where the boosters and the mirror input need the room
@@ -36,7 +36,7 @@ XMpcp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.44 as=0.44 pd
 
 * REFERENCES FOR TRIM AND COMPARATOR
 XMnt ibias_trim vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.3 as=2.3 pd=17 ps=17
-XMpcomp ibias_comp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
+XMpcomp ibias_comp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
 
 * WIRE LOADS
 Cwirevb vb vssa 20f
