@@ -18,9 +18,9 @@ XRdegb rmid b vssa sky130_fd_pr__res_high_po w=2 l=29.6
 * CROSS-QUAD
 * M1 and M2 identical so their VSG curves cancel; L = 1 keeps |Vtp| near 0.2 V at ff_hot for the fold below and gives half as much again intrinsic gain as L = 0.75
 XM2a xa ga a a sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
-XM1a fa inp xa xa sky130_fd_pr__pfet_01v8_lvt w=225 l=1.5 nf=15 ad=65 as=65 pd=452 ps=452
+XM1a fa inp xa xa sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
 XM2b xb gb b b sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
-XM1b fb inn xb xb sky130_fd_pr__pfet_01v8_lvt w=225 l=1.5 nf=15 ad=65 as=65 pd=452 ps=452
+XM1b fb inn xb xb sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
 
 * BATTERIES
 * top plate on the floating gate; 6 pF against about 0.14 pF of unbootstrapped gate load keeps 1 - alpha near 2%
@@ -79,13 +79,13 @@ XMbob cgb db vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * OUTPUT MIRRORS
 * regular main devices, whose VSG holds both saturation voltages at ff_hot; the regulated fold sits low enough to leave the fold cascode its drain room under them at ss_cold
 * side a carries 90 uA - I(M1a), which falls with inp, so it drives outn_i
-XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=2 nf=25 ad=29 as=29 pd=250 ps=250
+XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=14.5 as=14.5 pd=150 ps=150
 XMcina ma vcp pa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmouta qa ma vdda vdda sky130_fd_pr__pfet_01v8 w=104 l=2 nf=26 ad=30.2 as=30.2 pd=260 ps=260
+XMmouta qa ma vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15 as=15 pd=156 ps=156
 XMcouta outn_i vcp qa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMminb pb mb vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=2 nf=25 ad=29 as=29 pd=250 ps=250
+XMminb pb mb vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=14.5 as=14.5 pd=150 ps=150
 XMcinb mb vcp pb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8 w=104 l=2 nf=26 ad=30.2 as=30.2 pd=260 ps=260
+XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15 as=15 pd=156 ps=156
 XMcoutb outp_i vcp qb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
 
 * WIRE LOADS

@@ -35,11 +35,27 @@ def open_boosters(netlist, side):
     return f".subckt aq_vi_booster {found[1].strip()}\n" + "\n".join(lines) + "\n.ends aq_vi_booster\n", fold, sense
 
 
+def read_figures(output):
+    """The figures one booster run prints; a missing figure or a loop that is positive feedback at low frequency fails."""
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output)
+              if name in ("phase_margin_deg", "dc_gain", "unity_mhz", "dc_phase_deg")}
+    if len(values) != 4:
+        raise ValueError(f"figures missing from the run: {sorted({'phase_margin_deg', 'dc_gain', 'unity_mhz', 'dc_phase_deg'} - set(values))}")
+    if abs(values.pop("dc_phase_deg")) > 5:
+        raise ValueError("the loop is not negative feedback at low frequency")
+    return values
+
+
+def worst(results):
+    """The side whose loop has the least phase margin."""
+    return min(results, key=lambda side: results[side]["phase_margin_deg"])
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     bench = (ROOT / "benches" / "booster.sp").read_text()
-    worst = None
+    results = {}
     for side in "ab":
         converter, fold, sense = open_boosters(netlist, side)
         (folder / f"open_{side}.spice").write_text(converter)
@@ -49,19 +65,18 @@ def main():
                         .replace("$FOLD", fold).replace("$SENSE", sense))
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
         (folder / f"booster_{side}.log").write_text(done.stdout + done.stderr)
-        values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout)
-                  if name in ("phase_margin_deg", "dc_gain", "unity_mhz", "dc_phase_deg")}
-        if done.returncode != 0 or len(values) != 4:
+        try:
+            if done.returncode != 0:
+                raise ValueError(f"ngspice exited with {done.returncode}")
+            results[side] = read_figures(done.stdout)
+        except ValueError as error:
             sys.stderr.write(done.stdout[-3000:] + done.stderr[-2000:])
-            raise SystemExit(f"the booster {side} run failed")
-        if abs(values.pop("dc_phase_deg")) > 5:
-            raise SystemExit(f"the booster {side} loop is not negative feedback at low frequency")
-        for name, value in values.items():
+            raise SystemExit(f"the booster {side} run failed: {error}")
+        for name, value in results[side].items():
             print(f"{name}_{side} = {value:.4g}")
-        if worst is None or values["phase_margin_deg"] < worst["phase_margin_deg"]:
-            worst = values
-    print(f"phase_margin_deg = {worst['phase_margin_deg']:.4g}")
-    print(f"dc_gain = {worst['dc_gain']:.4g}")
+    least = results[worst(results)]
+    print(f"phase_margin_deg = {least['phase_margin_deg']:.4g}")
+    print(f"dc_gain = {least['dc_gain']:.4g}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,78 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import booster  # noqa: E402
+import loopgain  # noqa: E402
+
+CONVERTER = """.subckt aq_vi inp inn outp_i outn_i qfg_short vb vbp vbn vcn vcp vdda vssa
+XCbata ga xb sky130_fd_pr__cap_mim_m3_1 w=89 l=89
+XCbatb gb xa sky130_fd_pr__cap_mim_m3_1 w=89 l=89
+XMpra ga ga pba pba sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMprb gb gb pbb pbb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMbfa cga fa sa sa sky130_fd_pr__pfet_01v8 w=4 l=1
+XMbfb cgb fb sb sb sky130_fd_pr__pfet_01v8 w=4 l=1
+.ends aq_vi
+"""
+
+RUN = """dc_gain = 8.1e+01
+unity_mhz = 3.6e+01
+phase_margin_deg = 5.7e+01
+dc_phase_deg = 1.0e-01
+"""
+
+
+def test_booster_gate_moves_to_its_test_source():
+    converter, fold, sense = booster.open_boosters(CONVERTER, "a")
+    assert (fold, sense) == ("fa", "sense_a")
+    assert "XMbfa cga sense_a sa sa" in converter
+    assert "Vinject sense_a fa dc 0 ac 1" in converter
+    # the other side stays closed
+    assert "XMbfb cgb fb sb sb" in converter
+    assert converter.startswith(".subckt aq_vi_booster ")
+
+
+def test_booster_without_its_input_fails():
+    with pytest.raises(SystemExit):
+        booster.open_boosters(CONVERTER.replace("XMbfa", "XMbxa"), "a")
+    with pytest.raises(SystemExit):
+        booster.open_boosters(CONVERTER.replace("XMbfb cgb fb", "XMbfb cgb fa"), "b")
+    with pytest.raises(SystemExit):
+        booster.open_boosters("* no converter here\n", "a")
+
+
+def test_booster_figures_and_worst_side():
+    figures = booster.read_figures(RUN)
+    assert figures == {"dc_gain": 81.0, "unity_mhz": 36.0, "phase_margin_deg": 57.0}
+    low, high = dict(figures, phase_margin_deg=40.0), dict(figures, phase_margin_deg=60.0)
+    assert booster.worst({"a": low, "b": high}) == "a"
+    assert booster.worst({"a": high, "b": low}) == "b"
+
+
+def test_booster_garbled_or_positive_feedback_run_fails():
+    with pytest.raises(ValueError):
+        booster.read_figures(RUN.replace("phase_margin_deg", "phase_margin"))
+    with pytest.raises(ValueError):
+        booster.read_figures(RUN.replace("dc_phase_deg = 1.0e-01", "dc_phase_deg = 1.8e+02"))
+    with pytest.raises(ValueError):
+        booster.read_figures("")
+
+
+def test_loop_break_keeps_each_replica_on_its_own_bias_node():
+    opened = loopgain.open_converter(CONVERTER)
+    assert "XCbata ga break_b " in opened
+    assert "XCbata_replica XCbata_replica_top xb " in opened
+    assert "XCbata_replica_bias XCbata_replica_top XCbata_replica_top pba pba " in opened
+    assert "XCbatb_replica_bias XCbatb_replica_top XCbatb_replica_top pbb pbb " in opened
+    assert opened.startswith(".subckt aq_vi_open inp inn outp_i outn_i qfg_short vb vbp vbn vcn vcp vdda vssa break_a break_b")
+
+
+def test_loop_break_without_pseudo_resistor_or_battery_fails():
+    with pytest.raises(SystemExit):
+        loopgain.open_converter(CONVERTER.replace("XMpra ga ga pba pba", "XMpra ga vb pba pba"))
+    with pytest.raises(SystemExit):
+        loopgain.open_converter(CONVERTER.replace("XCbatb gb xa", "XCbatb gb xb"))
+    with pytest.raises(SystemExit):
+        loopgain.open_converter("* no converter here\n")
