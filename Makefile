@@ -4,7 +4,7 @@ SHELL := bash
 CONFIG := signoff/ashquad.toml
 PYTHON ?= python3
 
-.PHONY: all cosim data test unit rtl-test signoff sim headroom crossings clean
+.PHONY: all cosim data test unit rtl-test signoff sim headroom offset-spread crossings clean
 
 all: cosim data
 
@@ -38,13 +38,20 @@ sim: cosim
 
 # RECORDS OUTSIDE CI
 headroom:
-	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$corner; done
+	mkdir -p build/records
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$corner -j 1 --out build/records/headroom_$$corner | tee build/records/headroom_$$corner.log; done
+
+# Spread before trim, 30 fixed-seed samples at each corner
+offset-spread:
+	mkdir -p build/records
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 3 --out build/records/offset_$$corner | tee build/records/offset_$$corner.log; done
 
 crossings: cosim
-	signoff sim $(CONFIG) headroom --corner ss_cold --at temp=125
-	signoff sim $(CONFIG) headroom --corner ff_hot --at vdd=1.62
-	signoff sim $(CONFIG) gm --corner ss_cold --at temp=125
-	signoff sim $(CONFIG) gm --corner ff_hot --at vdd=1.62
+	mkdir -p build/records
+	signoff sim $(CONFIG) headroom --corner ss_cold --at temp=125 --out build/records/crossing_headroom_ss_hot | tee build/records/crossing_headroom_ss_hot.log
+	signoff sim $(CONFIG) headroom --corner ff_hot --at vdd=1.62 --out build/records/crossing_headroom_ff_low | tee build/records/crossing_headroom_ff_low.log
+	signoff sim $(CONFIG) gm --corner ss_cold --at temp=125 --out build/records/crossing_gm_ss_hot | tee build/records/crossing_gm_ss_hot.log
+	signoff sim $(CONFIG) gm --corner ff_hot --at vdd=1.62 --out build/records/crossing_gm_ff_low | tee build/records/crossing_gm_ff_low.log
 
 clean:
 	rm -rf build spec

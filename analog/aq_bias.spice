@@ -15,7 +15,9 @@ XMn1 vbp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=2 ad=11.6 as=11.6
 XMp0 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=4 nf=8 ad=58 as=58 pd=404 ps=404
 
 * QFG BIAS
-* VB = vrefh + 10 uA x R2, where the current is n UT ln(K I1/I2) / R1 from a pair at a density ratio of 8; the shift is a ratio of like resistors times a PTAT voltage, so it ignores vdda and the resistor corner and grows with temperature as M2's saturation voltage does
+* VB = vrefh + 2 I2 R2, where I2 R1 = n UT ln(8 I1 / I2) from a pair at a density ratio of 8
+* the shift is a ratio of like resistors times a PTAT voltage, so it ignores vdda and the resistor corner, and it grows with temperature as M2's saturation voltage does: about 0.30, 0.36 and 0.43 V at ss_cold, tt and ff_hot
+* R2 is set by the top sources' room at ss_cold; each 1 um of R2 moves VB by about 2.5 mV there
 XMpd1 vgd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
 XMnd1 vgd vgd vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
 XMnd2 nd2 vgd ns2 vssa sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=16 ad=46.4 as=46.4 pd=330 ps=330
@@ -30,7 +32,7 @@ XMpf vcn nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=5
 XR3 vcn vssa vssa sky130_fd_pr__res_high_po w=1 l=64
 
 * MIRROR CASCODE BIAS
-* a diode of low W/L so the mirror devices keep about one extra saturation voltage
+* a lvt diode of low W/L; with regular mirror devices their VSG leaves both the mirror and its cascode room at every corner
 XMncp vcp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41
 XMpcp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
 

@@ -6,7 +6,7 @@ XCina inp vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCinb inn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * TOP SOURCES
-* 50 uA each at 5x the bias diode; long L for output resistance, wide for a small saturation voltage under node A
+* 50 uA each at 5x the bias diode; L = 4 for output resistance near the top of the swing, wide for a small saturation voltage under node A
 XMtopa a vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1000 l=4 nf=40 ad=290 as=290 pd=2080 ps=2080
 XMtopb b vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1000 l=4 nf=40 ad=290 as=290 pd=2080 ps=2080
 
@@ -16,14 +16,14 @@ XRdega a rmid vssa sky130_fd_pr__res_high_po w=2 l=29.6
 XRdegb rmid b vssa sky130_fd_pr__res_high_po w=2 l=29.6
 
 * CROSS-QUAD
-* M1 and M2 identical so their VSG curves cancel; L = 1 keeps |Vtp| near 0.2 V at ff_hot for the fold below and gives half as much again intrinsic gain as L = 0.75
+* M1 and M2 identical so their VSG curves cancel; a longer M1 alone cut its output conductance but left H3 near -41 dBc, and its gate capacitance raises the cross loop gain
 XM2a xa ga a a sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
 XM1a fa inp xa xa sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
 XM2b xb gb b b sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
 XM1b fb inn xb xb sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
 
 * BATTERIES
-* top plate on the floating gate; 6 pF against about 0.14 pF of unbootstrapped gate load keeps 1 - alpha near 2%
+* top plate on the floating gate; 16 pF against the unbootstrapped part of Cgs2 keeps 1 - alpha at 0.6 to 1.2%
 XCbata ga xb sky130_fd_pr__cap_mim_m3_1 w=89 l=89
 XCbatb gb xa sky130_fd_pr__cap_mim_m3_1 w=89 l=89
 
@@ -54,7 +54,7 @@ XMsha ga qfg_short vb vssa sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17
 XMshb gb qfg_short vb vssa sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * FOLD SINKS
-* 90 uA at 9x the bias diode
+* 90 uA at 9x the bias diode; L = 2 for matching, W/L kept for the saturation voltage under the fold node
 XMsinka fa vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=390 l=2 nf=20 ad=113 as=113 pd=802 ps=802
 XMsinkb fb vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=390 l=2 nf=20 ad=113 as=113 pd=802 ps=802
 
@@ -78,6 +78,8 @@ XMbob cgb db vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 
 * OUTPUT MIRRORS
 * regular main devices, whose VSG holds both saturation voltages at ff_hot; the regulated fold sits low enough to leave the fold cascode its drain room under them at ss_cold
+* L = 1 puts the mirror pole near 50 MHz; at L = 2 its movement with the 40 +- 25 uA current gave H3 of -47 dBc at tt
+* 26 output fingers to 25 make up M2's share, 2 gds/gm over a drain swing of about the differential input, 3.5% at every corner, and the bootstrap branch's R/(2 Rb), 0.2%; both track the corners
 * side a carries 90 uA - I(M1a), which falls with inp, so it drives outn_i
 XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=14.5 as=14.5 pd=150 ps=150
 XMcina ma vcp pa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
