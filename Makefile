@@ -16,7 +16,8 @@ cosim:
 data:
 	$(PYTHON) benches/codes.py > /dev/null
 	$(PYTHON) benches/headroom_gen.py
-	git diff --exit-code -- benches/data benches/headroom.sp
+	$(PYTHON) analog/aq_trim_gen.py
+	git diff --exit-code -- benches/data benches/headroom.sp analog/aq_trim.spice
 
 # TESTS
 unit:

@@ -52,14 +52,18 @@ xtcr_np outn_i cross_en_n legp outn_i sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 m=
 xtcr_nn outn_i cross_en legp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular threshold keeps leg leakage low at ff_hot
 
 * CALIBRATION LEGS
-* One identical 20 kOhm instance for each leg, so both carry the same head resistance.
-xrcal_p legp vssa vssa sky130_fd_pr__res_high_po w=2 l=121.75 ; 20 kOhm at tt, wide for matching
-xrcal_n legn vssa vssa sky130_fd_pr__res_high_po w=2 l=121.75 ; 20 kOhm at tt, wide for matching
+* One identical instance for each leg, so both carry the same head resistance. The
+* legs carry the outputs' DC current, 41.5 to 53 uA over corners, and res_high_po
+* runs from 0.83 to 1.10 times its tt value, so 17 kOhm keeps them between about
+* 0.6 and 1.0 V. That is below the output stage's edge (vdda - 0.35 V) and above
+* the comparator's tail headroom.
+xrcal_p legp vssa vssa sky130_fd_pr__res_high_po w=2 l=103.4 ; 17 kOhm at tt, wide for matching
+xrcal_n legn vssa vssa sky130_fd_pr__res_high_po w=2 l=103.4 ; 17 kOhm at tt, wide for matching
 
 * LEG CAPACITORS
 * Top plate on the leg, bottom plate switched to vssa during calibration only.
-xccal_p legp cbot_p sky130_fd_pr__cap_mim_m3_1 w=45 l=44 ; 4 pF, 2 MHz pole with 20 kOhm
-xccal_n legn cbot_n sky130_fd_pr__cap_mim_m3_1 w=45 l=44 ; 4 pF, 2 MHz pole with 20 kOhm
+xccal_p legp cbot_p sky130_fd_pr__cap_mim_m3_1 w=45 l=44 ; 4 pF, 2.3 MHz pole with 17 kOhm
+xccal_n legn cbot_n sky130_fd_pr__cap_mim_m3_1 w=45 l=44 ; 4 pF, 2.3 MHz pole with 17 kOhm
 xcsw_p cbot_p load_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 300 Ohm, zero far above 2 MHz
 xcsw_n cbot_n load_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 300 Ohm, zero far above 2 MHz
 xild2_n load_b pin_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic

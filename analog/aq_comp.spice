@@ -14,6 +14,16 @@ xinn dn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd
 xloadp vdda dp vssa sky130_fd_pr__res_high_po w=0.69 l=276 ; 130 kOhm load
 xloadn vdda dn vssa sky130_fd_pr__res_high_po w=0.69 l=276 ; 130 kOhm load
 
+* OUTPUT CLAMP
+* An overdrive of tens of mV would steer the whole tail and swing each output by
+* 0.65 to 0.8 V, which the storage capacitors pass to the latch inputs, below vssa.
+* Two opposed low-threshold diodes, each in its own n-well on its source, hold the
+* difference near one threshold and stay off within tens of mV of balance. L = 1 keeps
+* their threshold near 0.2 V at ff_hot, where a shorter device would load the outputs
+* at balance and take a third of the gain.
+xclampp dn dn dp dp sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; conducts when dp is above dn
+xclampn dp dp dn dn sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xclampp
+
 * BANDWIDTH LIMIT
 * The differential capacitor holds the preamplifier noise bandwidth near 2 MHz while
 * the latch inputs float. With the coupling capacitors the autozero time constant is

@@ -103,19 +103,19 @@ Cload_cp1 cp1 0 5f
 Cload_cp0 cp0 0 5f
 
 * ANALYSIS
-.tran 1n 12.5u
+.tran 1n 18.5u
 .save v(enable) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * MEASUREMENTS
 .meas tran t_enable when v(enable)='0.5*vccd' rise=1
 .meas tran t_ready when v(ready)='0.5*vccd' rise=1
 .meas tran cal_time_us param='(t_ready - t_enable) * 1e6'
-.meas tran trim5_v find v(trim5) at=12.4u
-.meas tran trim4_v find v(trim4) at=12.4u
-.meas tran trim3_v find v(trim3) at=12.4u
-.meas tran trim2_v find v(trim2) at=12.4u
-.meas tran trim1_v find v(trim1) at=12.4u
-.meas tran trim0_v find v(trim0) at=12.4u
+.meas tran trim5_v find v(trim5) at=18.4u
+.meas tran trim4_v find v(trim4) at=18.4u
+.meas tran trim3_v find v(trim3) at=18.4u
+.meas tran trim2_v find v(trim2) at=18.4u
+.meas tran trim1_v find v(trim1) at=18.4u
+.meas tran trim0_v find v(trim0) at=18.4u
 .meas tran trim_code param='32*(trim5_v > 0.5*vccd) + 16*(trim4_v > 0.5*vccd) + 8*(trim3_v > 0.5*vccd) + 4*(trim2_v > 0.5*vccd) + 2*(trim1_v > 0.5*vccd) + (trim0_v > 0.5*vccd)'
 
 .end

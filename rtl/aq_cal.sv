@@ -29,50 +29,52 @@ module aq_cal (
 
     localparam logic [7:0] MIDSCALE     = 8'b1000_0000;
     localparam logic [5:0] TRIM_START   = 6'b10_0000;
-    localparam logic [5:0] SETTLE_LAST  = 6'd63;
-    localparam logic [5:0] SEARCH_LAST  = 6'd47;
-    localparam logic [5:0] RELEASE_LAST = 6'd15;
+    // The settle phase covers the bias node VB, which reaches its level through
+    // the batteries' 12 pF with a time constant near 1.3 us at ss_cold.
+    localparam logic [7:0] SETTLE_LAST  = 8'd255;
+    localparam logic [7:0] SEARCH_LAST  = 8'd47;
+    localparam logic [7:0] RELEASE_LAST = 8'd15;
 
     // Search step timing, in cycles from the start of each bit
-    localparam logic [5:0] AUTOZERO_END = 6'd24;  // comp_az for ticks 0 to 23
-    localparam logic [5:0] SWAP_START   = 6'd25;  // one idle tick between comp_az and cal_swap
-    localparam logic [5:0] SWAP_END     = 6'd46;  // cal_swap for ticks 25 to 45
-    localparam logic [5:0] LATCH_START  = 6'd41;  // 16 ticks of crossed settling first
-    localparam logic [5:0] LATCH_END    = 6'd45;  // comp_clk for ticks 41 to 44
-    localparam logic [5:0] DECIDE       = 6'd46;
-    localparam logic [5:0] SHORT_OPEN   = 6'd8;   // qfg_short opens halfway through release
+    localparam logic [7:0] AUTOZERO_END = 8'd24;  // comp_az for ticks 0 to 23
+    localparam logic [7:0] SWAP_START   = 8'd25;  // one idle tick between comp_az and cal_swap
+    localparam logic [7:0] SWAP_END     = 8'd46;  // cal_swap for ticks 25 to 45
+    localparam logic [7:0] LATCH_START  = 8'd41;  // 16 ticks of crossed settling first
+    localparam logic [7:0] LATCH_END    = 8'd45;  // comp_clk for ticks 41 to 44
+    localparam logic [7:0] DECIDE       = 8'd46;
+    localparam logic [7:0] SHORT_OPEN   = 8'd8;   // qfg_short opens halfway through release
 
     phase_t     phase, phase_next;
-    logic [5:0] tick, tick_next;
+    logic [7:0] tick, tick_next;
     logic [2:0] bit_index, bit_index_next;
     logic       comp_meta, comp_sync;
 
     // NEXT STATE
     always_comb begin
         phase_next     = phase;
-        tick_next      = tick + 6'd1;
+        tick_next      = tick + 8'd1;
         bit_index_next = bit_index;
 
         if (!enable) begin
             phase_next     = IDLE;
-            tick_next      = 6'd0;
+            tick_next      = 8'd0;
             bit_index_next = 3'd5;
         end else begin
             case (phase)
                 IDLE: begin
                     phase_next     = SETTLE;
-                    tick_next      = 6'd0;
+                    tick_next      = 8'd0;
                     bit_index_next = 3'd5;
                 end
                 SETTLE: begin
                     if (tick == SETTLE_LAST) begin
                         phase_next = SEARCH;
-                        tick_next  = 6'd0;
+                        tick_next  = 8'd0;
                     end
                 end
                 SEARCH: begin
                     if (tick == SEARCH_LAST) begin
-                        tick_next = 6'd0;
+                        tick_next = 8'd0;
                         if (bit_index == 3'd0)
                             phase_next = RELEASE;
                         else
@@ -82,15 +84,15 @@ module aq_cal (
                 RELEASE: begin
                     if (tick == RELEASE_LAST) begin
                         phase_next = RUN;
-                        tick_next  = 6'd0;
+                        tick_next  = 8'd0;
                     end
                 end
                 RUN: begin
-                    tick_next = 6'd0;
+                    tick_next = 8'd0;
                 end
                 default: begin
                     phase_next = IDLE;
-                    tick_next  = 6'd0;
+                    tick_next  = 8'd0;
                 end
             endcase
         end
@@ -100,7 +102,7 @@ module aq_cal (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase     <= IDLE;
-            tick      <= 6'd0;
+            tick      <= 8'd0;
             bit_index <= 3'd5;
         end else begin
             phase     <= phase_next;
@@ -128,7 +130,7 @@ module aq_cal (
             trim <= TRIM_START;
         end else if (phase_next == IDLE || phase_next == SETTLE) begin
             trim <= TRIM_START;
-        end else if (phase_next == SEARCH && tick_next == 6'd0) begin
+        end else if (phase_next == SEARCH && tick_next == 8'd0) begin
             trim[bit_index_next] <= 1'b1;
         end else if (phase_next == SEARCH && tick_next == DECIDE) begin
             trim[bit_index] <= ~comp_sync;

@@ -10,7 +10,7 @@ module aq_cal_tb;
     localparam real SWEEP_START   = -3000.0;
     localparam real SWEEP_STEP    = 37.0;
     localparam int  SWEEP_POINTS  = 163;
-    localparam int  READY_CYCLES  = 368;
+    localparam int  READY_CYCLES  = 560;
     localparam int  TIMEOUT       = 1000;
 
     logic       clk = 1'b0;
@@ -213,9 +213,9 @@ module aq_cal_tb;
 
         // Enable dropped mid-sequence
         run_abort(20, 430.0);
-        run_abort(64 + 48 * 2 + 30, -1234.0);
-        run_abort(64 + 48 * 5 + 42, 777.0);
-        run_abort(360, -200.0);
+        run_abort(256 + 48 * 2 + 30, -1234.0);
+        run_abort(256 + 48 * 5 + 42, 777.0);
+        run_abort(552, -200.0);
 
         $display("bench_failures = %0d", failures);
         $display("%0d passed, %0d failed", passed, failed);
