@@ -28,14 +28,17 @@ Trim, calibration load and comparator
 -------------------------------------
 
 - **The trim bench read nA errors.** With reltol 1e-4, microvolt node errors read as tens of nA through the 1 kΩ loads, and the half step read -51.9 nA. Fix: the trim bench solves with reltol 1e-6 and vntol 1e-9.
-- **Trim units copied with m= share one mismatch draw,** which misstates the trim's mismatch. Open. A version with every unit as its own instance was drawn up but not adopted in this cut, because it came after the sign-off runs and needs its generating script committed beside it.
+- **Trim units copied with m= share one mismatch draw,** which misstates the trim's mismatch. Fix: analog/aq_trim_gen.py types out aq_trim.spice with each of the 42 reference and 64 source units as its own instance. Over six samples at tt the trim bench reads a unit of 45.7 to 48.1 nA and an INL of 0.20 to 0.45 units, where the shared draw had read 0.0015 units.
 - **The comparator held its last state.** A NAND set-reset latch loaded the StrongARM outputs unequally depending on the stored state, and the latch kept its old state with 9 mV at its inputs. Fix: inverters, then a NOR set-reset latch.
 - **Overdrive recovery failed at ss_cold.** PMOS autozero switches sat at the preamplifier's output level (0.88 V at ss_cold) and were nearly off. Fix: the latch inputs are held at the ibias_comp diode voltage through lvt nfets.
 - **Latch offset too large.** With regular nfet latch inputs near 1.65 V one of six ff_hot samples had about 1.1 mV of input-referred offset. Fix: lvt latch inputs at 0.6 to 0.75 V, 0.1 to 0.2 mV on that sample.
 - **Autozero too slow.** 0.5 pF band limit and 0.5 pF coupling gave 195 ns, so a saturated decision left up to 2 mV. Fix: 0.25 pF each (100 to 130 ns).
 - **Leakage into the legs.** lvt nfets in the transmission gates leaked 5.8 nA into the legs at ff_hot while the pins were served. Fix: regular nfets, 1.4 nA.
 - **Gap at the swap.** The first decode left both leg paths open at cal_swap, a 90 mV spike on the converter outputs at ss_cold. Fix: make-before-break decode with AOI gates (49 mV, gone within 2 ns).
-- **Leg settling at ss_cold is 502 ns** against the 500 ns swap window, set by 20 kΩ and 4 pF. Open. It shrinks the chopped signal by about 1% and cannot flip a decision.
+- **Leg settling at ss_cold is 502 ns** against the 500 ns swap window, set by 20 kΩ and 4 pF. Fix: the 17 kΩ legs below, SETTLE_NS_SS.
+- **The legs sat at 1.26 to 1.44 V at ss_cold,** the highest leg level over the search in six samples of the whole-circuit bench, against vdda - 0.35 V = 1.27 V. The outputs carry 53 µA there rather than 45 µA, and res_high_po is 11% high, so the output stage was calibrated near its triode edge, 0.2 to 0.5 V above where it runs. Fix: Rcal of 17 kΩ at tt. The legs now sit at LEGS_NOW.
+- **The ss_cold calibration still failed in one sample of six with the lvt short switch.** Sample 5 ended at code 31 with -0.70 µA. The gates followed VB within 8 to 16 mV at the first decision, but VB itself was still 47 mV above its level. VB comes from a 69 kΩ shift resistor in aq_bias and charges both batteries (about 14 pF at ss_cold) through the switches, a time constant of 1.2 to 1.3 µs, from about 0.86 V after power-up. Node A sat 30 to 50 mV below vdda through the settle phase, and the two gates were 2.2 mV apart at the first decision, which reads as about 0.37 µA. Fix: the settle phase grows from 64 to 256 cycles, so enable to ready is 560 cycles (17.5 µs). At the first decision the gates are now within GATES_NOW of VB. A buffered VB would let the settle phase shrink again.
+- **The comparator's preamplifier overloaded.** With a few µA of offset the whole tail current steered to one side and each preamplifier output swung 0.65 to 0.8 V. The storage capacitors passed that to the latch inputs, which went to -0.05 V and 1.45 V at ss_cold. Fix: two opposed pfet_01v8_lvt diodes (8/1 µm, each n-well on its source) across the preamplifier outputs. They clamp the difference at about 0.75 V (ss_cold) to 0.55 V (ff_hot), cost 20% of the gain at ff_hot (7.7 against 9.6) and nothing at tt. A clamp at L = 0.5 µm took 43% of the ff_hot gain. The latch inputs now stay within COMP_LATCH_RANGE in the comparator bench, where a 200 mV overdrive followed by 1 mV of the opposite sign is decided right at every corner.
 
 Logic and co-simulation
 -----------------------
