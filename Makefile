@@ -4,7 +4,7 @@ SHELL := bash
 CONFIG := signoff/ashquad.toml
 PYTHON ?= python3
 
-.PHONY: all cosim data test unit rtl-test signoff sim headroom crossings clean
+.PHONY: all cosim data layout test unit rtl-test signoff sim headroom crossings clean
 
 all: cosim data
 
@@ -18,6 +18,11 @@ data:
 	$(PYTHON) benches/headroom_gen.py
 	git diff --exit-code -- benches/data benches/headroom.sp
 
+# Magic writes build/layout/aq_vi.gds from the kit's device generators.
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aq_vi.tcl > /dev/null
+	test -s build/layout/aq_vi.gds
+
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,7 +35,7 @@ signoff: cosim
 	@echo "Pending rows:"
 	@cat signoff/pending
 
-test: all unit rtl-test signoff
+test: all unit rtl-test layout signoff
 
 # WHOLE CIRCUIT AT TYPICAL
 sim: cosim

@@ -1,0 +1,471 @@
+# Layout of aq_vi from the kit's device generators, wired by straight metal.
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/aq_vi.tcl
+# Side a lies at negative x, side b mirrors it about x = 0.
+# Layers: M1 inside devices, M2 horizontal, M3 vertical trunks, M4 to capacitor top plates.
+
+set out [expr {[info exists env(AQ_VI_OUT)] ? $env(AQ_VI_OUT) : "build/layout"}]
+file mkdir $out
+cd $out
+foreach f [glob -nocomplain *.mag] { file delete $f }
+# the generators expect the default units; our own drawing is in microns
+set defunits [units]
+units microns
+
+# GEOMETRY HELPERS
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc rect {layer x0 y0 x1 y1} {
+    box values [g [expr {min($x0,$x1)}]] [g [expr {min($y0,$y1)}]] [g [expr {max($x0,$x1)}]] [g [expr {max($y0,$y1)}]]
+    paint $layer
+}
+proc hw {layer y x0 x1 {w 0.4}} { rect $layer [expr {min($x0,$x1) - $w/2}] [expr {$y - $w/2}] [expr {max($x0,$x1) + $w/2}] [expr {$y + $w/2}] }
+proc vw {layer x y0 y1 {w 0.5}} { rect $layer [expr {$x - $w/2}] [expr {min($y0,$y1) - $w/2}] [expr {$x + $w/2}] [expr {max($y0,$y1) + $w/2}] }
+
+# the M1 pad runs along a strip (v) or along a gate row (h)
+proc v1 {x y {d v}} {
+    if {$d eq "v"} { rect m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}] } \
+    else { rect m1 [expr {$x-0.18}] [expr {$y-0.13}] [expr {$x+0.18}] [expr {$y+0.13}] }
+    rect m2 [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+proc v2 {x y} {
+    rect m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+proc v3 {x y} {
+    rect m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect m4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+proc pin {name layer x y} {
+    box values [g [expr {$x-0.1}]] [g [expr {$y-0.1}]] [g [expr {$x+0.1}]] [g [expr {$y+0.1}]]
+    label $name c $layer
+    port make
+}
+
+# inner nets get plain labels so that benches can probe them
+proc tag {name layer x y} {
+    box values [g [expr {$x-0.1}]] [g [expr {$y-0.1}]] [g [expr {$x+0.1}]] [g [expr {$y+0.1}]]
+    label $name c $layer
+}
+
+# DEVICES
+# makedev builds a generator cell and measures it; place puts it centred at x, y.
+proc makedev {gen params} {
+    global cellsize defunits
+    units {*}$defunits
+    set c [magic::gencell_makecell sky130::$gen {*}$params]
+    units microns
+    if {![info exists cellsize($c)]} {
+        load aq_vi_scratch
+        box values 0 0 0 0
+        getcell $c child 0 0 parent 0 0
+        set b [box values]
+        set cellsize($c) [list [expr {[lindex $b 2]}] [expr {[lindex $b 3]}]]
+        delete
+    }
+    return $c
+}
+# guard ring contacts on M1: l on the west side (well ties), b on the south side, none when the substrate ties it
+set ringm1 [dict create l {viagl 100} b {viagb 100} n {}]
+set mosbase {guard 1 full_metal 1}
+proc mosparams {w l nf ring extra} {
+    global mosbase ringm1
+    return [dict merge $mosbase [dict get $ringm1 $ring] [list w $w l $l nf $nf] $extra]
+}
+proc mos {inst gen w l nf x y {ring l} {extra {}}} {
+    global dev cellsize
+    set c [makedev $gen [mosparams $w $l $nf $ring $extra]]
+    load aq_vi
+    box values 0 0 0 0
+    getcell $c child 0 0 parent [g $x]um [g $y]um
+    identify $inst
+    select clear
+    lassign $cellsize($c) hx hy
+    set gp [expr {[string match *pfet* $gen] ? 0.32 : 0.275}]
+    set dev($inst) [dict create x $x y $y w $w l $l nf $nf hx $hx hy $hy gp $gp]
+}
+proc dv {inst key} { global dev; return [dict get $dev($inst) $key] }
+# strip k (0..nf) and finger k (0..nf-1) centres
+proc sx {inst k} { expr {[dv $inst x] + ($k - [dv $inst nf] / 2.0) * ([dv $inst l] + 0.29)} }
+proc fx {inst k} { expr {[dv $inst x] + ($k - ([dv $inst nf] - 1) / 2.0) * ([dv $inst l] + 0.29)} }
+proc gtop {inst} { expr {[dv $inst y] + [dv $inst w] / 2.0 + [dv $inst gp]} }
+proc gbot {inst} { expr {[dv $inst y] - [dv $inst w] / 2.0 - [dv $inst gp]} }
+proc ringb {inst} { expr {[dv $inst y] - [dv $inst hy] + 0.265} }
+proc ringl {inst} { expr {[dv $inst x] - [dv $inst hx] + 0.265} }
+proc left {inst} { expr {[dv $inst x] - [dv $inst hx]} }
+proc right {inst} { expr {[dv $inst x] + [dv $inst hx]} }
+
+# strap: vias on the listed strips at height y0 + yoff, one M2 bar, via2 onto the trunk at xt
+proc strap {inst strips yoff {xt ""}} {
+    set y [expr {[dv $inst y] + $yoff}]
+    set xs {}
+    foreach k $strips { set x [sx $inst $k]; lappend xs $x; v1 $x $y v }
+    if {$xt ne ""} { lappend xs $xt }
+    hw m2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    if {$xt ne ""} { v2 $xt $y }
+    return $y
+}
+# gate row: M1 across fingers f0..f1 on the top (t) or bottom (b) contacts, one via at xv, M2 bar to xt
+proc gate {inst side f0 f1 xv {xt ""}} {
+    set y [expr {$side eq "t" ? [gtop $inst] : [gbot $inst]}]
+    set gw [expr {[dv $inst l] / 2.0 - 0.02}]
+    rect m1 [expr {[fx $inst $f0] - $gw}] [expr {$y - 0.115}] [expr {[fx $inst $f1] + $gw}] [expr {$y + 0.115}]
+    v1 $xv $y h
+    if {$xt ne ""} { hw m2 $y $xv $xt; v2 $xt $y } else { hw m2 $y $xv $xv }
+    return $y
+}
+# dummy finger f tied to its outer strip k through its top gate contact
+proc dummy {inst f k} {
+    set y [gtop $inst]
+    set x [sx $inst $k]
+    rect m1 [expr {$x - 0.115}] [expr {[dv $inst y] + [dv $inst w] / 2.0 - 0.2}] [expr {$x + 0.115}] [expr {$y + 0.115}]
+    rect m1 $x [expr {$y - 0.115}] [fx $inst $f] [expr {$y + 0.115}]
+}
+# well tie: the left guard ring to strip 0
+proc welltie {inst {h 0.3}} {
+    set y [dv $inst y]
+    rect m1 [expr {[ringl $inst] - 0.1}] [expr {$y - $h}] [expr {[sx $inst 0] + 0.1}] [expr {$y + $h}]
+}
+proc trunk {x y0 y1} { vw m3 $x $y0 $y1 0.5 }
+
+# ROWS
+# one row of instances left to right with a gap, centred on x = 0 unless placed by hand
+proc rowsize {specs gap} {
+    global cellsize mosbase
+    set wsum 0; set hmax 0
+    foreach s $specs {
+        lassign $s inst gen w l nf ring
+        set c [makedev $gen [mosparams $w $l $nf $ring {}]]
+        lassign $cellsize($c) hx hy
+        set wsum [expr {$wsum + 2 * $hx}]
+        set hmax [expr {max($hmax, $hy)}]
+    }
+    return [list [expr {$wsum + $gap * ([llength $specs] - 1)}] $hmax]
+}
+proc row {specs gap ytop} {
+    global cellsize mosbase
+    lassign [rowsize $specs $gap] wtot hmax
+    set x [expr {-$wtot / 2.0}]
+    set yc [expr {$ytop - $hmax}]
+    foreach s $specs {
+        lassign $s inst gen w l nf ring
+        set c [makedev $gen [mosparams $w $l $nf $ring {}]]
+        lassign $cellsize($c) hx hy
+        mos $inst $gen $w $l $nf [expr {$x + $hx}] $yc $ring
+        set x [expr {$x + 2 * $hx + $gap}]
+    }
+    return [expr {$yc - $hmax}]
+}
+
+load aq_vi_scratch
+load aq_vi
+set P sky130_fd_pr__pfet_01v8
+set PL sky130_fd_pr__pfet_01v8_lvt
+set NL sky130_fd_pr__nfet_01v8_lvt
+set G 1.6   ;# gap between instances
+set CH 4.0  ;# gap between rows that carries cross wires
+
+# R1 OUTPUT MIRRORS
+# each side one device of 17 fingers: 8 input (Mmin) and 9 output (Mmout) interdigitated
+# strips: even = vdda, odd = drains; output on 1 5 9 13 17, input on 3 7 11 15
+set y1 0.0
+set ybot [row [list [list MMa $PL 10 2 17 l] [list MMb $PL 10 2 17 l]] [expr {2 * $G}] $y1]
+# R2 MIRROR CASCODES
+set y2 [expr {$ybot - $G}]
+set ybot [row [list [list MCOa $PL 10 0.5 16 b] [list MCIa $PL 10 0.5 16 b] [list MCIb $PL 10 0.5 16 b] [list MCOb $PL 10 0.5 16 b]] $G $y2]
+# R3 TOP SOURCES: one device of 20 fingers, drains alternate abbaabbaab
+set y3 [expr {$ybot - $G}]
+set ybot [row [list [list MT $P 25 1 20 l]] $G $y3]
+
+# trunk positions
+set X(vdda) 0.0; set X(vssa) 0.0
+set X(a) -2.0;   set X(b) 2.0
+set X(xa) -4.0;  set X(xb) 4.0
+set X(fa) -6.0;  set X(fb) 6.0
+set X(pa) -10.0; set X(pb) 10.0
+set X(qa) -24.0; set X(qb) 24.0
+set X(ma) -34.0; set X(mb) 34.0
+set X(inp) -14.0; set X(inn) 14.0
+set X(ga) -15.0; set X(gb) 15.0
+set X(vba) -21.0; set X(vbb) 21.0
+
+# R1 wiring
+foreach s {a b} sg {-1 1} {
+    set i MM$s
+    set ys [strap $i {0 2 4 6 8 10 12 14 16} 3.0 $X(vdda)]
+    set yq [strap $i {1 5 9 13 17} 0.0 $X(q$s)]
+    set yp [strap $i {3 7 11 15} -3.0 $X(p$s)]
+    set xv [expr {$s eq "a" ? [fx $i 0] : [fx $i 16]}]
+    set ym($s) [gate $i t 0 16 $xv $X(m$s)]
+    welltie $i
+    set yr1_q($s) $yq; set yr1_p($s) $yp
+}
+set yr1_vdda $ys
+
+# R2 wiring: input cascode S pa (even) D ma (odd), output cascode S qa D out
+foreach s {a b} {
+    set yp2 [strap MCI$s {0 2 4 6 8 10 12 14 16} 3.0 $X(p$s)]
+    set ym2 [strap MCI$s {1 3 5 7 9 11 13 15} -3.0 $X(m$s)]
+    set yq2 [strap MCO$s {0 2 4 6 8 10 12 14 16} 1.0 $X(q$s)]
+    set yo2 [strap MCO$s {1 3 5 7 9 11 13 15} -1.0]
+    trunk $X(p$s) $yr1_p($s) $yp2
+    trunk $X(q$s) $yr1_q($s) $yq2
+    set yout($s) $yo2
+}
+pin outn_i m2 [sx MCOa 1] $yout(a)
+pin outp_i m2 [sx MCOb 1] $yout(b)
+# shared gate row vcp and the bottom guard rings (vdda) of the four cascodes
+set yvcp [gtop MCIa]
+foreach i {MCOa MCIa MCIb MCOb} { gate $i t 0 15 [fx $i 8] }
+hw m2 $yvcp [fx MCOa 8] [fx MCOb 8]
+pin vcp m2 [fx MCIa 8] $yvcp
+set yr2 [ringb MCIa]
+foreach i {MCOa MCIa MCIb MCOb} { foreach xv [list [sx $i 1] [sx $i 15]] { v1 $xv $yr2 h } }
+hw m2 $yr2 [sx MCOa 1] [sx MCOb 15]
+v2 $X(vdda) $yr2
+
+# R3 wiring
+set ymts [strap MT {0 2 4 6 8 10 12 14 16 18 20} 6.0 $X(vdda)]
+set ymta [strap MT {1 7 9 15 17} 0.0 $X(a)]
+set ymtb [strap MT {3 5 11 13 19} -6.0 $X(b)]
+set yvbp [gate MT t 0 19 [fx MT 19]]
+pin vbp m2 [fx MT 19] $yvbp
+welltie MT
+trunk $X(vdda) $yr1_vdda $ymts
+pin vdda m2 [sx MT 0] $ymts
+
+# R4 DEGENERATION
+# six strips w = 1: dummy, A, B, B, A, dummy; each half is two strips in parallel (w = 2 in all)
+set rw 1.0; set rl 29.6; set rnx 6
+set c [makedev sky130_fd_pr__res_high_po_0p35 [list w $rw l $rl nx $rnx guard 1 viagl 100 viagr 100]]
+lassign $cellsize($c) rhx rhy
+set y4 [expr {$ybot - $CH - $rhy}]
+load aq_vi
+getcell $c child 0 0 parent 0um [g $y4]um
+identify RDEG
+select clear
+proc rx {i} { global rw rnx; expr {($i - ($rnx - 1) / 2.0) * ($rw + 0.48)} }
+set rtop [expr {$y4 + $rl / 2.0}]
+set rbot [expr {$y4 - $rl / 2.0}]
+# heads: top pads a (strips 1 4) and b (2 3), bottom pads rmid (1 to 4)
+set ya4 [expr {$rtop + 0.45}]
+set yb4 [expr {$rtop + 1.55}]
+set ymid [expr {$rbot - 1.0}]
+foreach i {1 4} { v1 [rx $i] $ya4 v }
+hw m2 $ya4 [rx 1] [rx 4]
+v2 $X(a) $ya4
+foreach i {2 3} { v1 [rx $i] $yb4 v }
+hw m2 $yb4 [rx 2] $X(b)
+v2 $X(b) $yb4
+foreach i {1 2 3 4} { v1 [rx $i] $ymid v }
+hw m2 $ymid [rx 1] [rx 4]
+# dummies to the guard ring (substrate, vssa)
+set rrl [expr {-$rhx + 0.265}]
+foreach yy [list [expr {$rtop + 1.0}] [expr {$rbot - 1.0}]] {
+    rect m1 [expr {$rrl - 0.1}] [expr {$yy - 0.3}] [rx 0] [expr {$yy + 0.3}]
+    rect m1 [expr {-$rrl + 0.1}] [expr {$yy - 0.3}] [rx 5] [expr {$yy + 0.3}]
+}
+set ybot [expr {$y4 - $rhy}]
+
+# R5 M2 QUAD: common centroid, TL and BR are M2a, TR and BL are M2b
+# per half: 7 fingers, 1 and 5 real between strips 1..6, fingers 0 and 6 dummies
+# strips 0 1 3 5 source, 2 4 6 7 drain; dummy 0 tied to source, dummy 6 to drain
+set y5 [expr {$ybot - $CH}]
+set ymid5 [row [list [list Q2TL $PL 15 1 7 l] [list Q2TR $PL 15 1 7 l]] $G $y5]
+set ybot [row [list [list Q2BL $PL 15 1 7 l] [list Q2BR $PL 15 1 7 l]] $G [expr {$ymid5 - $G}]]
+proc halfdev {i soff doff xs xd} {
+    set ys [strap $i {0 1 3 5} $soff $xs]
+    set yd [strap $i {2 4 6 7} $doff $xd]
+    dummy $i 0 0
+    dummy $i 6 7
+    welltie $i
+    return [list $ys $yd]
+}
+lassign [halfdev Q2TL 4.0 -2.0 $X(a) $X(xa)] q2_a1 q2_xa1
+lassign [halfdev Q2TR 4.0 -2.0 $X(b) $X(xb)] q2_b1 q2_xb1
+lassign [halfdev Q2BL 4.0 -2.0 $X(b) $X(xb)] q2_b2 q2_xb2
+lassign [halfdev Q2BR 2.0 -4.0 $X(a) $X(xa)] q2_a2 q2_xa2
+set yga1 [gate Q2TL t 1 5 [fx Q2TL 1] $X(ga)]
+set ygb1 [gate Q2TR t 1 5 [fx Q2TR 5] $X(gb)]
+set ygb2 [gate Q2BL t 1 5 [fx Q2BL 1] $X(gb)]
+set yga2 [gate Q2BR b 1 5 [fx Q2BR 5] $X(ga)]
+trunk $X(a) $ymta $q2_a2
+trunk $X(b) $ymtb $q2_b2
+
+# R6 M1 QUAD: same arrangement, S xa/xb, D fa/fb, G inp/inn
+set y6 [expr {$ybot - $CH}]
+set ymid6 [row [list [list Q1TL $PL 15 1 7 l] [list Q1TR $PL 15 1 7 l]] $G $y6]
+set ybot [row [list [list Q1BL $PL 15 1 7 l] [list Q1BR $PL 15 1 7 l]] $G [expr {$ymid6 - $G}]]
+lassign [halfdev Q1TL 4.0 -2.0 $X(xa) $X(fa)] q1_xa1 q1_fa1
+lassign [halfdev Q1TR 4.0 -2.0 $X(xb) $X(fb)] q1_xb1 q1_fb1
+lassign [halfdev Q1BL 4.0 -2.0 $X(xb) $X(fb)] q1_xb2 q1_fb2
+lassign [halfdev Q1BR 2.0 -4.0 $X(xa) $X(fa)] q1_xa2 q1_fa2
+set yinp1 [gate Q1TL t 1 5 [fx Q1TL 1] $X(inp)]
+set yinn1 [gate Q1TR t 1 5 [fx Q1TR 5] $X(inn)]
+set yinn2 [gate Q1BL t 1 5 [fx Q1BL 1] $X(inn)]
+set yinp2 [gate Q1BR b 1 5 [fx Q1BR 5] $X(inp)]
+trunk $X(xa) $q2_xa1 $q1_xa2
+trunk $X(xb) $q2_xb1 $q1_xb2
+
+# R5 SIDES: pseudo-resistor Mpr (pfet, well on vb) and QFG short Msh beside the M2 quad
+set X(vba) -25.0; set X(vbb) 25.0
+set X(qfa) -27.0; set X(qfb) 27.0
+set xpr [expr {[left Q2TL] - 5.0}]
+set xsh [expr {$xpr - 6.0}]
+set ypr [expr {$y5 - 10.0}]
+set ysh [expr {$ypr - 5.0}]
+foreach s {a b} sg {-1 1} {
+    mos Mpr$s $P 0.42 0.15 1 [expr {$sg * -$xpr}] $ypr l {botc 0}
+    mos Msh$s $NL 0.6 1 1 [expr {$sg * -$xsh}] $ysh n
+}
+foreach s {a b} {
+    # Mpr: strip 0 and well vb, strip 1 and gate ga
+    set i Mpr$s
+    welltie $i 0.1
+    dummy $i 0 1
+    set yg [gtop $i]
+    v1 [fx $i 0] $yg h
+    hw m2 $yg [fx $i 0] $X(g$s)
+    v2 $X(g$s) $yg
+    set ypv($s) [dv $i y]
+    v1 [sx $i 0] $ypv($s) v
+    hw m2 $ypv($s) [sx $i 0] $X(vb$s)
+    v2 $X(vb$s) $ypv($s)
+    # Msh: the strip towards the axis is ga, the outer strip vb, gate qfg_short
+    set j Msh$s
+    set yd [dv $j y]
+    if {$s eq "a"} { set kin 1; set kout 0 } else { set kin 0; set kout 1 }
+    v1 [sx $j $kin] $yd v
+    hw m2 $yd [sx $j $kin] $X(g$s)
+    v2 $X(g$s) $yd
+    v1 [sx $j $kout] $yd v
+    hw m2 $yd [sx $j $kout] $X(vb$s)
+    v2 $X(vb$s) $yd
+    set ysg($s) [gate $j t 0 0 [fx $j 0] $X(qf$s)]
+}
+# ga and gb trunks: M2 quad gates, Mpr, Msh
+trunk $X(ga) $yga1 $ysh
+trunk $X(gb) $ygb1 $ysh
+set yg1 [expr {$y5 + 1.3}]
+set yg2 [expr {$y5 + 2.7}]
+foreach s {a b} {
+    trunk $X(vb$s) $yg1 $ysh
+    trunk $X(qf$s) $yg2 $ysg($s)
+    v2 $X(vb$s) $yg1
+    v2 $X(qf$s) $yg2
+}
+hw m2 $yg1 $X(vba) $X(vbb)
+hw m2 $yg2 $X(qfa) $X(qfb)
+pin vb m2 0 $yg1
+pin qfg_short m2 0 $yg2
+
+# R7 FOLD CASCODES, centred on the fa and fb trunks
+set c [makedev $NL [mosparams 10 0.5 6 n {}]]
+lassign $cellsize($c) chx chy
+set y7 [expr {$ybot - $G - $chy}]
+mos MCASa $NL 10 0.5 6 -7.0 $y7 n
+mos MCASb $NL 10 0.5 6 7.0 $y7 n
+foreach s {a b} {
+    set yf7($s) [strap MCAS$s {0 2 4 6} 2.0 $X(f$s)]
+    set ym7($s) [strap MCAS$s {1 3 5} -2.0 $X(m$s)]
+}
+set yvcn [gtop MCASa]
+gate MCASa t 0 5 [fx MCASa 0]
+gate MCASb t 0 5 [fx MCASb 5]
+hw m2 $yvcn [fx MCASa 0] [fx MCASb 5]
+pin vcn m2 0 $yvcn
+foreach s {a b} { trunk $X(m$s) $ym($s) $ym7($s) }
+set ybot [expr {$y7 - $chy}]
+
+# R8 FOLD SINKS: one device of 18 fingers, odd strips vssa
+# even strips are drains in the order abbaabbaab, so each side gets one end strip and nine fingers
+set y8 [expr {$ybot - $CH}]
+set ybot [row [list [list SINK $NL 20 1 18 b]] $G $y8]
+set ysv [strap SINK {1 3 5 7 9 11 13 15 17} 6.0 $X(vssa)]
+set ysa [strap SINK {0 6 8 14 16} 0.0 $X(fa)]
+set ysb [strap SINK {2 4 10 12 18} -6.0 $X(fb)]
+set yvbn [gate SINK t 0 17 [fx SINK 17]]
+pin vbn m2 [fx SINK 17] $yvbn
+# substrate tie: the bottom guard ring to vssa
+set ysr [ringb SINK]
+v1 $X(vssa) $ysr h
+v2 $X(vssa) $ysr
+trunk $X(vssa) $ysv $ysr
+pin vssa m2 [sx SINK 1] $ysv
+trunk $X(fa) $q1_fa1 $ysa
+trunk $X(fb) $q1_fb1 $ysb
+
+# CAPACITORS
+# batteries beside the quads, mirrored; input filters below them
+set cbw 54; set ciw 22
+set cb [makedev sky130_fd_pr__cap_mim_m3_1 [list w $cbw l $cbw bconnect 0]]
+set ci [makedev sky130_fd_pr__cap_mim_m3_1 [list w $ciw l $ciw bconnect 0]]
+lassign $cellsize($cb) bhx bhy
+lassign $cellsize($ci) ihx ihy
+set core [expr {-[left MMa]}]
+set xcb [expr {$core + 3.0 + $bhx}]
+set xci [expr {$core + 3.0 + $ihx}]
+set ycb [expr {$y6 + 2.0}]
+set ycv [expr {$y8 + 1.5}]
+set yci $ycv
+load aq_vi
+# the generator puts the bottom plate's M4 contact strip on the east side: turn side a so it faces out
+foreach s {a b} sg {-1 1} o {180 0} {
+    getcell $cb $o child 0 0 parent [g [expr {$sg * $xcb}]]um [g $ycb]um
+    identify Cbat$s
+    getcell $ci $o child 0 0 parent [g [expr {$sg * $xci}]]um [g $yci]um
+    identify Cin$s
+}
+select clear
+# top plates on M4 towards the trunks, bottom plates by an M3 stub and an M2 bar
+set yta [expr {$ycb + 10.0}]
+set yba [expr {$y6 + 1.3}]
+set ybb [expr {$y6 + 2.7}]
+foreach s {a b} sg {-1 1} o {b a} {
+    set edge [expr {$sg * ($xcb - $bhx)}]
+    hw m4 $yta [expr {$edge + $sg * 3.0}] $X(g$s) 1.0
+    v3 $X(g$s) $yta
+    set yb [expr {$s eq "a" ? $yba : $ybb}]
+    set xs [expr {$edge - $sg * 1.0}]
+    hw m3 $yb [expr {$edge + $sg * 0.5}] $xs 1.0
+    v2 $xs $yb
+    hw m2 $yb $xs $X(x$o)
+    v2 $X(x$o) $yb
+}
+foreach s {a b} { trunk $X(g$s) $yga1 [expr {min($yga2, $yta, $ysh)}] }
+foreach s {a b} sg {-1 1} n {inp inn} {
+    set edge [expr {$sg * ($xci - $ihx)}]
+    set yt [expr {$yci + 5.0}]
+    hw m4 $yt [expr {$edge + $sg * 3.0}] $X($n) 1.0
+    v3 $X($n) $yt
+    set yi1 [expr {$s eq "a" ? $yinp1 : $yinn1}]
+    trunk $X($n) $yi1 $yt
+    set xs [expr {$edge - $sg * 1.0}]
+    hw m3 $ycv [expr {$edge + $sg * 0.5}] $xs 1.0
+    v2 $xs $ycv
+    pin $n m3 $X($n) $yt
+}
+hw m2 $ycv [expr {-$xci + $ihx - 1.0}] [expr {$xci - $ihx + 1.0}]
+trunk $X(vssa) $ycv $ysv
+v2 $X(vssa) $ycv
+puts "AQ_VI_Y y1 $y1 y5 $y5 y6 $y6 y8 $y8 ycb $ycb bhy $bhy yci $yci ihy $ihy"
+
+# INNER NET LABELS
+foreach s {a b} {
+    tag $s m2 [rx [expr {$s eq "a" ? 1 : 2}]] [expr {$s eq "a" ? $ya4 : $yb4}]
+    tag x$s m3 $X(x$s) [expr {($q2_xa1 + $q1_xa2) / 2.0}]
+    tag g$s m3 $X(g$s) [expr {($yga1 + $yga2) / 2.0}]
+    tag f$s m3 $X(f$s) [expr {($yf7($s) + $ysa) / 2.0}]
+    tag m$s m3 $X(m$s) [expr {($ym($s) + $ym7($s)) / 2.0}]
+    tag p$s m3 $X(p$s) [expr {($yr1_p($s) + $yp2) / 2.0}]
+    tag q$s m3 $X(q$s) [expr {($yr1_q($s) + $yq2) / 2.0}]
+}
+tag rmid m2 0 $ymid
+
+# SAVE
+select top cell
+puts "AQ_VI_BBOX [box values]"
+save aq_vi
+gds write aq_vi.gds
+quit -noprompt
