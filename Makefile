@@ -20,7 +20,8 @@ data:
 
 # Magic writes build/layout/aq_vi.gds from the kit's device generators.
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aq_vi.tcl > /dev/null
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aq_vi.tcl > build/layout/magic.log 2>&1
 	test -s build/layout/aq_vi.gds
 
 # TESTS

@@ -316,7 +316,7 @@ set xsh [expr {$xpr - 6.0}]
 set ypr [expr {$y5 - 10.0}]
 set ysh [expr {$ypr - 5.0}]
 foreach s {a b} sg {-1 1} {
-    mos Mpr$s $P 0.42 0.15 1 [expr {$sg * -$xpr}] $ypr l {botc 0}
+    mos Mpr$s $P 0.42 0.15 1 [expr {$sg * -$xpr}] $ypr l
     mos Msh$s $NL 0.6 1 1 [expr {$sg * -$xsh}] $ysh n
 }
 foreach s {a b} {
@@ -324,13 +324,17 @@ foreach s {a b} {
     set i Mpr$s
     welltie $i 0.1
     dummy $i 0 1
+    # the bottom gate contact alone is below the minimum M1 area
+    set yb [gbot $i]
+    rect m1 [expr {[fx $i 0] - 0.145}] [expr {$yb - 0.2}] [expr {[fx $i 0] + 0.145}] [expr {$yb + 0.115}]
     set yg [gtop $i]
     v1 [fx $i 0] $yg h
     hw m2 $yg [fx $i 0] $X(g$s)
     v2 $X(g$s) $yg
-    set ypv($s) [dv $i y]
+    # the vb bar sits low and narrow to clear the gate bar above it
+    set ypv($s) [expr {[dv $i y] - 0.03}]
     v1 [sx $i 0] $ypv($s) v
-    hw m2 $ypv($s) [sx $i 0] $X(vb$s)
+    hw m2 $ypv($s) [sx $i 0] $X(vb$s) 0.3
     v2 $X(vb$s) $ypv($s)
     # Msh: the strip towards the axis is ga, the outer strip vb, gate qfg_short
     set j Msh$s
