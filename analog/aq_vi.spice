@@ -28,8 +28,25 @@ XCbata ga xb sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 XCbatb gb xa sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * PSEUDO-RESISTORS
-XMpra ga ga vb vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMprb gb gb vb vb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* each returns to its own bias node, which follows the gate's battery above about 64 kHz, so the pseudo-resistor sees only the residue of the 1 MHz swing and does not rectify it
+XMpra ga ga pba pba sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMprb gb gb pbb pbb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* BOOTSTRAP
+* Rb of 2.5 MOhm in five segments holds each bias node at VB; its branch takes R/(2 Rb) of the signal, which tracks Rdeg
+XRba1 vb pba1 vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XRba2 pba1 pba2 vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XRba3 pba2 pba3 vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XRba4 pba3 pba4 vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XRba5 pba4 pba vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XRbb1 vb pbb1 vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XRbb2 pbb1 pbb2 vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XRbb3 pbb2 pbb3 vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XRbb4 pbb3 pbb4 vssa sky130_fd_pr__res_high_po w=0.35 l=500
+XRbb5 pbb4 pbb vssa sky130_fd_pr__res_high_po w=0.35 l=500
+* 1 pF to the same source node as the gate's battery
+XCba pba xb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCbb pbb xa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * QFG SHORT
 * lvt, so the switch still conducts at ss_cold with 1.62 V on its gate and its source at VB: about 18 kOhm there (31 kOhm with VB at 0.7 V) and 10 kOhm at ff_hot
@@ -38,24 +55,37 @@ XMshb gb qfg_short vb vssa sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17
 
 * FOLD SINKS
 * 90 uA at 9x the bias diode
-XMsinka fa vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=180 l=1 nf=9 ad=52 as=52 pd=370 ps=370
-XMsinkb fb vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=180 l=1 nf=9 ad=52 as=52 pd=370 ps=370
+XMsinka fa vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=400 l=2 nf=20 ad=116 as=116 pd=822 ps=822
+XMsinkb fb vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=400 l=2 nf=20 ad=116 as=116 pd=822 ps=822
 
 * FOLD CASCODES
-XMcasa ma vcn fa vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=121 ps=121
-XMcasb mb vcn fb vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=121 ps=121
+* regulated, so the fold node holds its level and the sink's output conductance takes no signal
+XMcasa ma cga fa vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=121 ps=121
+XMcasb mb cgb fb vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=121 ps=121
+
+* BOOSTERS
+* PMOS pair, reference vcn on the diode side and the fold node on the output side; regular devices keep the pair's sources above the cascode gate at ff_hot
+XMbta sa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=21 ps=21
+XMbra da vcn sa sa sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbfa cga fa sa sa sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbla da da vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMboa cga da vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbtb sb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=21 ps=21
+XMbrb db vcn sb sb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbfb cgb fb sb sb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMblb db db vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbob cgb db vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT MIRRORS
-* lvt devices keep the mirror input low enough to leave the fold cascode its drain room
-* nine output fingers to eight input fingers make up the 10% that the M1 and M2 followers lose to their output conductance
+* regular main devices, whose VSG holds both saturation voltages at ff_hot; the regulated fold sits low enough to leave the fold cascode its drain room under them at ss_cold
 * side a carries 90 uA - I(M1a), which falls with inp, so it drives outn_i
-XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 XMcina ma vcp pa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmouta qa ma vdda vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=2 nf=9 ad=26.1 as=26.1 pd=181 ps=181
+XMmouta qa ma vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 XMcouta outn_i vcp qa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMminb pb mb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+XMminb pb mb vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 XMcinb mb vcp pb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=2 nf=9 ad=26.1 as=26.1 pd=181 ps=181
+XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=161 ps=161
 XMcoutb outp_i vcp qb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
 
 * WIRE LOADS
@@ -69,4 +99,8 @@ Cwirefa fa vssa 20f
 Cwirefb fb vssa 20f
 Cwirema ma vssa 15f
 Cwiremb mb vssa 15f
+Cwirepba pba vssa 10f
+Cwirepbb pbb vssa 10f
+Cwirecga cga vssa 10f
+Cwirecgb cgb vssa 10f
 .ends aq_vi

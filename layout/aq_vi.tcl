@@ -6,7 +6,7 @@
 set out [expr {[info exists env(AQ_VI_OUT)] ? $env(AQ_VI_OUT) : "build/layout"}]
 file mkdir $out
 cd $out
-foreach f [glob -nocomplain *.mag] { file delete $f }
+foreach f [glob -nocomplain *.mag aq_vi.gds] { file delete $f }
 # the generators expect the default units; our own drawing is in microns
 set defunits [units]
 units microns
@@ -167,10 +167,10 @@ set G 1.6   ;# gap between instances
 set CH 4.0  ;# gap between rows that carries cross wires
 
 # R1 OUTPUT MIRRORS
-# each side one device of 17 fingers: 8 input (Mmin) and 9 output (Mmout) interdigitated
-# strips: even = vdda, odd = drains; output on 1 5 9 13 17, input on 3 7 11 15
+# each side one device of 16 fingers, 8 input (Mmin) and 8 output (Mmout) interdigitated
+# strips: even = vdda, odd = drains in the order in out out in in out out in
 set y1 0.0
-set ybot [row [list [list MMa $PL 10 2 17 l] [list MMb $PL 10 2 17 l]] [expr {2 * $G}] $y1]
+set ybot [row [list [list MMa $P 10 2 16 l] [list MMb $P 10 2 16 l]] [expr {2 * $G}] $y1]
 # R2 MIRROR CASCODES
 set y2 [expr {$ybot - $G}]
 set ybot [row [list [list MCOa $PL 10 0.5 16 b] [list MCIa $PL 10 0.5 16 b] [list MCIb $PL 10 0.5 16 b] [list MCOb $PL 10 0.5 16 b]] $G $y2]
@@ -188,16 +188,24 @@ set X(qa) -24.0; set X(qb) 24.0
 set X(ma) -34.0; set X(mb) 34.0
 set X(inp) -14.0; set X(inn) 14.0
 set X(ga) -15.0; set X(gb) 15.0
-set X(vba) -21.0; set X(vbb) 21.0
+set X(cga) -12.0; set X(cgb) 12.0
+set X(vbn) 10.0
+set X(biasa) -29.0; set X(biasb) 29.0
+set X(vbp2a) -31.0; set X(vbp2b) 31.0
+set X(vdd2a) -36.0; set X(vdd2b) 36.0
 
 # R1 wiring
 foreach s {a b} sg {-1 1} {
     set i MM$s
     set ys [strap $i {0 2 4 6 8 10 12 14 16} 3.0 $X(vdda)]
-    set yq [strap $i {1 5 9 13 17} 0.0 $X(q$s)]
-    set yp [strap $i {3 7 11 15} -3.0 $X(p$s)]
-    set xv [expr {$s eq "a" ? [fx $i 0] : [fx $i 16]}]
-    set ym($s) [gate $i t 0 16 $xv $X(m$s)]
+    # vdda also runs down the outer trunk to the boosters
+    set xo [expr {$s eq "a" ? [sx $i 0] : [sx $i 16]}]
+    hw m2 $ys $xo $X(vdd2$s)
+    v2 $X(vdd2$s) $ys
+    set yq [strap $i {3 5 11 13} 0.0 $X(q$s)]
+    set yp [strap $i {1 7 9 15} -3.0 $X(p$s)]
+    set xv [expr {$s eq "a" ? [fx $i 0] : [fx $i 15]}]
+    set ym($s) [gate $i t 0 15 $xv $X(m$s)]
     welltie $i
     set yr1_q($s) $yq; set yr1_p($s) $yp
 }
@@ -231,6 +239,10 @@ set ymta [strap MT {1 7 9 15 17} 0.0 $X(a)]
 set ymtb [strap MT {3 5 11 13 19} -6.0 $X(b)]
 set yvbp [gate MT t 0 19 [fx MT 19]]
 pin vbp m2 [fx MT 19] $yvbp
+# vbp also runs down two trunks to the boosters' tail sources
+hw m2 $yvbp $X(vbp2a) $X(vbp2b)
+v2 $X(vbp2a) $yvbp
+v2 $X(vbp2b) $yvbp
 welltie MT
 trunk $X(vdda) $yr1_vdda $ymts
 pin vdda m2 [sx MT 0] $ymts
@@ -308,7 +320,7 @@ set yinp2 [gate Q1BR b 1 5 [fx Q1BR 5] $X(inp)]
 trunk $X(xa) $q2_xa1 $q1_xa2
 trunk $X(xb) $q2_xb1 $q1_xb2
 
-# R5 SIDES: pseudo-resistor Mpr (pfet, well on vb) and QFG short Msh beside the M2 quad
+# R5 SIDES: pseudo-resistor Mpr (pfet, well on its bias node) and QFG short Msh beside the M2 quad
 set X(vba) -25.0; set X(vbb) 25.0
 set X(qfa) -27.0; set X(qfb) 27.0
 set xpr [expr {[left Q2TL] - 5.0}]
@@ -320,7 +332,7 @@ foreach s {a b} sg {-1 1} {
     mos Msh$s $NL 0.6 1 1 [expr {$sg * -$xsh}] $ysh n
 }
 foreach s {a b} {
-    # Mpr: strip 0 and well vb, strip 1 and gate ga
+    # Mpr: strip 0 and well on the bias node pba, strip 1 and gate ga
     set i Mpr$s
     welltie $i 0.1
     dummy $i 0 1
@@ -331,11 +343,11 @@ foreach s {a b} {
     v1 [fx $i 0] $yg h
     hw m2 $yg [fx $i 0] $X(g$s)
     v2 $X(g$s) $yg
-    # the vb bar sits low and narrow to clear the gate bar above it
+    # the bias bar sits low and narrow to clear the gate bar above it
     set ypv($s) [expr {[dv $i y] - 0.03}]
     v1 [sx $i 0] $ypv($s) v
-    hw m2 $ypv($s) [sx $i 0] $X(vb$s) 0.3
-    v2 $X(vb$s) $ypv($s)
+    hw m2 $ypv($s) [sx $i 0] $X(bias$s) 0.3
+    v2 $X(bias$s) $ypv($s)
     # Msh: the strip towards the axis is ga, the outer strip vb, gate qfg_short
     set j Msh$s
     set yd [dv $j y]
@@ -354,7 +366,6 @@ trunk $X(gb) $ygb1 $ysh
 set yg1 [expr {$y5 + 1.3}]
 set yg2 [expr {$y5 + 2.7}]
 foreach s {a b} {
-    trunk $X(vb$s) $yg1 $ysh
     trunk $X(qf$s) $yg2 $ysg($s)
     v2 $X(vb$s) $yg1
     v2 $X(qf$s) $yg2
@@ -364,39 +375,109 @@ hw m2 $yg2 $X(qfa) $X(qfb)
 pin vb m2 0 $yg1
 pin qfg_short m2 0 $yg2
 
-# R7 FOLD CASCODES, centred on the fa and fb trunks
+# R7 FOLD CASCODES AND BOOSTERS
+# cascodes centred on the fa and fb trunks; per side from the outside in: tail Mbt, load pair Mbl/Mbo, input pair Mbr/Mbf
 set c [makedev $NL [mosparams 10 0.5 6 n {}]]
 lassign $cellsize($c) chx chy
 set y7 [expr {$ybot - $G - $chy}]
 mos MCASa $NL 10 0.5 6 -7.0 $y7 n
 mos MCASb $NL 10 0.5 6 7.0 $y7 n
-foreach s {a b} {
-    set yf7($s) [strap MCAS$s {0 2 4 6} 2.0 $X(f$s)]
-    set ym7($s) [strap MCAS$s {1 3 5} -2.0 $X(m$s)]
+set NR sky130_fd_pr__nfet_01v8
+set crf [makedev $P [mosparams 4 1 2 b {}]]
+set clo [makedev $NR [mosparams 2 2 2 b {}]]
+set cbt [makedev $P [mosparams 10 1 1 l {}]]
+set xrf [expr {[lindex $cellsize($crf) 0] + 15.5}]
+set xlo [expr {$xrf + [lindex $cellsize($crf) 0] + $G + [lindex $cellsize($clo) 0]}]
+set xbt [expr {$xlo + [lindex $cellsize($clo) 0] + $G + [lindex $cellsize($cbt) 0]}]
+foreach s {a b} sg {-1 1} {
+    mos Mbrf$s $P 4 1 2 [expr {$sg * $xrf}] $y7 b
+    mos Mblo$s $NR 2 2 2 [expr {$sg * $xlo}] $y7 b
+    mos Mbt$s $P 10 1 1 [expr {$sg * $xbt}] $y7 l
 }
-set yvcn [gtop MCASa]
-gate MCASa t 0 5 [fx MCASa 0]
-gate MCASb t 0 5 [fx MCASb 5]
-hw m2 $yvcn [fx MCASa 0] [fx MCASb 5]
+# strips facing each other carry da; side b is the mirror, so its strip roles swap ends
+#            Mbrf: da sa cg    fingers: vcn f       Mblo: cg vssa da
+set role(a) {rf_d 0 rf_c 2 rf_vcn 0 rf_f 1 lo_c 0 lo_d 2}
+set role(b) {rf_d 2 rf_c 0 rf_vcn 1 rf_f 0 lo_c 2 lo_d 0}
+foreach s {a b} {
+    set r $role($s)
+    set rf Mbrf$s; set lo Mblo$s; set bt Mbt$s
+    # fold node into the input pair's bottom gate contact, on the cascode's fa strap row
+    set yf [gate $rf b [dict get $r rf_f] [dict get $r rf_f] [fx $rf [dict get $r rf_f]] $X(f$s)]
+    set yf7($s) [strap MCAS$s {0 2 4 6} [expr {$yf - $y7}] $X(f$s)]
+    set ym7($s) [strap MCAS$s {1 3 5} -4.0 $X(m$s)]
+    # tail: vdda and the well on strip 0, the pair's source sa on strip 1, gate vbp
+    set yv [strap $bt {0} 3.0 $X(vdd2$s)]
+    set ybg [gate $bt t 0 0 [fx $bt 0] $X(vbp2$s)]
+    # sa: the pair's source strip down to its guard ring (its well), and along the ring row to the tail
+    set yr [ringb $rf]
+    set xs [sx $rf 1]
+    v1 $xs [expr {$y7 - 0.9}] v
+    vw m2 $xs [expr {$y7 - 0.9}] $yr 0.36
+    v1 $xs $yr h
+    v1 [sx $bt 1] $yr v
+    hw m2 $yr $xs [sx $bt 1]
+    set ysar($s) $yr
+    # da between the facing strips, the load's gates tied to its da strip
+    set yd [expr {$y7 - 0.5}]
+    v1 [sx $rf [dict get $r rf_d]] $yd v
+    v1 [sx $lo [dict get $r lo_d]] $yd v
+    hw m2 $yd [sx $rf [dict get $r rf_d]] [sx $lo [dict get $r lo_d]]
+    set ydd($s) $yd
+    gate $lo t 0 1 [fx $lo 0]
+    dummy $lo [expr {[dict get $r lo_d] == 0 ? 0 : 1}] [dict get $r lo_d]
+    # load source vssa: middle strip down to the guard ring (substrate)
+    set yl [ringb $lo]
+    v1 [sx $lo 1] $yd v
+    vw m2 [sx $lo 1] $yd $yl 0.36
+    v1 [sx $lo 1] $yl h
+    # cascode gate cg: both outer strips to the trunk, and the trunk up to the cascode's gate row
+    set yc [expr {$y7 + 0.5}]
+    v1 [sx $rf [dict get $r rf_c]] $yc v
+    v1 [sx $lo [dict get $r lo_c]] $yc v
+    hw m2 $yc [sx $lo [dict get $r lo_c]] $X(cg$s)
+    v2 $X(cg$s) $yc
+    set ycg($s) $yc
+    set xg [expr {$s eq "a" ? [fx MCAS$s 0] : [fx MCAS$s 5]}]
+    set ycg2($s) [gate MCAS$s t 0 5 $xg $X(cg$s)]
+    trunk $X(cg$s) $yc $ycg2($s)
+    # input pair's top contact of the other finger: vcn
+    set yvcn [gate $rf t [dict get $r rf_vcn] [dict get $r rf_vcn] [fx $rf [dict get $r rf_vcn]]]
+    set xvcn($s) [fx $rf [dict get $r rf_vcn]]
+    welltie $bt
+    trunk $X(vdd2$s) $yr1_vdda $yv
+    trunk $X(vbp2$s) $yvbp $ybg
+}
+hw m2 $yvcn $xvcn(a) $xvcn(b)
 pin vcn m2 0 $yvcn
 foreach s {a b} { trunk $X(m$s) $ym($s) $ym7($s) }
 set ybot [expr {$y7 - $chy}]
 
-# R8 FOLD SINKS: one device of 18 fingers, odd strips vssa
-# even strips are drains in the order abbaabbaab, so each side gets one end strip and nine fingers
+# R8 FOLD SINKS: two devices of 20 fingers, even strips vssa
+# odd strips are drains, abbaabbaab in the upper device and baabbaabba in the lower, ten fingers a side in each
 set y8 [expr {$ybot - $CH}]
-set ybot [row [list [list SINK $NL 20 1 18 b]] $G $y8]
-set ysv [strap SINK {1 3 5 7 9 11 13 15 17} 6.0 $X(vssa)]
-set ysa [strap SINK {0 6 8 14 16} 0.0 $X(fa)]
-set ysb [strap SINK {2 4 10 12 18} -6.0 $X(fb)]
-set yvbn [gate SINK t 0 17 [fx SINK 17]]
-pin vbn m2 [fx SINK 17] $yvbn
-# substrate tie: the bottom guard ring to vssa
-set ysr [ringb SINK]
-v1 $X(vssa) $ysr h
-v2 $X(vssa) $ysr
+set ymid8 [row [list [list SINK1 $NL 20 2 20 b]] $G $y8]
+set ybot [row [list [list SINK2 $NL 20 2 20 b]] $G [expr {$ymid8 - $G}]]
+set da8 {1 7 9 15 17}
+set db8 {3 5 11 13 19}
+set ysv [strap SINK1 {0 2 4 6 8 10 12 14 16 18 20} 6.0 $X(vssa)]
+set ysa1 [strap SINK1 $da8 0.0 $X(fa)]
+set ysb1 [strap SINK1 $db8 -6.0 $X(fb)]
+strap SINK2 {0 2 4 6 8 10 12 14 16 18 20} 6.0 $X(vssa)
+set ysa [strap SINK2 $db8 0.0 $X(fa)]
+set ysb [strap SINK2 $da8 -6.0 $X(fb)]
+set yvbn1 [gate SINK1 t 0 19 [fx SINK1 19] $X(vbn)]
+set yvbn2 [gate SINK2 t 0 19 [fx SINK2 19] $X(vbn)]
+trunk $X(vbn) $yvbn1 $yvbn2
+pin vbn m2 [fx SINK1 19] $yvbn1
+# substrate ties: the bottom guard rings to vssa
+set ysr [ringb SINK2]
+foreach i {SINK1 SINK2} {
+    set yy [ringb $i]
+    v1 $X(vssa) $yy h
+    v2 $X(vssa) $yy
+}
 trunk $X(vssa) $ysv $ysr
-pin vssa m2 [sx SINK 1] $ysv
+pin vssa m2 [sx SINK1 0] $ysv
 trunk $X(fa) $q1_fa1 $ysa
 trunk $X(fb) $q1_fb1 $ysb
 
@@ -413,6 +494,14 @@ set xci [expr {$core + 3.0 + $ihx}]
 set ycb [expr {$y6 + 2.0}]
 set ycv [expr {$y8 + 1.5}]
 set yci $ycv
+# bootstrap capacitors above the batteries, and above them the bootstrap resistors:
+# one snake of 50 strips w = 0.35, l = 50 each, for the five 500 um segments of the schematic
+set rbw 0.35; set rbl 50.0; set rbnx 50
+set crb [makedev sky130_fd_pr__res_high_po_0p35 [list w $rbw l $rbl nx $rbnx snake 1 guard 1]]
+lassign $cellsize($crb) rbhx rbhy
+set xrb [expr {$core + 3.0 + $rbhx}]
+set ycba [expr {$ycb + $bhy + 3.0 + $ihy}]
+set yrb [expr {$ycba + $ihy + 3.0 + $rbhy}]
 load aq_vi
 # the generator puts the bottom plate's M4 contact strip on the east side: turn side a so it faces out
 foreach s {a b} sg {-1 1} o {180 0} {
@@ -420,8 +509,37 @@ foreach s {a b} sg {-1 1} o {180 0} {
     identify Cbat$s
     getcell $ci $o child 0 0 parent [g [expr {$sg * $xci}]]um [g $yci]um
     identify Cin$s
+    getcell $ci $o child 0 0 parent [g [expr {$sg * $xci}]]um [g $ycba]um
+    identify Cb$s
+    getcell $crb child 0 0 parent [g [expr {$sg * $xrb}]]um [g $yrb]um
+    identify Rb$s
 }
 select clear
+# Rb terminals: li pads at the foot of the outer strips, brought up to M1 and M2
+# the strip nearer the core ends on the bias node, the outer one on vb
+set xt [expr {($rbnx - 1) / 2.0 * ($rbw + 0.48)}]
+set yfoot [expr {$yrb - $rbl / 2.0}]
+set ybias [expr {$yfoot + 1.7}]
+set yvb [expr {$yfoot + 0.5}]
+foreach s {a b} sg {-1 1} {
+    set xin [expr {$sg * ($xrb - $xt)}]
+    set xout [expr {$sg * ($xrb + $xt)}]
+    foreach x [list $xin $xout] y [list $ybias $yvb] net [list bias$s vb$s] {
+        rect m1 [expr {$x - 0.175}] [expr {$y - 0.3}] [expr {$x + 0.175}] [expr {$y + 0.3}]
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        v1 $x $y v
+        hw m2 $y $x $X($net)
+        v2 $X($net) $y
+    }
+    # bootstrap capacitor: top plate (bias node) on M4 to its trunk, bottom plate joined to the battery's on M3
+    set edge [expr {$sg * ($xci - $ihx)}]
+    set ytc [expr {$ycba + 5.0}]
+    hw m4 $ytc [expr {$edge + $sg * 3.0}] $X(bias$s) 1.0
+    v3 $X(bias$s) $ytc
+    rect m3 [expr {$edge + $sg * 0.5}] [expr {$ycb + $bhy - 1.0}] [expr {$edge + $sg * 2.0}] [expr {$ycba - $ihy + 1.0}]
+    trunk $X(bias$s) $ybias $ypv($s)
+    trunk $X(vb$s) $yvb $ysh
+}
 # top plates on M4 towards the trunks, bottom plates by an M3 stub and an M2 bar
 set yta [expr {$ycb + 10.0}]
 set yba [expr {$y6 + 1.3}]
@@ -466,6 +584,12 @@ foreach s {a b} {
     tag q$s m3 $X(q$s) [expr {($yr1_q($s) + $yq2) / 2.0}]
 }
 tag rmid m2 0 $ymid
+foreach s {a b} {
+    tag pb$s m3 $X(bias$s) [expr {($ybias + $ypv($s)) / 2.0}]
+    tag cg$s m3 $X(cg$s) [expr {($ycg($s) + $ycg2($s)) / 2.0}]
+    tag s$s m2 [sx Mbrf$s 1] [expr {$y7 - 1.5}]
+    tag d$s m2 [expr {([sx Mbrf$s 1] + [sx Mblo$s 1]) / 2.0}] $ydd($s)
+}
 
 # SAVE
 select top cell
