@@ -1,4 +1,3 @@
-"""Render the drawn aq_vi GDS to a small PNG: python doc/layout_png.py GDS PNG."""
 import sys
 
 import klayout.db as db

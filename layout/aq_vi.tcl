@@ -1,7 +1,6 @@
-# Layout of aq_vi from the kit's device generators, wired by straight metal.
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/aq_vi.tcl
-# Side a lies at negative x, side b mirrors it about x = 0.
-# Layers: M1 inside devices, M2 horizontal, M3 vertical trunks, M4 to capacitor top plates.
+# CONVENTIONS
+# side a at negative x, side b its mirror about x = 0
+# M1 inside devices, M2 horizontal, M3 vertical trunks, M4 to capacitor top plates
 
 set out [expr {[info exists env(AQ_VI_OUT)] ? $env(AQ_VI_OUT) : "build/layout"}]
 file mkdir $out
@@ -50,7 +49,7 @@ proc tag {name layer x y} {
 }
 
 # DEVICES
-# makedev builds a generator cell and measures it; place puts it centred at x, y.
+# makedev builds a generator cell and measures it; mos places it centred at x, y
 proc makedev {gen params} {
     global cellsize defunits
     units {*}$defunits
@@ -396,6 +395,7 @@ foreach s {a b} sg {-1 1} {
 }
 # strips facing each other carry da; side b is the mirror, so its strip roles swap ends
 #            Mbrf: da sa cg    fingers: vcn f       Mblo: cg vssa da
+set yvs7 [expr {$y7 - 5.5}]
 set role(a) {rf_d 0 rf_c 2 rf_vcn 0 rf_f 1 lo_c 0 lo_d 2}
 set role(b) {rf_d 2 rf_c 0 rf_vcn 1 rf_f 0 lo_c 2 lo_d 0}
 foreach s {a b} {
@@ -425,11 +425,15 @@ foreach s {a b} {
     set ydd($s) $yd
     gate $lo t 0 1 [fx $lo 0]
     dummy $lo [expr {[dict get $r lo_d] == 0 ? 0 : 1}] [dict get $r lo_d]
-    # load source vssa: middle strip down to the guard ring (substrate)
+    # load source vssa: middle strip down to the guard ring, and on M3 below the cascodes to the vssa trunk
     set yl [ringb $lo]
     v1 [sx $lo 1] $yd v
     vw m2 [sx $lo 1] $yd $yl 0.36
     v1 [sx $lo 1] $yl h
+    v2 [sx $lo 1] $yl
+    vw m3 [sx $lo 1] $yl $yvs7 0.5
+    v2 [sx $lo 1] $yvs7
+    hw m2 $yvs7 [sx $lo 1] $X(vssa)
     # cascode gate cg: both outer strips to the trunk, and the trunk up to the cascode's gate row
     set yc [expr {$y7 + 0.5}]
     v1 [sx $rf [dict get $r rf_c]] $yc v
@@ -569,9 +573,9 @@ foreach s {a b} sg {-1 1} n {inp inn} {
     pin $n m3 $X($n) $yt
 }
 hw m2 $ycv [expr {-$xci + $ihx - 1.0}] [expr {$xci - $ihx + 1.0}]
-trunk $X(vssa) $ycv $ysv
+trunk $X(vssa) $yvs7 $ysv
 v2 $X(vssa) $ycv
-puts "AQ_VI_Y y1 $y1 y5 $y5 y6 $y6 y8 $y8 ycb $ycb bhy $bhy yci $yci ihy $ihy"
+v2 $X(vssa) $yvs7
 
 # INNER NET LABELS
 foreach s {a b} {
@@ -593,7 +597,6 @@ foreach s {a b} {
 
 # SAVE
 select top cell
-puts "AQ_VI_BBOX [box values]"
 save aq_vi
 gds write aq_vi.gds
 quit -noprompt
