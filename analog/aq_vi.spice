@@ -7,8 +7,8 @@ XCinb inn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * TOP SOURCES
 * 50 uA each at 5x the bias diode; long L for output resistance, wide for a small saturation voltage under node A
-XMtopa a vbp vdda vdda sky130_fd_pr__pfet_01v8 w=250 l=1 nf=10 ad=72.5 as=72.5 pd=520 ps=520
-XMtopb b vbp vdda vdda sky130_fd_pr__pfet_01v8 w=250 l=1 nf=10 ad=72.5 as=72.5 pd=520 ps=520
+XMtopa a vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1000 l=4 nf=40 ad=290 as=290 pd=2080 ps=2080
+XMtopb b vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1000 l=4 nf=40 ad=290 as=290 pd=2080 ps=2080
 
 * DEGENERATION
 * two 5 kOhm halves, the gm bench replica is drawn the same way
@@ -18,14 +18,14 @@ XRdegb rmid b vssa sky130_fd_pr__res_high_po w=2 l=29.6
 * CROSS-QUAD
 * M1 and M2 identical so their VSG curves cancel; L = 1 keeps |Vtp| near 0.2 V at ff_hot for the fold below and gives half as much again intrinsic gain as L = 0.75
 XM2a xa ga a a sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
-XM1a fa inp xa xa sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
+XM1a fa inp xa xa sky130_fd_pr__pfet_01v8_lvt w=225 l=1.5 nf=15 ad=65 as=65 pd=452 ps=452
 XM2b xb gb b b sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
-XM1b fb inn xb xb sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
+XM1b fb inn xb xb sky130_fd_pr__pfet_01v8_lvt w=225 l=1.5 nf=15 ad=65 as=65 pd=452 ps=452
 
 * BATTERIES
 * top plate on the floating gate; 6 pF against about 0.14 pF of unbootstrapped gate load keeps 1 - alpha near 2%
-XCbata ga xb sky130_fd_pr__cap_mim_m3_1 w=54 l=54
-XCbatb gb xa sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+XCbata ga xb sky130_fd_pr__cap_mim_m3_1 w=89 l=89
+XCbatb gb xa sky130_fd_pr__cap_mim_m3_1 w=89 l=89
 
 * PSEUDO-RESISTORS
 * each returns to its own bias node, which follows the gate's battery above about 64 kHz, so the pseudo-resistor sees only the residue of the 1 MHz swing and does not rectify it
@@ -55,8 +55,8 @@ XMshb gb qfg_short vb vssa sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17
 
 * FOLD SINKS
 * 90 uA at 9x the bias diode
-XMsinka fa vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=400 l=2 nf=20 ad=116 as=116 pd=822 ps=822
-XMsinkb fb vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=400 l=2 nf=20 ad=116 as=116 pd=822 ps=822
+XMsinka fa vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=390 l=2 nf=20 ad=113 as=113 pd=802 ps=802
+XMsinkb fb vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=390 l=2 nf=20 ad=113 as=113 pd=802 ps=802
 
 * FOLD CASCODES
 * regulated, so the fold node holds its level and the sink's output conductance takes no signal
@@ -65,12 +65,12 @@ XMcasb mb cgb fb vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.
 
 * BOOSTERS
 * PMOS pair, reference vcn on the diode side and the fold node on the output side; regular devices keep the pair's sources above the cascode gate at ff_hot
-XMbta sa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=21 ps=21
+XMbta sa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
 XMbra da vcn sa sa sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbfa cga fa sa sa sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbla da da vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMboa cga da vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbtb sb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=21 ps=21
+XMbtb sb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
 XMbrb db vcn sb sb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbfb cgb fb sb sb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMblb db db vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -79,13 +79,13 @@ XMbob cgb db vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * OUTPUT MIRRORS
 * regular main devices, whose VSG holds both saturation voltages at ff_hot; the regulated fold sits low enough to leave the fold cascode its drain room under them at ss_cold
 * side a carries 90 uA - I(M1a), which falls with inp, so it drives outn_i
-XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=2 nf=25 ad=29 as=29 pd=250 ps=250
 XMcina ma vcp pa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmouta qa ma vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+XMmouta qa ma vdda vdda sky130_fd_pr__pfet_01v8 w=104 l=2 nf=26 ad=30.2 as=30.2 pd=260 ps=260
 XMcouta outn_i vcp qa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMminb pb mb vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+XMminb pb mb vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=2 nf=25 ad=29 as=29 pd=250 ps=250
 XMcinb mb vcp pb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=161 ps=161
+XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8 w=104 l=2 nf=26 ad=30.2 as=30.2 pd=260 ps=260
 XMcoutb outp_i vcp qb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
 
 * WIRE LOADS

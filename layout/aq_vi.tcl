@@ -166,16 +166,26 @@ set G 1.6   ;# gap between instances
 set CH 4.0  ;# gap between rows that carries cross wires
 
 # R1 OUTPUT MIRRORS
-# each side one device of 16 fingers, 8 input (Mmin) and 8 output (Mmout) interdigitated
-# strips: even = vdda, odd = drains in the order in out out in in out out in
+# each side two devices, input (Mmin, 25 fingers) and output (Mmout, 26 fingers) interdigitated in both
+# strips: even = vdda, odd = drains, each drain strip two fingers except the end strip of the lower device
+# upper (26 fingers): out in in out out in in out out in in out out; lower (25): in out out in in out out in in out out in in
+set mmw 4; set mml 2
+set mm1 26; set mm2 25
+set mmout1 {1 7 9 15 17 23 25}; set mmin1 {3 5 11 13 19 21}
+set mmin2 {1 7 9 15 17 23 25}; set mmout2 {3 5 11 13 19 21}
 set y1 0.0
-set ybot [row [list [list MMa $P 10 2 16 l] [list MMb $P 10 2 16 l]] [expr {2 * $G}] $y1]
+set ybot [row [list [list MMa1 $P $mmw $mml $mm1 l] [list MMb1 $P $mmw $mml $mm1 l]] [expr {2 * $G}] $y1]
+set ybot [row [list [list MMa2 $P $mmw $mml $mm2 l] [list MMb2 $P $mmw $mml $mm2 l]] [expr {2 * $G}] [expr {$ybot - $G}]]
 # R2 MIRROR CASCODES
 set y2 [expr {$ybot - $G}]
 set ybot [row [list [list MCOa $PL 10 0.5 16 b] [list MCIa $PL 10 0.5 16 b] [list MCIb $PL 10 0.5 16 b] [list MCOb $PL 10 0.5 16 b]] $G $y2]
-# R3 TOP SOURCES: one device of 20 fingers, drains alternate abbaabbaab
+# R3 TOP SOURCES: four devices of 20 fingers, drains abbaabbaab and baabbaabba in turn
+set mtw 25; set mtl 4
 set y3 [expr {$ybot - $G}]
-set ybot [row [list [list MT $P 25 1 20 l]] $G $y3]
+set ybot $y3
+foreach i {MT1 MT2 MT3 MT4} {
+    set ybot [row [list [list $i $P $mtw $mtl 20 l]] $G [expr {$ybot - $G}]]
+}
 
 # trunk positions
 set X(vdda) 0.0; set X(vssa) 0.0
@@ -194,21 +204,24 @@ set X(vbp2a) -31.0; set X(vbp2b) 31.0
 set X(vdd2a) -36.0; set X(vdd2b) 36.0
 
 # R1 wiring
-foreach s {a b} sg {-1 1} {
-    set i MM$s
-    set ys [strap $i {0 2 4 6 8 10 12 14 16} 3.0 $X(vdda)]
-    # vdda also runs down the outer trunk to the boosters
-    set xo [expr {$s eq "a" ? [sx $i 0] : [sx $i 16]}]
-    hw m2 $ys $xo $X(vdd2$s)
-    v2 $X(vdd2$s) $ys
-    set yq [strap $i {3 5 11 13} 0.0 $X(q$s)]
-    set yp [strap $i {1 7 9 15} -3.0 $X(p$s)]
-    set xv [expr {$s eq "a" ? [fx $i 0] : [fx $i 15]}]
-    set ym($s) [gate $i t 0 15 $xv $X(m$s)]
-    welltie $i
-    set yr1_q($s) $yq; set yr1_p($s) $yp
+proc evens {n} { set l {}; for {set k 0} {$k <= $n} {incr k 2} { lappend l $k }; return $l }
+foreach s {a b} {
+    foreach r {1 2} {
+        set i MM$s$r
+        set n [set mm$r]
+        set ys [strap $i [evens $n] 1.2 $X(vdda)]
+        # vdda also runs down the outer trunk to the boosters
+        set xo [expr {$s eq "a" ? [sx $i 0] : [sx $i $n]}]
+        hw m2 $ys $xo $X(vdd2$s)
+        v2 $X(vdd2$s) $ys
+        set yq [strap $i [set mmout$r] 0.0 $X(q$s)]
+        set yp [strap $i [set mmin$r] -1.2 $X(p$s)]
+        set xv [expr {$s eq "a" ? [fx $i 0] : [fx $i [expr {$n - 1}]]}]
+        set ymm [gate $i t 0 [expr {$n - 1}] $xv $X(m$s)]
+        welltie $i
+        if {$r == 1} { set ym($s) $ymm; set yr1_vdda $ys; set yr1_q($s) $yq; set yr1_p($s) $yp }
+    }
 }
-set yr1_vdda $ys
 
 # R2 wiring: input cascode S pa (even) D ma (odd), output cascode S qa D out
 foreach s {a b} {
@@ -232,19 +245,20 @@ foreach i {MCOa MCIa MCIb MCOb} { foreach xv [list [sx $i 1] [sx $i 15]] { v1 $x
 hw m2 $yr2 [sx MCOa 1] [sx MCOb 15]
 v2 $X(vdda) $yr2
 
-# R3 wiring
-set ymts [strap MT {0 2 4 6 8 10 12 14 16 18 20} 6.0 $X(vdda)]
-set ymta [strap MT {1 7 9 15 17} 0.0 $X(a)]
-set ymtb [strap MT {3 5 11 13 19} -6.0 $X(b)]
-set yvbp [gate MT t 0 19 [fx MT 19]]
-pin vbp m2 [fx MT 19] $yvbp
-# vbp also runs down two trunks to the boosters' tail sources
-hw m2 $yvbp $X(vbp2a) $X(vbp2b)
-v2 $X(vbp2a) $yvbp
-v2 $X(vbp2b) $yvbp
-welltie MT
+# R3 wiring: each gate row joins the two vbp trunks that run down to the boosters' tail sources
+foreach i {MT1 MT2 MT3 MT4} pa {{1 7 9 15 17} {3 5 11 13 19} {1 7 9 15 17} {3 5 11 13 19}} pb {{3 5 11 13 19} {1 7 9 15 17} {3 5 11 13 19} {1 7 9 15 17}} {
+    set ymts [strap $i [evens 20] 6.0 $X(vdda)]
+    set ymta [strap $i $pa 0.0 $X(a)]
+    set ymtb [strap $i $pb -6.0 $X(b)]
+    set yg [gate $i t 0 19 [fx $i 10]]
+    hw m2 $yg $X(vbp2a) $X(vbp2b)
+    v2 $X(vbp2a) $yg
+    v2 $X(vbp2b) $yg
+    welltie $i
+    if {$i eq "MT1"} { set yvbp $yg; set ymta1 $ymta; set ymtb1 $ymtb; pin vdda m2 [sx $i 0] $ymts }
+}
+pin vbp m2 [fx MT1 10] $yvbp
 trunk $X(vdda) $yr1_vdda $ymts
-pin vdda m2 [sx MT 0] $ymts
 
 # R4 DEGENERATION
 # six strips w = 1: dummy, A, B, B, A, dummy; each half is two strips in parallel (w = 2 in all)
@@ -280,42 +294,59 @@ foreach yy [list [expr {$rtop + 1.0}] [expr {$rbot - 1.0}]] {
 set ybot [expr {$y4 - $rhy}]
 
 # R5 M2 QUAD: common centroid, TL and BR are M2a, TR and BL are M2b
-# per half: 7 fingers, 1 and 5 real between strips 1..6, fingers 0 and 6 dummies
-# strips 0 1 3 5 source, 2 4 6 7 drain; dummy 0 tied to source, dummy 6 to drain
+# per half n real fingers 1..n between strips 1..n+1, dummy fingers 0 and n+1 at the ends
+# odd strips and strip 0 source, even strips drain; each dummy tied to the net of its inner strip
+set m2w 15; set m2l 1; set m2n {5 5 5 5}
 set y5 [expr {$ybot - $CH}]
-set ymid5 [row [list [list Q2TL $PL 15 1 7 l] [list Q2TR $PL 15 1 7 l]] $G $y5]
-set ybot [row [list [list Q2BL $PL 15 1 7 l] [list Q2BR $PL 15 1 7 l]] $G [expr {$ymid5 - $G}]]
+proc quad {name w l ns ytop} {
+    global PL G
+    lassign $ns ntl ntr nbl nbr
+    set ymid [row [list [list ${name}TL $PL $w $l [expr {$ntl + 2}] l] [list ${name}TR $PL $w $l [expr {$ntr + 2}] l]] $G $ytop]
+    return [row [list [list ${name}BL $PL $w $l [expr {$nbl + 2}] l] [list ${name}BR $PL $w $l [expr {$nbr + 2}] l]] $G [expr {$ymid - $G}]]
+}
 proc halfdev {i soff doff xs xd} {
-    set ys [strap $i {0 1 3 5} $soff $xs]
-    set yd [strap $i {2 4 6 7} $doff $xd]
+    set n [expr {[dv $i nf] - 2}]
+    set S {0}; set D {}
+    for {set k 1} {$k <= $n + 1} {incr k} { if {$k % 2} { lappend S $k } else { lappend D $k } }
+    if {($n + 1) % 2} { lappend S [expr {$n + 2}] } else { lappend D [expr {$n + 2}] }
+    set ys [strap $i $S $soff $xs]
+    set yd [strap $i $D $doff $xd]
     dummy $i 0 0
-    dummy $i 6 7
+    dummy $i [expr {$n + 1}] [expr {$n + 2}]
     welltie $i
     return [list $ys $yd]
 }
+# real gates: top or bottom contact row, via at the finger nearest the trunk's side
+proc realgate {i side end xt} {
+    set n [expr {[dv $i nf] - 2}]
+    return [gate $i $side 1 $n [fx $i [expr {$end eq "l" ? 1 : $n}]] $xt]
+}
+set ybot [quad Q2 $m2w $m2l $m2n $y5]
+set ymid5 [expr {[dv Q2TL y] - [dv Q2TL hy]}]
 lassign [halfdev Q2TL 4.0 -2.0 $X(a) $X(xa)] q2_a1 q2_xa1
 lassign [halfdev Q2TR 4.0 -2.0 $X(b) $X(xb)] q2_b1 q2_xb1
 lassign [halfdev Q2BL 4.0 -2.0 $X(b) $X(xb)] q2_b2 q2_xb2
 lassign [halfdev Q2BR 2.0 -4.0 $X(a) $X(xa)] q2_a2 q2_xa2
-set yga1 [gate Q2TL t 1 5 [fx Q2TL 1] $X(ga)]
-set ygb1 [gate Q2TR t 1 5 [fx Q2TR 5] $X(gb)]
-set ygb2 [gate Q2BL t 1 5 [fx Q2BL 1] $X(gb)]
-set yga2 [gate Q2BR b 1 5 [fx Q2BR 5] $X(ga)]
-trunk $X(a) $ymta $q2_a2
-trunk $X(b) $ymtb $q2_b2
+set yga1 [realgate Q2TL t l $X(ga)]
+set ygb1 [realgate Q2TR t r $X(gb)]
+set ygb2 [realgate Q2BL t l $X(gb)]
+set yga2 [realgate Q2BR b r $X(ga)]
+trunk $X(a) $ymta1 $q2_a2
+trunk $X(b) $ymtb1 $q2_b2
 
-# R6 M1 QUAD: same arrangement, S xa/xb, D fa/fb, G inp/inn
+# R6 M1 QUAD: same arrangement, S xa/xb, D fa/fb, G inp/inn; 15 fingers a side as 8 above and 7 below
+set m1w 15; set m1l 1.5; set m1n {8 8 7 7}
 set y6 [expr {$ybot - $CH}]
-set ymid6 [row [list [list Q1TL $PL 15 1 7 l] [list Q1TR $PL 15 1 7 l]] $G $y6]
-set ybot [row [list [list Q1BL $PL 15 1 7 l] [list Q1BR $PL 15 1 7 l]] $G [expr {$ymid6 - $G}]]
+set ybot [quad Q1 $m1w $m1l $m1n $y6]
+set ymid6 [expr {[dv Q1TL y] - [dv Q1TL hy]}]
 lassign [halfdev Q1TL 4.0 -2.0 $X(xa) $X(fa)] q1_xa1 q1_fa1
 lassign [halfdev Q1TR 4.0 -2.0 $X(xb) $X(fb)] q1_xb1 q1_fb1
 lassign [halfdev Q1BL 4.0 -2.0 $X(xb) $X(fb)] q1_xb2 q1_fb2
 lassign [halfdev Q1BR 2.0 -4.0 $X(xa) $X(fa)] q1_xa2 q1_fa2
-set yinp1 [gate Q1TL t 1 5 [fx Q1TL 1] $X(inp)]
-set yinn1 [gate Q1TR t 1 5 [fx Q1TR 5] $X(inn)]
-set yinn2 [gate Q1BL t 1 5 [fx Q1BL 1] $X(inn)]
-set yinp2 [gate Q1BR b 1 5 [fx Q1BR 5] $X(inp)]
+set yinp1 [realgate Q1TL t l $X(inp)]
+set yinn1 [realgate Q1TR t r $X(inn)]
+set yinn2 [realgate Q1BL t l $X(inn)]
+set yinp2 [realgate Q1BR b r $X(inp)]
 trunk $X(xa) $q2_xa1 $q1_xa2
 trunk $X(xb) $q2_xb1 $q1_xb2
 
@@ -376,22 +407,24 @@ pin qfg_short m2 0 $yg2
 
 # R7 FOLD CASCODES AND BOOSTERS
 # cascodes centred on the fa and fb trunks; per side from the outside in: tail Mbt, load pair Mbl/Mbo, input pair Mbr/Mbf
+# tail: w and l of one finger, and the finger count
+set btw 25; set btl 4; set btn 4
+set NR sky130_fd_pr__nfet_01v8
 set c [makedev $NL [mosparams 10 0.5 6 n {}]]
-lassign $cellsize($c) chx chy
+set crf [makedev $P [mosparams 4 1 2 b {}]]
+set clo [makedev $NR [mosparams 2 2 2 b {}]]
+set cbt [makedev $P [mosparams $btw $btl $btn l {}]]
+set chy [expr {max([lindex $cellsize($c) 1], [lindex $cellsize($cbt) 1])}]
 set y7 [expr {$ybot - $G - $chy}]
 mos MCASa $NL 10 0.5 6 -7.0 $y7 n
 mos MCASb $NL 10 0.5 6 7.0 $y7 n
-set NR sky130_fd_pr__nfet_01v8
-set crf [makedev $P [mosparams 4 1 2 b {}]]
-set clo [makedev $NR [mosparams 2 2 2 b {}]]
-set cbt [makedev $P [mosparams 10 1 1 l {}]]
 set xrf [expr {[lindex $cellsize($crf) 0] + 15.5}]
 set xlo [expr {$xrf + [lindex $cellsize($crf) 0] + $G + [lindex $cellsize($clo) 0]}]
 set xbt [expr {$xlo + [lindex $cellsize($clo) 0] + $G + [lindex $cellsize($cbt) 0]}]
 foreach s {a b} sg {-1 1} {
     mos Mbrf$s $P 4 1 2 [expr {$sg * $xrf}] $y7 b
     mos Mblo$s $NR 2 2 2 [expr {$sg * $xlo}] $y7 b
-    mos Mbt$s $P 10 1 1 [expr {$sg * $xbt}] $y7 l
+    mos Mbt$s $P $btw $btl $btn [expr {$sg * $xbt}] $y7 l
 }
 # strips facing each other carry da; side b is the mirror, so its strip roles swap ends
 #            Mbrf: da sa cg    fingers: vcn f       Mblo: cg vssa da
@@ -406,16 +439,19 @@ foreach s {a b} {
     set yf7($s) [strap MCAS$s {0 2 4 6} [expr {$yf - $y7}] $X(f$s)]
     set ym7($s) [strap MCAS$s {1 3 5} -4.0 $X(m$s)]
     # tail: vdda and the well on strip 0, the pair's source sa on strip 1, gate vbp
-    set yv [strap $bt {0} 3.0 $X(vdd2$s)]
-    set ybg [gate $bt t 0 0 [fx $bt 0] $X(vbp2$s)]
+    set yv [strap $bt [evens $btn] 3.0 $X(vdd2$s)]
+    set xg [expr {$s eq "a" ? [fx $bt 0] : [fx $bt [expr {$btn - 1}]]}]
+    set ybg [gate $bt t 0 [expr {$btn - 1}] $xg $X(vbp2$s)]
     # sa: the pair's source strip down to its guard ring (its well), and along the ring row to the tail
     set yr [ringb $rf]
     set xs [sx $rf 1]
     v1 $xs [expr {$y7 - 0.9}] v
     vw m2 $xs [expr {$y7 - 0.9}] $yr 0.36
     v1 $xs $yr h
-    v1 [sx $bt 1] $yr v
-    hw m2 $yr $xs [sx $bt 1]
+    set tails {}
+    for {set k 1} {$k <= $btn} {incr k 2} { v1 [sx $bt $k] $yr v; lappend tails [sx $bt $k] }
+    hw m2 $yr $xs [tcl::mathfunc::min {*}$tails]
+    hw m2 $yr $xs [tcl::mathfunc::max {*}$tails]
     set ysar($s) $yr
     # da between the facing strips, the load's gates tied to its da strip
     set yd [expr {$y7 - 0.5}]
@@ -459,8 +495,9 @@ set ybot [expr {$y7 - $chy}]
 # R8 FOLD SINKS: two devices of 20 fingers, even strips vssa
 # odd strips are drains, abbaabbaab in the upper device and baabbaabba in the lower, ten fingers a side in each
 set y8 [expr {$ybot - $CH}]
-set ymid8 [row [list [list SINK1 $NL 20 2 20 b]] $G $y8]
-set ybot [row [list [list SINK2 $NL 20 2 20 b]] $G [expr {$ymid8 - $G}]]
+set skw 19.5; set skl 2
+set ymid8 [row [list [list SINK1 $NL $skw $skl 20 b]] $G $y8]
+set ybot [row [list [list SINK2 $NL $skw $skl 20 b]] $G [expr {$ymid8 - $G}]]
 set da8 {1 7 9 15 17}
 set db8 {3 5 11 13 19}
 set ysv [strap SINK1 {0 2 4 6 8 10 12 14 16 18 20} 6.0 $X(vssa)]
@@ -487,12 +524,12 @@ trunk $X(fb) $q1_fb1 $ysb
 
 # CAPACITORS
 # batteries beside the quads, mirrored; input filters below them
-set cbw 54; set ciw 22
+set cbw 89; set ciw 22
 set cb [makedev sky130_fd_pr__cap_mim_m3_1 [list w $cbw l $cbw bconnect 0]]
 set ci [makedev sky130_fd_pr__cap_mim_m3_1 [list w $ciw l $ciw bconnect 0]]
 lassign $cellsize($cb) bhx bhy
 lassign $cellsize($ci) ihx ihy
-set core [expr {-[left MMa]}]
+set core [expr {-[left MMa1]}]
 set xcb [expr {$core + 3.0 + $bhx}]
 set xci [expr {$core + 3.0 + $ihx}]
 set ycb [expr {$y6 + 2.0}]
