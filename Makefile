@@ -4,7 +4,7 @@ SHELL := bash
 CONFIG := signoff/ashquad.toml
 PYTHON ?= python3
 
-.PHONY: all cosim data test unit rtl-test signoff sim headroom offset-spread crossings clean
+.PHONY: all cosim data layout test unit rtl-test signoff sim headroom offset-spread crossings clean
 
 all: cosim data
 
@@ -19,6 +19,12 @@ data:
 	$(PYTHON) analog/aq_trim_gen.py
 	git diff --exit-code -- benches/data benches/headroom.sp analog/aq_trim.spice
 
+# Magic writes build/layout/aq_vi.gds from the kit's device generators.
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aq_vi.tcl > build/layout/magic.log 2>&1
+	test -s build/layout/aq_vi.gds
+
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -31,7 +37,7 @@ signoff: cosim
 	@echo "Pending rows:"
 	@cat signoff/pending
 
-test: all unit rtl-test signoff
+test: all unit rtl-test layout signoff
 
 # WHOLE CIRCUIT AT TYPICAL
 sim: cosim
