@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Each QFG gate's DC equilibrium under the full-scale sine, and the offset that the two equilibria leave."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from measure import equilibrium, spectrum  # noqa: E402
+
+FREQUENCY = 1e6
+BEFORE, AFTER = 2e-6, 4e-6  # one whole period before and after the test charge
+NODES = {"$NODE_A": "pba", "$NODE_B": "pbb"}  # each pseudo-resistor's bias node inside aq_vi
+TEST_SHIFT = 0.5e-3  # least gate movement that the test charge must make
+
+
+def expand(text):
+    """The deck with the bench includes written in, since ngspice does not read $ROOT inside an included file."""
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith(".include $ROOT/benches/include/"):
+            lines.append(expand((ROOT / line.split("$ROOT/", 1)[1]).read_text()))
+        else:
+            lines.append(line)
+    return "\n".join(lines).replace("$ROOT", str(ROOT))
+
+
+def run(folder):
+    deck = expand((ROOT / "benches" / "qfg_drift.sp").read_text())
+    for key, value in {"$HEADER": os.environ["SIGNOFF_HEADER"], "$NETLIST": os.environ["SIGNOFF_NETLIST"], **NODES}.items():
+        deck = deck.replace(key, value)
+    (folder / "qfg_drift_run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "qfg_drift_run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "qfg_drift_run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in done.stdout.lower():
+        sys.stderr.write(done.stdout[-3000:] + done.stderr[-2000:])
+        raise SystemExit("the qfg_drift run failed")
+
+
+def window(time, signal, start):
+    return spectrum.whole_periods(time, signal, FREQUENCY, start, 1)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    run(folder)
+    time, (gate_a, node_a, gate_b, node_b, vb, positive, negative) = spectrum.read_columns(folder / "drift_wave.txt", 7)
+    offset, (sweep_gate_a, sweep_node_a, forced_a, sweep_gate_b, sweep_node_b, forced_b) = spectrum.read_columns(folder / "drift_gate.txt", 6)
+    other_offset, (other_a, other_b) = spectrum.read_columns(folder / "drift_other.txt", 2)
+    if not np.array_equal(offset, other_offset):
+        raise spectrum.MeasureError("the two sweeps ran on different points")
+
+    # EQUILIBRIUM OF EACH GATE
+    shifts, swings = [], []
+    for gate, node, sweep_gate, sweep_node, forced, other in (
+            (gate_a, node_a, sweep_gate_a, sweep_node_a, forced_a, other_a),
+            (gate_b, node_b, sweep_gate_b, sweep_node_b, forced_b, other_b)):
+        # Rb Cb is about 2.5 us, so the bias node still relaxes after the sine starts; it settles at VB.
+        across = window(time, gate, BEFORE) - equilibrium.settled(window(time, node, BEFORE), np.mean(window(time, vb, BEFORE)))
+        gate_offset = window(time, gate - vb, BEFORE)
+        curve = equilibrium.pseudo_resistor_curve(sweep_node, sweep_gate, forced, other)
+        shifts.append(equilibrium.equilibrium(across, gate_offset, curve, (offset, other)))
+        swings.append(0.5 * (np.max(across) - np.min(across)))
+
+    # OFFSET PER MV BETWEEN THE GATES
+    moved = [np.mean(window(time, gate, AFTER)) - np.mean(window(time, gate, BEFORE)) for gate in (gate_a, gate_b)]
+    if moved[0] < TEST_SHIFT or moved[1] > -TEST_SHIFT:
+        raise spectrum.MeasureError(f"the test charge moved the gates by {moved[0] * 1e3:.3f} and {moved[1] * 1e3:.3f} mV")
+    difference = positive - negative
+    change = np.mean(window(time, difference, AFTER)) - np.mean(window(time, difference, BEFORE))
+    sensitivity = change / (moved[0] - moved[1])
+    drift_offset = sensitivity * (shifts[0] - shifts[1])
+
+    print(f"gate_shift_a_mv = {shifts[0] * 1e3:.4g}")
+    print(f"gate_shift_b_mv = {shifts[1] * 1e3:.4g}")
+    print(f"gate_common_mv = {0.5 * (shifts[0] + shifts[1]) * 1e3:.4g}")
+    print(f"gate_pair_mv = {abs(shifts[0] - shifts[1]) * 1e3:.4g}")
+    print(f"pseudo_resistor_swing_mv = {max(swings) * 1e3:.4g}")
+    print(f"sensitivity_na_per_mv = {sensitivity * 1e6:.4g}")
+    print(f"drift_offset_signed_ua = {drift_offset * 1e6:.4g}")
+    print(f"drift_offset_ua = {abs(drift_offset) * 1e6:.4g}")
+
+
+if __name__ == "__main__":
+    main()
