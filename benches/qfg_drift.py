@@ -44,14 +44,16 @@ def window(time, signal, start):
     return spectrum.whole_periods(time, signal, FREQUENCY, start, 1)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    run(folder)
+def measure(folder):
     time, (gate_a, node_a, gate_b, node_b, vb, positive, negative) = spectrum.read_columns(folder / "drift_wave.txt", 7)
     offset, (sweep_gate_a, sweep_node_a, forced_a, sweep_gate_b, sweep_node_b, forced_b) = spectrum.read_columns(folder / "drift_gate.txt", 6)
     other_offset, (other_a, other_b) = spectrum.read_columns(folder / "drift_other.txt", 2)
-    if not np.array_equal(offset, other_offset):
-        raise spectrum.MeasureError("the two sweeps ran on different points")
+    twice = [spectrum.read_columns(folder / f"drift_{name}_twice.txt", 2) for name in ("gate", "other")]
+    if not all(np.array_equal(offset, sweep) for sweep in (other_offset, twice[0][0], twice[1][0])):
+        raise spectrum.MeasureError("the sweeps ran on different points")
+    # zero gmin
+    forced_a, forced_b = (equilibrium.without_gmin(once, again) for once, again in zip((forced_a, forced_b), twice[0][1]))
+    other_a, other_b = (equilibrium.without_gmin(once, again) for once, again in zip((other_a, other_b), twice[1][1]))
 
     # EQUILIBRIUM OF EACH GATE
     shifts, swings = [], []
@@ -80,8 +82,15 @@ def main():
     print(f"gate_pair_mv = {abs(shifts[0] - shifts[1]) * 1e3:.4g}")
     print(f"pseudo_resistor_swing_mv = {max(swings) * 1e3:.4g}")
     print(f"sensitivity_na_per_mv = {sensitivity * 1e6:.4g}")
-    print(f"drift_offset_signed_ua = {drift_offset * 1e6:.4g}")
-    print(f"drift_offset_ua = {abs(drift_offset) * 1e6:.4g}")
+    # The offset that the drift adds to the calibrated one is the measured sensitivity times the gates' difference.
+    print(f"offset_equilibrium_signed_ua = {drift_offset * 1e6:.4g}")
+    print(f"offset_equilibrium_ua = {abs(drift_offset) * 1e6:.4g}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    run(folder)
+    measure(folder)
 
 
 if __name__ == "__main__":

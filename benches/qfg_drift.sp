@@ -43,9 +43,11 @@ Rnode_b node_force_b xanalog.xvi.$NODE_B 1e30
 set num_threads=1
 
 * DC CURVES
-* gmin must sit below the pseudo-resistor's own conductance, which is under 1e-13 S at 27 C and below.
+* The pseudo-resistor's conductance is near 1e-13 S at -40 C, where the operating point fails to converge with
+* gmin at 1e-15 S. Each curve is swept at gmin and at twice gmin, and the measurement takes the currents to zero
+* gmin. They are linear in gmin, since every junction at the forced gate lies between held nodes.
 * The sweeps run before the transient, since a DC sweep after it starts from the logic's last state and fails.
-option gmin=1e-18 abstol=1e-18
+option gmin=1e-13 abstol=1e-18
 alter rgate_a = 1e6
 alter rgate_b = 1e6
 dc vforce -0.3 0.3 2m
@@ -54,6 +56,13 @@ alter rnode_a = 1e6
 alter rnode_b = 1e6
 dc vforce -0.3 0.3 2m
 wrdata drift_other.txt i(vgate_a) i(vgate_b)
+option gmin=2e-13
+dc vforce -0.3 0.3 2m
+wrdata drift_other_twice.txt i(vgate_a) i(vgate_b)
+alter rnode_a = 1e30
+alter rnode_b = 1e30
+dc vforce -0.3 0.3 2m
+wrdata drift_gate_twice.txt i(vgate_a) i(vgate_b)
 
 * SINE
 option gmin=1e-12 abstol=1e-12

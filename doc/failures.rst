@@ -52,3 +52,4 @@ Benches
 
 - **A nested min() of 29 measures made ngspice crawl** in the headroom bench (over 10 minutes for a 2 µs run). Fix: the least margin is kept by comparisons.
 - **Param measures failed on their second evaluation.** With .meas cards and a run command in .control, ngspice evaluated the param measures twice and the second pass failed ("insertnumber: fails"). Fix: the whole-circuit bench measures in .control.
+- **The drift bench's DC sweeps did not converge at ss_cold.** With gmin at 1e-18 S, 1e-16 S or 1e-15 S every point of the sweep failed Newton, both gmin steppings and source stepping, and fell back to a transient operating point of minutes, so one run did not end within 10 minutes. The comparator's floating latch inputs were reported as a singular node, but holding them did not help. Fix: each sweep runs at gmin 1e-13 S and 2e-13 S, where it converges at every corner, and the measurement takes the currents to zero gmin. At -40 °C the pseudo-resistor's own conductance is near 7e-14 S, so gmin alone would have set the equilibrium.

@@ -77,3 +77,15 @@ def test_a_relaxing_node_is_put_back_on_its_level():
     assert np.mean(result) == pytest.approx(0.7, abs=1e-4)
     with pytest.raises(MeasureError):
         equilibrium.settled(relaxing[:10], 0.7)
+
+
+def test_gmin_is_taken_out_of_a_swept_current():
+    # A 1 pS device beside a gmin of 0.1 pS to a 0.7 V level, swept at gmin and twice gmin.
+    device = 1e-12 * SWEEP
+    once, twice = device + 1e-13 * (SWEEP + 0.7), device + 2e-13 * (SWEEP + 0.7)
+    assert np.allclose(equilibrium.without_gmin(once, twice), device, rtol=0, atol=1e-24)
+
+
+def test_gmin_sweeps_of_different_lengths_fail():
+    with pytest.raises(MeasureError):
+        equilibrium.without_gmin(SWEEP, SWEEP[:-1])
