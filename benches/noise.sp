@@ -91,15 +91,21 @@ print preamp_gain
 alterparam probe=0
 reset
 
-* Preamplifier output noise, legs and comparator together, referred to the legs
-noise v(xcomp.dn, xcomp.dp) vrefh_true dec 20 100k 10g
-setplot noise4
-let referred = onoise_total/$gain
+* Preamplifier output noise, legs and comparator together, referred to the legs.
+* A decision compares the preamplifier output at the latch clock with the one stored
+* when autozero ended 17 cycles (531 ns) before, so the spectrum is weighted by that
+* difference, |1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T). It removes what is slow
+* against T and doubles the power of what is fast, so the band starts at 1 kHz.
+noise v(xcomp.dn, xcomp.dp) vrefh_true dec 20 1k 10g
+setplot noise3
+let interval = 17*31.25e-9
+let weight = 4*sin(pi*frequency*interval)^2
+let weighted = integ(onoise_spectrum^2*weight)
+let referred = sqrt(weighted[length(weighted) - 1])/$gain
 let sampled = sqrt(2*kb*tk/ccoup)/$gain
 
-* A decision compares the crossed sample with the stored straight one, so the two
-* uncorrelated samples add, with kT/C of the two storage capacitors.
-let decision_v = sqrt(2*referred^2 + sampled^2)
+* kT/C of the two storage capacitors adds to it.
+let decision_v = sqrt(referred^2 + sampled^2)
 let leg_noise_uv = $leg_rms*1e6
 let decision_noise_uv = decision_v*1e6
 let calibration_noise_na = 3*decision_v/$legs*1e9

@@ -5,7 +5,7 @@ Ashquad whole circuit with its calibration logic: power-up, calibration and a fu
 * two whole periods of the sine from 21 us, well after ready
 .tran 1n 23u
 .save v(enable) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vmeasp) i(vmeasn) i(vvdda)
-.save v(comp_clk) v(cal_load) v(xanalog.xvi.ga) v(xanalog.xvi.gb) v(xanalog.vb) v(xanalog.legp) v(xanalog.legn)
+.save v(comp_clk) v(qfg_short) v(cal_load) v(xanalog.xvi.ga) v(xanalog.xvi.gb) v(xanalog.vb) v(xanalog.legp) v(xanalog.legn)
 .save v(comp_az) v(cal_swap) v(comp_out) v(xanalog.xvi.a) v(xanalog.xvi.b) v(xanalog.outp_i) v(xanalog.outn_i)
 .save v(xanalog.xcomp.xp) v(xanalog.xcomp.xn) v(xanalog.xcomp.dp) v(xanalog.xcomp.dn)
 .control
@@ -33,11 +33,15 @@ end
 print trim_code
 
 * QFG GATES AT THE FIRST DECISION
+* Each gate is compared with the level of VB just before the short opens, which the
+* batteries store, so a VB still on its way is counted too.
 meas tran t_decide when v(comp_clk)=0.8 rise=1
+meas tran t_open when v(qfg_short)=0.8 fall=1
+let t_stored = t_open - 20n
 meas tran gate_a find v(xanalog.xvi.ga) at=$&t_decide
 meas tran gate_b find v(xanalog.xvi.gb) at=$&t_decide
-meas tran bias_b find v(xanalog.vb) at=$&t_decide
-let qfg_gate_vb_mv = max(abs(gate_a - bias_b), abs(gate_b - bias_b))*1e3
+meas tran bias_stored find v(xanalog.vb) at=$&t_stored
+let qfg_gate_vb_mv = max(abs(gate_a - bias_stored), abs(gate_b - bias_stored))*1e3
 let qfg_gate_pair_mv = abs(gate_a - gate_b)*1e3
 print qfg_gate_vb_mv qfg_gate_pair_mv
 
@@ -48,6 +52,9 @@ meas tran t_swap when v(cal_swap)=0.8 rise=1
 let t_search = t_swap - 0.8u
 meas tran legp_high max v(xanalog.legp) from=$&t_search to=$&t_unload
 meas tran legn_high max v(xanalog.legn) from=$&t_search to=$&t_unload
-let leg_v = max(legp_high, legn_high)
-print leg_v
+meas tran legp_low min v(xanalog.legp) from=$&t_search to=$&t_unload
+meas tran legn_low min v(xanalog.legn) from=$&t_search to=$&t_unload
+let leg_v_high = max(legp_high, legn_high)
+let leg_v_low = min(legp_low, legn_low)
+print leg_v_high leg_v_low
 .endc

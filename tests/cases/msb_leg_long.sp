@@ -1,4 +1,4 @@
-Ashquad case: one MSB leg of the true ladder 1% long, offset after calibration against the trim law
+Ashquad case: one MSB leg of the true ladder 1% long, change of the offset after calibration
 .include ../../benches/include/whole_circuit.inc
 
 * ANALYSIS
@@ -7,33 +7,51 @@ Ashquad case: one MSB leg of the true ladder 1% long, offset after calibration a
 .control
 set num_threads=1
 
-* LONGER MSB LEG
-* Both units of the 2R leg of bit 7 are stretched by 1%, their heads kept. alter takes
-* a length in the kit's unit of 1 um (its .option scale), and ngspice reads it back in metres.
+* TWO RUNS
+* The same circuit runs with equal ladders, then with both units of the 2R leg of bit 7
+* of the true ladder stretched by 1%, their heads kept. alter takes a length in the
+* kit's unit of 1 um (its .option scale), and ngspice reads it back in metres. Each
+* run makes its own plot, so the results are kept in shell variables.
 let body_a = @r.xanalog.xladder_true.xra7.rbody[l]
 let body_b = @r.xanalog.xladder_true.xrb7.rbody[l]
-alter @r.xanalog.xladder_true.xra7.rbody[l] = body_a*1.01e6
-alter @r.xanalog.xladder_true.xrb7.rbody[l] = body_b*1.01e6
-run
+set length_a = "$&body_a"
+set length_b = "$&body_b"
+foreach stretch 1 1.01
+  alter @r.xanalog.xladder_true.xra7.rbody[l] = $length_a*$stretch*1e6
+  alter @r.xanalog.xladder_true.xrb7.rbody[l] = $length_b*$stretch*1e6
+  run
+  let length_ratio = @r.xanalog.xladder_true.xra7.rbody[l]/$length_a
+  let resistance_now = @r.xanalog.xladder_true.xra7.rbody[resistance]
+  print length_ratio resistance_now
 
-* CODE AND OFFSET
-let trim_code = 0
-let weight = 32
-foreach bit trim5 trim4 trim3 trim2 trim1 trim0
-  meas tran level find v($bit) at=20.5u > /dev/null
-  if level > 0.8
-    let trim_code = trim_code + weight
+  * Code and offset
+  let trim_code = 0
+  let weight = 32
+  foreach bit trim5 trim4 trim3 trim2 trim1 trim0
+    meas tran level find v($bit) at=20.5u > /dev/null
+    if level > 0.8
+      let trim_code = trim_code + weight
+    end
+    let weight = weight / 2
   end
-  let weight = weight / 2
+  let difference = i(vmeasp) - i(vmeasn)
+  meas tran offset_mean avg difference from=21u to=23u
+  if $stretch < 1.005
+    set offset_equal = "$&offset_mean"
+    set code_equal = "$&trim_code"
+  else
+    set offset_long = "$&offset_mean"
+    set code_long = "$&trim_code"
+  end
 end
-let difference = i(vmeasp) - i(vmeasn)
-meas tran offset_mean avg difference from=21u to=23u
-let msb_case_offset_na = offset_mean*1e9
 
 * CHANGE
 * The calibration runs with both ladders at 128 and cannot see the step that the
-* batteries store at release, so the offset moves from the trim law's value at the
-* code reached, (2k - 63) x 47.6 nA, by the stored step.
-let msb_case_change_na = msb_case_offset_na - (2*trim_code - 63)*47.6
-print trim_code msb_case_offset_na msb_case_change_na
+* batteries store at release. A longer MSB leg lowers the true ladder's output at 128
+* by a quarter of 1% of the 0.25 V span, 0.62 mV.
+let msb_case_code_equal = $code_equal
+let msb_case_code_long = $code_long
+let msb_case_offset_na = $offset_long*1e9
+let msb_case_change_na = abs($offset_long - $offset_equal)*1e9
+print msb_case_code_equal msb_case_code_long msb_case_offset_na msb_case_change_na
 .endc

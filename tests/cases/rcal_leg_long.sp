@@ -1,4 +1,4 @@
-Ashquad case: one calibration leg 1% long, offset after calibration against the trim law
+Ashquad case: one calibration leg 1% long, change of the offset after calibration
 .include ../../benches/include/whole_circuit.inc
 
 * ANALYSIS
@@ -7,31 +7,47 @@ Ashquad case: one calibration leg 1% long, offset after calibration against the 
 .control
 set num_threads=1
 
-* LONGER LEG
-* The body of legp is stretched by 1%, its head kept. alter takes a length in the
-* kit's unit of 1 um (its .option scale), and ngspice reads it back in metres.
+* TWO RUNS
+* The same circuit runs with equal legs, then with the body of legp stretched by 1%
+* and its head kept. alter takes a length in the kit's unit of 1 um (its .option
+* scale), and ngspice reads it back in metres. Each run makes its own plot, so the
+* results are kept in shell variables.
 let body = @r.xanalog.xcalload.xrcal_p.rbody[l]
-alter @r.xanalog.xcalload.xrcal_p.rbody[l] = body*1.01e6
-run
+set body_length = "$&body"
+foreach stretch 1 1.01
+  alter @r.xanalog.xcalload.xrcal_p.rbody[l] = $body_length*$stretch*1e6
+  run
+  let length_ratio = @r.xanalog.xcalload.xrcal_p.rbody[l]/$body_length
+  let resistance_now = @r.xanalog.xcalload.xrcal_p.rbody[resistance]
+  print length_ratio resistance_now
 
-* CODE AND OFFSET
-let trim_code = 0
-let weight = 32
-foreach bit trim5 trim4 trim3 trim2 trim1 trim0
-  meas tran level find v($bit) at=20.5u > /dev/null
-  if level > 0.8
-    let trim_code = trim_code + weight
+  * Code and offset
+  let trim_code = 0
+  let weight = 32
+  foreach bit trim5 trim4 trim3 trim2 trim1 trim0
+    meas tran level find v($bit) at=20.5u > /dev/null
+    if level > 0.8
+      let trim_code = trim_code + weight
+    end
+    let weight = weight / 2
   end
-  let weight = weight / 2
+  let difference = i(vmeasp) - i(vmeasn)
+  meas tran offset_mean avg difference from=21u to=23u
+  if $stretch < 1.005
+    set offset_equal = "$&offset_mean"
+    set code_equal = "$&trim_code"
+  else
+    set offset_long = "$&offset_mean"
+    set code_long = "$&trim_code"
+  end
 end
-let difference = i(vmeasp) - i(vmeasn)
-meas tran offset_mean avg difference from=21u to=23u
-let leg_case_offset_na = offset_mean*1e9
 
 * CHANGE
-* A circuit without mismatch ends at code 32 or 31, with 47.6 nA either way, since
-* its first decision is a tie. A leg mismatch that the chopping leaves would move the
-* code away from them; 1% of 41.5 uA unchopped would read as 415 nA.
-let leg_case_change_na = abs(leg_case_offset_na) - 47.6
-print trim_code leg_case_offset_na leg_case_change_na
+* The chopped load removes the leg mismatch, so the search should end where it did
+* with equal legs. Unchopped, 1% of 41.5 uA would read as 415 nA.
+let leg_case_code_equal = $code_equal
+let leg_case_code_long = $code_long
+let leg_case_offset_na = $offset_long*1e9
+let leg_case_change_na = abs($offset_long - $offset_equal)*1e9
+print leg_case_code_equal leg_case_code_long leg_case_offset_na leg_case_change_na
 .endc
