@@ -120,11 +120,10 @@ print comp_noise_uv comp_noise_stored_uv comp_noise_float_uv
 alterparam azhi = 1
 
 * DECISIONS AT THREE INPUT COMMON MODES
-* The leg level times 0.9, 1.0 and 1.3 covers output currents of 37 to 54 uA.
-let level_low = 0.9*$vleg
-let level_high = 1.3*$vleg
-set level1 = "$&level_low"
-set level3 = "$&level_high"
+* The leg level of this corner, and the two ends of the range that the legs must keep
+* at every corner, 0.55 V and 1.27 V (the lowest vdda less the output stage's 0.35 V).
+set level1 = 0.55
+set level3 = 1.27
 
 * Every decision after the first must toggle the output. The delay is taken on the
 * third and fourth decisions.

@@ -43,11 +43,14 @@ foreach stretch 1 1.01
 end
 
 * CHANGE
-* The chopped load removes the leg mismatch, so the search should end where it did
-* with equal legs. Unchopped, 1% of 41.5 uA would read as 415 nA.
+* The chopped load removes the leg mismatch, so the search should end within half a
+* step of where it did with equal legs. A circuit without mismatch makes the last
+* decision a near tie, so the code may move by one and the offset change its sign
+* at the same size. The figure is therefore the change of the offset's magnitude.
+* Unchopped, 1% of 41.5 uA would move the code by about four steps.
 let leg_case_code_equal = $code_equal
 let leg_case_code_long = $code_long
 let leg_case_offset_na = $offset_long*1e9
-let leg_case_change_na = abs($offset_long - $offset_equal)*1e9
+let leg_case_change_na = abs(abs($offset_long) - abs($offset_equal))*1e9
 print leg_case_code_equal leg_case_code_long leg_case_offset_na leg_case_change_na
 .endc
