@@ -4,6 +4,7 @@ Ashquad case: one calibration leg 1% long, change of the offset after calibratio
 * ANALYSIS
 .tran 1n 23u
 .save v(enable) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vmeasp) i(vmeasn)
+.save v(comp_az) v(comp_clk) v(xanalog.legp) v(xanalog.legn)
 .control
 set num_threads=1
 
@@ -33,24 +34,40 @@ foreach stretch 1 1.01
   end
   let difference = i(vmeasp) - i(vmeasn)
   meas tran offset_mean avg difference from=21u to=23u
+
+  * Chopped leg difference at the first decision
+  * What the comparator compares, the crossed legs just before the latch clock against
+  * the straight legs when autozero ended.
+  let legs = v(xanalog.legp) - v(xanalog.legn)
+  meas tran t_stored when v(comp_az)=0.8 fall=1
+  meas tran t_latch when v(comp_clk)=0.8 rise=1
+  let t_crossed = t_latch - 5n
+  meas tran legs_stored find legs at=$&t_stored
+  meas tran legs_crossed find legs at=$&t_crossed
+  let chopped = legs_crossed - legs_stored
   if $stretch < 1.005
     set offset_equal = "$&offset_mean"
     set code_equal = "$&trim_code"
+    set chopped_equal = "$&chopped"
   else
     set offset_long = "$&offset_mean"
     set code_long = "$&trim_code"
+    set chopped_long = "$&chopped"
   end
 end
+let r_legs = @r.xanalog.xcalload.xrcal_p.rhead[resistance] + @r.xanalog.xcalload.xrcal_p.rbody[resistance] + @r.xanalog.xcalload.xrcal_n.rhead[resistance] + @r.xanalog.xcalload.xrcal_n.rbody[resistance]
 
 * CHANGE
-* The chopped load removes the leg mismatch, so the search should end within half a
-* step of where it did with equal legs. A circuit without mismatch makes the last
-* decision a near tie, so the code may move by one and the offset change its sign
-* at the same size. The figure is therefore the change of the offset's magnitude.
-* Unchopped, 1% of 41.5 uA would move the code by about four steps.
+* The chopped load removes the leg mismatch, so the chopped difference that the first
+* decision reads should not move. Its change over Rp + Rn is the change of the offset
+* that the search trims to. The offset after calibration is printed too, but a circuit
+* without mismatch makes the first decision a tie, so its code may move by one and the
+* offset jump by a step whatever the legs do. Unchopped, 1% of 41.5 uA would read as
+* 415 nA.
 let leg_case_code_equal = $code_equal
 let leg_case_code_long = $code_long
 let leg_case_offset_na = $offset_long*1e9
-let leg_case_change_na = abs(abs($offset_long) - abs($offset_equal))*1e9
-print leg_case_code_equal leg_case_code_long leg_case_offset_na leg_case_change_na
+let leg_case_end_change_na = abs(abs($offset_long) - abs($offset_equal))*1e9
+let leg_case_change_na = abs($chopped_long - $chopped_equal)/r_legs*1e9
+print leg_case_code_equal leg_case_code_long leg_case_offset_na leg_case_end_change_na leg_case_change_na
 .endc
