@@ -1,37 +1,73 @@
-Ashquad case: one calibration leg 1% long, offset after calibration against the trim law
+Ashquad case: one calibration leg 1% long, change of the offset after calibration
 .include ../../benches/include/whole_circuit.inc
 
 * ANALYSIS
 .tran 1n 23u
 .save v(enable) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vmeasp) i(vmeasn)
+.save v(comp_az) v(comp_clk) v(xanalog.legp) v(xanalog.legn)
 .control
 set num_threads=1
 
-* LONGER LEG
-* The body of legp is stretched by 1%, its head kept. alter takes a length in the
-* kit's unit of 1 um (its .option scale), and ngspice reads it back in metres.
+* TWO RUNS
+* The same circuit runs with equal legs, then with the body of legp stretched by 1%
+* and its head kept. alter takes a length in the kit's unit of 1 um (its .option
+* scale), and ngspice reads it back in metres. Each run makes its own plot, so the
+* results are kept in shell variables.
 let body = @r.xanalog.xcalload.xrcal_p.rbody[l]
-alter @r.xanalog.xcalload.xrcal_p.rbody[l] = body*1.01e6
-run
+set body_length = "$&body"
+foreach stretch 1 1.01
+  alter @r.xanalog.xcalload.xrcal_p.rbody[l] = $body_length*$stretch*1e6
+  run
+  let length_ratio = @r.xanalog.xcalload.xrcal_p.rbody[l]/$body_length
+  let resistance_now = @r.xanalog.xcalload.xrcal_p.rbody[resistance]
+  print length_ratio resistance_now
 
-* CODE AND OFFSET
-let trim_code = 0
-let weight = 32
-foreach bit trim5 trim4 trim3 trim2 trim1 trim0
-  meas tran level find v($bit) at=20.5u > /dev/null
-  if level > 0.8
-    let trim_code = trim_code + weight
+  * Code and offset
+  let trim_code = 0
+  let weight = 32
+  foreach bit trim5 trim4 trim3 trim2 trim1 trim0
+    meas tran level find v($bit) at=20.5u > /dev/null
+    if level > 0.8
+      let trim_code = trim_code + weight
+    end
+    let weight = weight / 2
   end
-  let weight = weight / 2
+  let difference = i(vmeasp) - i(vmeasn)
+  meas tran offset_mean avg difference from=21u to=23u
+
+  * Chopped leg difference at the first decision
+  * What the comparator compares, the crossed legs just before the latch clock against
+  * the straight legs when autozero ended.
+  let legs = v(xanalog.legp) - v(xanalog.legn)
+  meas tran t_stored when v(comp_az)=0.8 fall=1
+  meas tran t_latch when v(comp_clk)=0.8 rise=1
+  let t_crossed = t_latch - 5n
+  meas tran legs_stored find legs at=$&t_stored
+  meas tran legs_crossed find legs at=$&t_crossed
+  let chopped = legs_crossed - legs_stored
+  if $stretch < 1.005
+    set offset_equal = "$&offset_mean"
+    set code_equal = "$&trim_code"
+    set chopped_equal = "$&chopped"
+  else
+    set offset_long = "$&offset_mean"
+    set code_long = "$&trim_code"
+    set chopped_long = "$&chopped"
+  end
 end
-let difference = i(vmeasp) - i(vmeasn)
-meas tran offset_mean avg difference from=21u to=23u
-let leg_case_offset_na = offset_mean*1e9
+let r_legs = @r.xanalog.xcalload.xrcal_p.rhead[resistance] + @r.xanalog.xcalload.xrcal_p.rbody[resistance] + @r.xanalog.xcalload.xrcal_n.rhead[resistance] + @r.xanalog.xcalload.xrcal_n.rbody[resistance]
 
 * CHANGE
-* A circuit without mismatch ends at code 32 or 31, with 47.6 nA either way, since
-* its first decision is a tie. A leg mismatch that the chopping leaves would move the
-* code away from them; 1% of 41.5 uA unchopped would read as 415 nA.
-let leg_case_change_na = abs(leg_case_offset_na) - 47.6
-print trim_code leg_case_offset_na leg_case_change_na
+* The chopped load removes the leg mismatch, so the chopped difference that the first
+* decision reads should not move. Its change over Rp + Rn is the change of the offset
+* that the search trims to. The offset after calibration is printed too, but a circuit
+* without mismatch makes the first decision a tie, so its code may move by one and the
+* offset jump by a step whatever the legs do. Unchopped, 1% of 41.5 uA would read as
+* 415 nA.
+let leg_case_code_equal = $code_equal
+let leg_case_code_long = $code_long
+let leg_case_offset_na = $offset_long*1e9
+let leg_case_end_change_na = abs(abs($offset_long) - abs($offset_equal))*1e9
+let leg_case_change_na = abs($chopped_long - $chopped_equal)/r_legs*1e9
+print leg_case_code_equal leg_case_code_long leg_case_offset_na leg_case_end_change_na leg_case_change_na
 .endc
