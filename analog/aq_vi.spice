@@ -2,8 +2,9 @@
 
 * INPUT FILTER
 * the ladder's 20 kOhm would let the M1 gates follow their sources at high frequency and raise the cross loop gain above one, so the gates get a low impedance here
-XCina inp vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCinb inn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 21 x 21 leaves room in the input capacitance for the longer M1
+XCina inp vssa sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCinb inn vssa sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * TOP SOURCES
 * 50 uA each at 5x the bias diode; L = 4 for output resistance near the top of the swing, wide for a small saturation voltage under node A
@@ -16,11 +17,13 @@ XRdega a rmid vssa sky130_fd_pr__res_high_po w=2 l=29.6
 XRdegb rmid b vssa sky130_fd_pr__res_high_po w=2 l=29.6
 
 * CROSS-QUAD
-* M1 and M2 identical so their VSG curves cancel; a longer M1 alone cut its output conductance but left H3 near -41 dBc, and its gate capacitance raises the cross loop gain
+* M1 and M2 at the same W/L, so their VSG curves cancel to first order
+* M1 at L = 1.5 halves its output conductance, whose share of Gm R grows at ff_hot where its VSD is only 0.35 V; L = 2 would take the input capacitance past its row
+* M2 stays at L = 1 because its gate capacitance is the unbootstrapped load on the battery
 XM2a xa ga a a sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
-XM1a fa inp xa xa sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
+XM1a fa inp xa xa sky130_fd_pr__pfet_01v8_lvt w=225 l=1.5 nf=15 ad=65 as=65 pd=451 ps=451
 XM2b xb gb b b sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
-XM1b fb inn xb xb sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=10 ad=43.5 as=43.5 pd=301 ps=301
+XM1b fb inn xb xb sky130_fd_pr__pfet_01v8_lvt w=225 l=1.5 nf=15 ad=65 as=65 pd=451 ps=451
 
 * BATTERIES
 * top plate on the floating gate; 16 pF against the unbootstrapped part of Cgs2 keeps 1 - alpha at 0.6 to 1.2%
@@ -54,7 +57,8 @@ XMsha ga qfg_short vb vssa sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17
 XMshb gb qfg_short vb vssa sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * FOLD SINKS
-* 90 uA at 9x the bias diode; L = 2 for matching, W/L kept for the saturation voltage under the fold node
+* 90 uA at 9x the bias diode; L = 2 as the master, so the ratio holds over the corners, and W/L kept for the saturation voltage under the fold node
+* a larger sink matches better but its drain capacitance on the fold node takes the booster's phase margin below 45 degrees
 XMsinka fa vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=390 l=2 nf=20 ad=113 as=113 pd=802 ps=802
 XMsinkb fb vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=390 l=2 nf=20 ad=113 as=113 pd=802 ps=802
 
@@ -65,44 +69,46 @@ XMcasb mb cgb fb vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.
 
 * BOOSTERS
 * PMOS pair, reference vcn on the diode side and the fold node on the output side; regular devices keep the pair's sources above the cascode gate at ff_hot
+* the pair's offset moves the fold node, which the sink's output conductance turns into output offset, so the pair is 8/2
+* loads of 4/4 put the load mirror's pole inside the loop, so they stay 2/2
 XMbta sa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
-XMbra da vcn sa sa sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbfa cga fa sa sa sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbra da vcn sa sa sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMbfa cga fa sa sa sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbla da da vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMboa cga da vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbtb sb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
-XMbrb db vcn sb sb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbfb cgb fb sb sb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbrb db vcn sb sb sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMbfb cgb fb sb sb sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMblb db db vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbob cgb db vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT MIRRORS
 * regular main devices, whose VSG holds both saturation voltages at ff_hot; the regulated fold sits low enough to leave the fold cascode its drain room under them at ss_cold
-* L = 1 puts the mirror pole near 50 MHz; at L = 2 its movement with the 40 +- 25 uA current gave H3 of -47 dBc at tt
+* main devices at 100/2, four times the area of 50/1 at the same W/L, halve the mirrors' share of the offset before trim
 * 26 output fingers to 25 make up M2's share, 2 gds/gm over a drain swing of about the differential input, 3.5% at every corner, and the bootstrap branch's R/(2 Rb), 0.2%; both track the corners
 * side a carries 90 uA - I(M1a), which falls with inp, so it drives outn_i
-XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=14.5 as=14.5 pd=150 ps=150
+XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=2 nf=25 ad=29 as=29 pd=250 ps=250
 XMcina ma vcp pa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmouta qa ma vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15 as=15 pd=156 ps=156
+XMmouta qa ma vdda vdda sky130_fd_pr__pfet_01v8 w=104 l=2 nf=26 ad=30 as=30 pd=260 ps=260
 XMcouta outn_i vcp qa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMminb pb mb vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=14.5 as=14.5 pd=150 ps=150
+XMminb pb mb vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=2 nf=25 ad=29 as=29 pd=250 ps=250
 XMcinb mb vcp pb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15 as=15 pd=156 ps=156
+XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8 w=104 l=2 nf=26 ad=30 as=30 pd=260 ps=260
 XMcoutb outp_i vcp qb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
 
 * WIRE LOADS
-Cwirea a vssa 30f
-Cwireb b vssa 30f
-Cwirexa xa vssa 20f
-Cwirexb xb vssa 20f
-Cwirega ga vssa 10f
-Cwiregb gb vssa 10f
-Cwirefa fa vssa 20f
-Cwirefb fb vssa 20f
-Cwirema ma vssa 15f
-Cwiremb mb vssa 15f
-Cwirepba pba vssa 10f
-Cwirepbb pbb vssa 10f
-Cwirecga cga vssa 10f
-Cwirecgb cgb vssa 10f
+Cwirea a vssa 30f ; estimated wire load
+Cwireb b vssa 30f ; estimated wire load
+Cwirexa xa vssa 20f ; estimated wire load
+Cwirexb xb vssa 20f ; estimated wire load
+Cwirega ga vssa 10f ; estimated wire load
+Cwiregb gb vssa 10f ; estimated wire load
+Cwirefa fa vssa 20f ; estimated wire load
+Cwirefb fb vssa 20f ; estimated wire load
+Cwirema ma vssa 15f ; estimated wire load
+Cwiremb mb vssa 15f ; estimated wire load
+Cwirepba pba vssa 10f ; estimated wire load
+Cwirepbb pbb vssa 10f ; estimated wire load
+Cwirecga cga vssa 10f ; estimated wire load
+Cwirecgb cgb vssa 10f ; estimated wire load
 .ends aq_vi

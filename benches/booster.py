@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop gain of each fold cascode booster, broken at its pair's gate on the fold node, from the netlist that signoff hands over."""
+"""Loop gain of each fold cascode booster and each bootstrap branch, broken where the loop enters a gate or a capacitor, from the netlist that signoff hands over."""
 import os
 import re
 import subprocess
@@ -9,46 +9,89 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 # booster input device, fold node it senses, and the test port that replaces it
 BOOSTERS = {"xmbfa": ("fa", "sense_a"), "xmbfb": ("fb", "sense_b")}
+# bootstrap capacitor, source node it follows, and the test port on its bottom plate
+BOOTSTRAPS = {"xcba": ("xb", "follow_a"), "xcbb": ("xa", "follow_b")}
+BOOSTER_FIGURES = ("phase_margin_deg", "dc_gain", "unity_mhz", "dc_phase_deg")
+# A bootstrap loop whose gain stays below this at every frequency has no crossover, so it cannot ring.
+NO_CROSSOVER = 0.5
 
 
-def open_boosters(netlist, side):
-    """aq_vi with one booster's fold-node gate moved to a node driven from the fold node through a test source."""
+def open_loop(netlist, device, terminal, nodes, name):
+    """aq_vi with one terminal of a device moved to a test port, which a series test source drives from the node it left."""
     found = re.search(r"(?ims)^\.subckt aq_vi (.*?)$(.*?)^\.ends\b.*?$", netlist)
     if not found:
         raise SystemExit("the netlist has no aq_vi")
+    node, port = nodes
     lines, moved = [], False
-    device = f"xmbf{side}"
-    fold, sense = BOOSTERS[device]
     for line in found[2].split("\n"):
         words = line.split()
         if words and words[0].lower() == device:
-            if len(words) < 3 or words[2].lower() != fold:
-                raise SystemExit(f"booster {words[0]} does not sense {fold}: {line}")
-            lines.append(" ".join([words[0], words[1], sense, *words[3:]]))
-            # The gate draws no current, so a series source here breaks the loop without loading either side.
-            lines.append(f"Vinject {sense} {fold} dc 0 ac 1")
+            if len(words) <= terminal or words[terminal].lower() != node:
+                raise SystemExit(f"{words[0]} does not reach {node}: {line}")
+            lines.append(" ".join([*words[:terminal], port, *words[terminal + 1:]]))
+            # The series source carries whatever the device draws, so the loop is broken without loading either side.
+            lines.append(f"Vinject {port} {node} dc 0 ac 1")
             moved = True
         else:
             lines.append(line)
     if not moved:
-        raise SystemExit(f"booster input {device} not found in aq_vi")
-    return f".subckt aq_vi_booster {found[1].strip()}\n" + "\n".join(lines) + "\n.ends aq_vi_booster\n", fold, sense
+        raise SystemExit(f"{device} not found in aq_vi")
+    return f".subckt {name} {found[1].strip()}\n" + "\n".join(lines) + f"\n.ends {name}\n", node, port
+
+
+def open_boosters(netlist, side):
+    """aq_vi with one booster's fold-node gate moved to a node driven from the fold node through a test source."""
+    device = f"xmbf{side}"
+    return open_loop(netlist, device, 2, BOOSTERS[device], "aq_vi_booster")
+
+
+def open_bootstrap(netlist, side):
+    """aq_vi with one bootstrap capacitor's bottom plate moved to a node driven from its source node through a test source."""
+    device = f"xcb{side}"
+    return open_loop(netlist, device, 2, BOOTSTRAPS[device], "aq_vi_booster")
 
 
 def read_figures(output):
     """The figures one booster run prints; a missing figure or a loop that is positive feedback at low frequency fails."""
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", output)
-              if name in ("phase_margin_deg", "dc_gain", "unity_mhz", "dc_phase_deg")}
-    if len(values) != 4:
-        raise ValueError(f"figures missing from the run: {sorted({'phase_margin_deg', 'dc_gain', 'unity_mhz', 'dc_phase_deg'} - set(values))}")
+              if name in BOOSTER_FIGURES}
+    if len(values) != len(BOOSTER_FIGURES):
+        raise ValueError(f"figures missing from the run: {sorted(set(BOOSTER_FIGURES) - set(values))}")
     if abs(values.pop("dc_phase_deg")) > 5:
         raise ValueError("the loop is not negative feedback at low frequency")
     return values
 
 
+def read_peak(output):
+    """Peak loop gain of a bootstrap run; a missing figure, or a loop that comes near unity, fails."""
+    # the measure and the print both write the figure; the print comes last
+    found = re.findall(r"(?m)^peak_gain\s*=\s*(\S+)", output)
+    if not found:
+        raise ValueError("peak_gain missing from the run")
+    peak = float(found[-1])
+    if not peak < NO_CROSSOVER:
+        raise ValueError(f"the bootstrap loop gain reaches {peak:.3g}, so it needs a phase margin of its own")
+    return peak
+
+
 def worst(results):
     """The side whose loop has the least phase margin."""
     return min(results, key=lambda side: results[side]["phase_margin_deg"])
+
+
+def run(folder, bench, converter, node, port, tag):
+    """One loop-break run; its log is kept beside the deck."""
+    (folder / f"open_{tag}.spice").write_text(converter)
+    deck = folder / f"loop_{tag}.sp"
+    deck.write_text(bench.replace("$HEADER", os.environ["SIGNOFF_HEADER"]).replace("$NETLIST", os.environ["SIGNOFF_NETLIST"])
+                    .replace("$OPEN", str(folder / f"open_{tag}.spice")).replace("$ROOT", str(ROOT))
+                    .replace("$FOLD", node).replace("$SENSE", port))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / f"loop_{tag}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        sys.stderr.write(done.stdout[-3000:] + done.stderr[-2000:])
+        raise SystemExit(f"the {tag} run failed: ngspice exited with {done.returncode}")
+    return done.stdout
 
 
 def main():
@@ -57,24 +100,28 @@ def main():
     bench = (ROOT / "benches" / "booster.sp").read_text()
     results = {}
     for side in "ab":
-        converter, fold, sense = open_boosters(netlist, side)
-        (folder / f"open_{side}.spice").write_text(converter)
-        deck = folder / f"booster_{side}.sp"
-        deck.write_text(bench.replace("$HEADER", os.environ["SIGNOFF_HEADER"]).replace("$NETLIST", os.environ["SIGNOFF_NETLIST"])
-                        .replace("$OPEN", str(folder / f"open_{side}.spice")).replace("$ROOT", str(ROOT))
-                        .replace("$FOLD", fold).replace("$SENSE", sense))
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-        (folder / f"booster_{side}.log").write_text(done.stdout + done.stderr)
+        output = run(folder, bench, *open_boosters(netlist, side), f"booster_{side}")
         try:
-            if done.returncode != 0:
-                raise ValueError(f"ngspice exited with {done.returncode}")
-            results[side] = read_figures(done.stdout)
+            results[side] = read_figures(output)
         except ValueError as error:
-            sys.stderr.write(done.stdout[-3000:] + done.stderr[-2000:])
+            sys.stderr.write(output[-3000:])
             raise SystemExit(f"the booster {side} run failed: {error}")
         for name, value in results[side].items():
             print(f"{name}_{side} = {value:.4g}")
     least = results[worst(results)]
+
+    # BOOTSTRAP
+    # the branch from each source node through Cb and the pseudo-resistor to the gate is a loop of its own
+    peaks = {}
+    for side in "ab":
+        output = run(folder, bench, *open_bootstrap(netlist, side), f"bootstrap_{side}")
+        try:
+            peaks[side] = read_peak(output)
+        except ValueError as error:
+            sys.stderr.write(output[-3000:])
+            raise SystemExit(f"the bootstrap {side} run failed: {error}")
+        print(f"bootstrap_peak_gain_{side} = {peaks[side]:.4g}")
+    print(f"bootstrap_peak_gain = {max(peaks.values()):.4g}")
     print(f"phase_margin_deg = {least['phase_margin_deg']:.4g}")
     print(f"dc_gain = {least['dc_gain']:.4g}")
 

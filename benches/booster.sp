@@ -1,4 +1,4 @@
-Ashquad fold cascode booster loop gain, broken at the booster's fold-node gate
+Ashquad loop gain of a fold cascode booster or a bootstrap branch, broken at one gate or capacitor plate
 .include $HEADER
 .include $NETLIST
 .include $OPEN
@@ -36,6 +36,9 @@ ac dec 40 1k 10g
 let gain = (0 - v(xvi.$FOLD)) / v(xvi.$SENSE)
 let magnitude = mag(gain)
 let phase = 180 / pi * ph(gain)
+meas ac peak_gain max magnitude
+print peak_gain
+* a bootstrap run has no crossover, so the measures below fail there and only peak_gain is read
 meas ac dc_gain find magnitude at=1k
 meas ac unity_hz when magnitude=1 fall=1
 meas ac unity_phase find phase when magnitude=1 fall=1

@@ -11,5 +11,5 @@ Vvdda vdda 0 {vdd}
 .tran 1n 6u
 .control
 run
-wrdata sfdr_wave.txt i(vmeasp) i(vmeasn)
+wrdata sfdr_wave.txt i(vmeasp) i(vmeasn) v(xanalog.inp) v(xanalog.inn)
 .endc

@@ -14,6 +14,8 @@ XMpra ga ga pba pba sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMprb gb gb pbb pbb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMbfa cga fa sa sa sky130_fd_pr__pfet_01v8 w=4 l=1
 XMbfb cgb fb sb sb sky130_fd_pr__pfet_01v8 w=4 l=1
+XCba pba xb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCbb pbb xa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends aq_vi
 """
 
@@ -76,3 +78,20 @@ def test_loop_break_without_pseudo_resistor_or_battery_fails():
         loopgain.open_converter(CONVERTER.replace("XCbatb gb xa", "XCbatb gb xb"))
     with pytest.raises(SystemExit):
         loopgain.open_converter("* no converter here\n")
+
+
+def test_bootstrap_plate_moves_to_its_test_source():
+    converter, node, port = booster.open_bootstrap(CONVERTER, "b")
+    assert (node, port) == ("xa", "follow_b")
+    assert "XCbb pbb follow_b " in converter
+    assert "Vinject follow_b xa dc 0 ac 1" in converter
+    assert "XCba pba xb " in converter
+    with pytest.raises(SystemExit):
+        booster.open_bootstrap(CONVERTER.replace("XCba pba xb", "XCba pba xa"), "a")
+
+
+def test_bootstrap_peak_is_read_and_a_large_one_fails():
+    assert booster.read_peak("peak_gain           =  2.6e-02 at=  6.0e+07\npeak_gain = 2.6e-02\n") == pytest.approx(0.026)
+    for garbled in ("", "peak = 0.02\n", "peak_gain = 7.0e-01\n", "peak_gain = 1.2e+00\n"):
+        with pytest.raises(ValueError):
+            booster.read_peak(garbled)

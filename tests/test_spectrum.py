@@ -76,3 +76,25 @@ def test_missing_and_garbled_files_fail(tmp_path):
     short.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
     with pytest.raises(spectrum.MeasureError):
         spectrum.read_columns(short, 1)
+
+
+def test_residue_separates_what_a_stage_adds():
+    time = uneven_time(6e-6)
+    stimulus = tone(time, 1.0, 1, 0.3) + tone(time, 0.01, 3, 0.9)
+    # the stage doubles, delays by 30 ns and adds its own third harmonic 60 dB down
+    delayed = time - 30e-9
+    output = tone(delayed, 2.0, 1, 0.3) + tone(delayed, 0.02, 3, 0.9) + tone(delayed, 0.002, 3, 2.0)
+    inputs = spectrum.phasors(spectrum.whole_periods(time, stimulus, FREQUENCY, 1e-6, 4), 4, 3)
+    outputs = spectrum.phasors(spectrum.whole_periods(time, output, FREQUENCY, 1e-6, 4), 4, 3)
+    assert spectrum.level_dbc(inputs, 3) == pytest.approx(-40.0, abs=0.05)
+    assert spectrum.residue_dbc(outputs, inputs, 3) == pytest.approx(-60.0, abs=0.1)
+    # the same harmonic in phase with the input's adds nothing
+    same = spectrum.phasors(spectrum.whole_periods(time, 3 * stimulus, FREQUENCY, 1e-6, 4), 4, 3)
+    assert spectrum.residue_dbc(same, inputs, 3) < -100
+
+
+def test_phasors_of_a_silent_signal_fail():
+    time = uneven_time(6e-6)
+    samples = spectrum.whole_periods(time, 0 * time, FREQUENCY, 1e-6, 4)
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.phasors(samples, 4, 3)

@@ -55,3 +55,31 @@ def sfdr(amplitudes):
 
 def mean(samples):
     return float(np.mean(samples))
+
+
+def phasors(samples, periods, highest):
+    """Complex amplitude of harmonics 0 to highest, from whole periods, each turned as if the fundamental had zero phase."""
+    spectrum = np.fft.rfft(samples) / len(samples)
+    bins = [periods * order for order in range(highest + 1)]
+    if bins[-1] >= len(spectrum):
+        raise MeasureError("too few points a period for the highest harmonic")
+    values = [spectrum[index] * (1 if order == 0 else 2) for order, index in enumerate(bins)]
+    if abs(values[1]) == 0:
+        raise MeasureError("the fundamental is zero")
+    turn = values[1] / abs(values[1])
+    return [value / turn ** order for order, value in enumerate(values)]
+
+
+def residue_dbc(output, stimulus, order):
+    """Level in dBc of what a stage adds to one harmonic, from the phasors of its output and its input.
+
+    Each harmonic is taken relative to its own fundamental, so the stage's gain and delay cancel, and what remains
+    is the difference of the two relative harmonics.
+    """
+    added = output[order] / output[1] - stimulus[order] / stimulus[1]
+    return 20 * math.log10(max(abs(added), 1e-30))
+
+
+def level_dbc(values, order):
+    """Level of one harmonic in dBc from a list of phasors or amplitudes."""
+    return 20 * math.log10(max(abs(values[order]), 1e-30) / abs(values[1]))
