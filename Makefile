@@ -51,7 +51,7 @@ headroom:
 # Spread before trim, 30 fixed-seed samples at each corner
 offset-spread:
 	mkdir -p build/records
-	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 3 --out build/records/offset_$$corner | tee build/records/offset_$$corner.log; done
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 2 --out build/records/offset_$$corner | tee build/records/offset_$$corner.log; done
 
 crossings: cosim
 	mkdir -p build/records

@@ -18,14 +18,14 @@ XMp0 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=4 nf=8 ad=58 as=58 pd=404
 * VB = vrefh + 2 I2 R2, where I2 R1 = n UT ln(8 I1 / I2) from a pair at a density ratio of 8
 * the shift is a ratio of like resistors times a PTAT voltage, so it ignores vdda and the resistor corner, and it grows with temperature as M2's saturation voltage does: about 0.30, 0.36 and 0.43 V at ss_cold, tt and ff_hot
 * R2 splits the ss_cold room between the top sources and M2; each 1 um of R2 moves VB by about 3 mV there
-* at l = 107 the top sources kept 36 mV and their output conductance raised Gm R by 2% at ss_cold; at l = 85 M2 kept only 28 mV
+* at l = 107 the top sources kept 36 mV at ss_cold, too little for the VB spread with mismatch; at l = 85 M2 kept only 28 mV and sfdr fell at tt
 XMpd1 vgd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
 XMnd1 vgd vgd vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
 XMnd2 nd2 vgd ns2 vssa sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=16 ad=46.4 as=46.4 pd=330 ps=330
 XR1 ns2 vssa vssa sky130_fd_pr__res_high_po w=1 l=36
 XMpd2 nd2 nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
 XMpvb vb nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=2 ad=14.5 as=14.5 pd=101 ps=101
-XR2 vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=96
+XR2 vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=100
 
 * FOLD LEVEL
 * the same PTAT current into a like resistor; the fold level rises with temperature as the sinks' saturation voltage does, and stays low at ss_cold where the boosters and the mirror input need the room
@@ -34,9 +34,8 @@ XR3 vcn vssa vssa sky130_fd_pr__res_high_po w=1 l=64
 
 * MIRROR CASCODE BIAS
 * a lvt diode of low W/L; with regular mirror devices their VSG leaves both the mirror and its cascode room at every corner
-* L = 2 lowers vcp, so the 100/2 mirror devices keep their saturation voltage at ss_cold and the output cascodes give up room they have spare
 XMncp vcp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41
-XMpcp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XMpcp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
 
 * REFERENCES FOR TRIM AND COMPARATOR
 XMnt ibias_trim vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.3 as=2.3 pd=17 ps=17

@@ -84,16 +84,16 @@ XMbob cgb db vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 
 * OUTPUT MIRRORS
 * regular main devices, whose VSG holds both saturation voltages at ff_hot; the regulated fold sits low enough to leave the fold cascode its drain room under them at ss_cold
-* main devices at 100/2, four times the area of 50/1 at the same W/L, halve the mirrors' share of the offset before trim
+* L = 1 puts the mirror pole near 50 MHz; at 100/2, which would halve the mirrors' share of the offset before trim, the pole's movement with the 40 +- 25 uA current took sfdr at ff_hot from 41.9 to 38.9 dB
 * 26 output fingers to 25 make up M2's share, 2 gds/gm over a drain swing of about the differential input, 3.5% at every corner, and the bootstrap branch's R/(2 Rb), 0.2%; both track the corners
 * side a carries 90 uA - I(M1a), which falls with inp, so it drives outn_i
-XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=2 nf=25 ad=29 as=29 pd=250 ps=250
+XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=14.5 as=14.5 pd=150 ps=150
 XMcina ma vcp pa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmouta qa ma vdda vdda sky130_fd_pr__pfet_01v8 w=104 l=2 nf=26 ad=30 as=30 pd=260 ps=260
+XMmouta qa ma vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15 as=15 pd=156 ps=156
 XMcouta outn_i vcp qa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMminb pb mb vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=2 nf=25 ad=29 as=29 pd=250 ps=250
+XMminb pb mb vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=14.5 as=14.5 pd=150 ps=150
 XMcinb mb vcp pb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8 w=104 l=2 nf=26 ad=30 as=30 pd=260 ps=260
+XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15 as=15 pd=156 ps=156
 XMcoutb outp_i vcp qb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
 
 * WIRE LOADS
