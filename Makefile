@@ -46,7 +46,7 @@ sim: cosim
 # RECORDS OUTSIDE CI
 headroom:
 	mkdir -p build/records
-	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$corner -j 1 --out build/records/headroom_$$corner | tee build/records/headroom_$$corner.log; done
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$corner --samples 6 -j 2 --out build/records/headroom_$$corner | tee build/records/headroom_$$corner.log; done
 
 # Spread before trim, 30 fixed-seed samples at each corner
 offset-spread:

@@ -16,6 +16,11 @@ Converter and bias
 - **M2 ran in triode with VB only 50 mV above vrefh.** The VSD of M2 is VG2 minus the input, so VB must clear vrefh by the half swing, the VSG spread and a saturation voltage. Fix: 5 µA through a shift resistor of w = 1 µm, l = 210 µm. A longer resistor (l = 240 µm) pushed the top sources into triode at ss_cold and gm_r to 1.15 there, a shorter one (l = 180 µm) left M2 short of room. At l = 210 µm the top sources keep 2 mV at ss_cold and gm_r reads 1.052.
 - **The floating gates' DC level in benches without calibration.** In an operating point the pseudo-resistors are so weak at -40 °C that ngspice's gmin and junction leakage set the gates, 231 mV below VB at ss_cold (9 mV at tt). The first sfdr and gm runs at ss_cold were therefore wrong (19 dB and a false triode of M2). Fix: transient benches open the QFG short at code 128 as the calibration does, and AC benches hold each gate at VB through 1 GΩ, which is negligible at 1 MHz.
 - **Mirror cascode bias was moved the wrong way.** A smaller W/L for the bias diode lowers vcp, which starves the input-side cascode. Fix: a 1.5/1 µm lvt diode at 5 µA. The input cascode still has -0.18 V of margin at ff_hot, where |Vtp| is too small to hold two saturation voltages.
+- **Gm·R fell short at ff_hot and the merged cut read 0.969 at tt.** With M1 = M2 = 150/1 the merged converter read 0.969, 0.990 and 0.951 at tt, ss_cold and ff_hot (gm bench, schematic). A linear model of the cross-quad with each corner's operating point put the losses at 3.6% from M2's output conductance at every corner, 1.9%, 1.7% and 3.4% from M1's (its VSD is only 0.35 V at ff_hot), 1.1%, 0.7% and 1.5% from 1 - α, and a gain of 2.0% at ss_cold from the top sources' output conductance near triode. The 26:25 mirrors correct M2's share and the bootstrap branch, which track. We tried three things. A shorter VB shift resistor (l = 85 to 96) gave the top sources room at ss_cold and cut that corner by 1%, but took M2 to 28 mV and cost 0.9 dB of sfdr at tt. A longer M1 (225/1.5, 300/2, 450/3) raised ff_hot to 0.960, 0.966 and 0.976, but 300/2 and 450/3 put 2.2 and 3.5 pF on each input against the input capacitance row of 1.7 pF, and a smaller input filter to make room took the cross loop gain to 1.13 at ff_hot. A 105 µm battery gave 0.45% more at ff_hot for 39% more battery area. We keep M1 at 225/1.5 with a 21 µm input filter and R2 at l = 100 (0.974, 0.988 and 0.960). ff_hot stays open.
+- **Fold sinks at L = 4 starved the fold.** With the bias master at L = 2, sinks of 390/4 carried about half their current, so the fold ran below IB, and M1 read -1.15 V of margin at ff_hot. Sinks of 780/2 carried twice theirs. Fix: the sinks keep the master's L; a larger sink at the same L and W/L (780/4 against a 40/2 master) also broke the ratio.
+- **A larger fold sink took the booster's phase margin.** Sinks of twice the area put more drain capacitance on the fold node, and the booster's margin fell from 52 to 34 degrees at tt. Booster loads of 4/4 put the load mirror's pole inside the loop (22 degrees at ff_hot). Fix: sinks stay 390/2 and the loads 2/2; the pair goes to 8/2, and the margin is 51 degrees or more at every corner.
+- **Output mirrors of 100/2 went into triode at ss_cold and cost sfdr.** At the same W/L and four times the area they would halve the mirrors' share of the offset before trim, but their larger saturation voltage left the main devices -63 mV at ss_cold. A 1.5/2 cascode bias diode mended the headroom, but the mirror pole's movement with the signal current took sfdr at ff_hot from 41.9 to 38.9 dB (converter H3 -44.5 to -41.0 dBc). Fix: the mirrors stay 50/1. The offset spread before trim stays above its target, see below.
+- **The fundamental spread with mismatch comes through the gates' level at release.** In the gm bench no converter device's Vt mismatch moves Gm·R by more than 1% at 3σ (the output mirror pair). Holding both gates above VB moves it far more at ss_cold, because node A rises and the top sources go into triode: +50 mV gave +3.1%, +100 mV +18.8% in the merged cut (+1.4% and +6.2% with VB at l = 96). The first cut's short switch, a 0.42/1 nfet near its threshold at ss_cold, left the gates a different distance from VB in each sample, which matches the 22.7 to 30.5 µA spread.
 
 Ladder
 ------
