@@ -169,7 +169,7 @@ set CH 4.0  ;# gap between rows that carries cross wires
 # each side two devices, input (Mmin, 25 fingers) and output (Mmout, 26 fingers) interdigitated in both
 # strips: even = vdda, odd = drains, each drain strip two fingers except the end strip of the lower device
 # upper (26 fingers): out in in out out in in out out in in out out; lower (25): in out out in in out out in in out out in in
-set mmw 4; set mml 2
+set mmw 2; set mml 1
 set mm1 26; set mm2 25
 set mmout1 {1 7 9 15 17 23 25}; set mmin1 {3 5 11 13 19 21}
 set mmin2 {1 7 9 15 17 23 25}; set mmout2 {3 5 11 13 19 21}
@@ -209,16 +209,17 @@ foreach s {a b} {
     foreach r {1 2} {
         set i MM$s$r
         set n [set mm$r]
-        set ys [strap $i [evens $n] 1.2 $X(vdda)]
+        set ys [strap $i [evens $n] 0.6 $X(vdda)]
         # vdda also runs down the outer trunk to the boosters
         set xo [expr {$s eq "a" ? [sx $i 0] : [sx $i $n]}]
         hw m2 $ys $xo $X(vdd2$s)
         v2 $X(vdd2$s) $ys
         set yq [strap $i [set mmout$r] 0.0 $X(q$s)]
-        set yp [strap $i [set mmin$r] -1.2 $X(p$s)]
+        set yp [strap $i [set mmin$r] -0.6 $X(p$s)]
         set xv [expr {$s eq "a" ? [fx $i 0] : [fx $i [expr {$n - 1}]]}]
         set ymm [gate $i t 0 [expr {$n - 1}] $xv $X(m$s)]
-        welltie $i
+        # narrow, to clear the vdda strap's pad on the same 2 um strip
+        welltie $i 0.2
         if {$r == 1} { set ym($s) $ymm; set yr1_vdda $ys; set yr1_q($s) $yq; set yr1_p($s) $yp }
     }
 }
@@ -334,8 +335,8 @@ set yga2 [realgate Q2BR b r $X(ga)]
 trunk $X(a) $ymta1 $q2_a2
 trunk $X(b) $ymtb1 $q2_b2
 
-# R6 M1 QUAD: same arrangement, S xa/xb, D fa/fb, G inp/inn; 15 fingers a side as 8 above and 7 below
-set m1w 15; set m1l 1.5; set m1n {8 8 7 7}
+# R6 M1 QUAD: same arrangement and sizes, S xa/xb, D fa/fb, G inp/inn
+set m1w 15; set m1l 1; set m1n {5 5 5 5}
 set y6 [expr {$ybot - $CH}]
 set ybot [quad Q1 $m1w $m1l $m1n $y6]
 set ymid6 [expr {[dv Q1TL y] - [dv Q1TL hy]}]
@@ -529,7 +530,9 @@ set cb [makedev sky130_fd_pr__cap_mim_m3_1 [list w $cbw l $cbw bconnect 0]]
 set ci [makedev sky130_fd_pr__cap_mim_m3_1 [list w $ciw l $ciw bconnect 0]]
 lassign $cellsize($cb) bhx bhy
 lassign $cellsize($ci) ihx ihy
-set core [expr {-[left MMa1]}]
+# the widest device row of side a sets the core's edge
+set core 0.0
+foreach i [array names dev] { set core [expr {max($core, -[left $i])}] }
 set xcb [expr {$core + 3.0 + $bhx}]
 set xci [expr {$core + 3.0 + $ihx}]
 set ycb [expr {$y6 + 2.0}]
