@@ -61,5 +61,5 @@ Figures in this section are from the extracted converter (capacitance only) unle
 - **The capacitors sat on the top sources after the mirrors shrank.** The script placed the batteries, bootstrap capacitors and input filters from the left edge of the first mirror row. With the mirrors at 2/1 µm per finger that row is 37 µm wide against 44 µm for the top sources and 48 µm for the booster tails, so the MIM plates landed on their M3 trunks, and LVS found vbp, vdda and vssa shorted. Fix: the core's edge is the widest device row of side a.
 - **Metal1 spacing on the 2 µm mirror strips.** The well tie (0.6 µm tall) and the vdda strap's via pad on strip 0 came within 0.12 µm of each other, so both decks flagged met1.2. Fix: a 0.4 µm well tie on the mirror rows.
 - **LVS refuses the schematic's estimated wire loads.** The fourteen Cwire capacitors of the converter netlist are ideal elements, which can't be drawn, so `signoff run` on the analog configuration fails lvs while they stand. Open until the drawn block loses them. In a copy of the project with those lines removed the same run ends SIGNOFF PASS, with the planted fault caught by lvs.
-- **The gm bench reads Rdeg by device name.** Its replica ratio sums `@r.xvi.xrdega.rhead[resistance]` and the like, and in the extracted netlist the devices are renumbered, so ngspice reports an error and the run is void. The headroom bench probes every converter device the same way. Open. gm_r was measured on the extracted converter with those four lines left out of a copy of the deck.
+- **Benches that find converter devices by name fail on the extracted converter.** The extracted netlist keeps the net names but numbers the devices, finger by finger. The gm bench sums `@r.xvi.xrdega.rhead[resistance]` and the like for its replica ratio, the headroom bench saves `@m.xanalog.xvi.xmtopa...[vds]` for every device, the loop-gain bench looks for the batteries xcbata and xcbatb, and the booster bench for xmbfa. At tt each of the four runs gave no value. Open. A device found by its terminals (the MIM from ga to xb, the pfet with its gate on fa and its drain on cga) serves both netlists. gm_r was measured on the extracted converter with the four replica-ratio lines left out of a copy of its deck.
 - **Rdeg halves drawn as two parallel 1 µm strips are not the replica.** Each half is two interdigitated w = 1 µm strips, which LVS merges into w = 2 µm, but each strip carries its own heads, so the drawn Rdeg simulates 0.17% below one w = 2 µm strip a half (tt, from a plain deck on the kit's model). Open. The schematic and the gm bench's replica should carry two parallel w = 1 µm strips a half, as drawn.
