@@ -63,3 +63,4 @@ Figures in this section are from the extracted converter (capacitance only) unle
 - **LVS refuses the schematic's estimated wire loads.** The fourteen Cwire capacitors of the converter netlist are ideal elements, which can't be drawn, so `signoff run` on the analog configuration fails lvs while they stand. Open until the drawn block loses them. In a copy of the project with those lines removed the same run ends SIGNOFF PASS, with the planted fault caught by lvs.
 - **Benches that find converter devices by name fail on the extracted converter.** The extracted netlist keeps the net names but numbers the devices, finger by finger. The gm bench sums `@r.xvi.xrdega.rhead[resistance]` and the like for its replica ratio, the headroom bench saves `@m.xanalog.xvi.xmtopa...[vds]` for every device, the loop-gain bench looks for the batteries xcbata and xcbatb, and the booster bench for xmbfa. At tt each of the four runs gave no value. Open. A device found by its terminals (the MIM from ga to xb, the pfet with its gate on fa and its drain on cga) serves both netlists. gm_r was measured on the extracted converter with the four replica-ratio lines left out of a copy of its deck.
 - **Rdeg halves drawn as two parallel 1 µm strips are not the replica.** Each half is two interdigitated w = 1 µm strips, which LVS merges into w = 2 µm, but each strip carries its own heads, so the drawn Rdeg simulates 0.17% below one w = 2 µm strip a half (tt, from a plain deck on the kit's model). Open. The schematic and the gm bench's replica should carry two parallel w = 1 µm strips a half, as drawn.
+- **The bootstrap resistors extract as the kit's 0.35 µm device.** Magic reads each 0.35 µm snake as one sky130_fd_pr__res_high_po_0p35 of l = 2502 µm, whose model has its own sheet and contact resistance, while the schematic has five generic res_high_po of w = 0.35 µm. LVS does not compare resistor bodies, so the two pass as one, but at tt the drawn Rb is 2.78 MΩ against 2.43 MΩ, 14% high (plain deck on the kit's models). Open. The schematic should name the device that is drawn, with its length set for the Rb it wants.
