@@ -169,7 +169,7 @@ set CH 4.0  ;# gap between rows that carries cross wires
 # each side two devices, input (Mmin, 25 fingers) and output (Mmout, 26 fingers) interdigitated in both
 # strips: even = vdda, odd = drains, each drain strip two fingers except the end strip of the lower device
 # upper (26 fingers): out in in out out in in out out in in out out; lower (25): in out out in in out out in in out out in in
-set mmw 2; set mml 1
+set mmw 2; set mml 1   ;# w and l of one finger
 set mm1 26; set mm2 25
 set mmout1 {1 7 9 15 17 23 25}; set mmin1 {3 5 11 13 19 21}
 set mmin2 {1 7 9 15 17 23 25}; set mmout2 {3 5 11 13 19 21}
@@ -209,17 +209,17 @@ foreach s {a b} {
     foreach r {1 2} {
         set i MM$s$r
         set n [set mm$r]
-        set ys [strap $i [evens $n] 0.6 $X(vdda)]
+        set ys [strap $i [evens $n] [expr {0.3 * $mmw}] $X(vdda)]
         # vdda also runs down the outer trunk to the boosters
         set xo [expr {$s eq "a" ? [sx $i 0] : [sx $i $n]}]
         hw m2 $ys $xo $X(vdd2$s)
         v2 $X(vdd2$s) $ys
         set yq [strap $i [set mmout$r] 0.0 $X(q$s)]
-        set yp [strap $i [set mmin$r] -0.6 $X(p$s)]
+        set yp [strap $i [set mmin$r] [expr {-0.3 * $mmw}] $X(p$s)]
         set xv [expr {$s eq "a" ? [fx $i 0] : [fx $i [expr {$n - 1}]]}]
         set ymm [gate $i t 0 [expr {$n - 1}] $xv $X(m$s)]
-        # narrow, to clear the vdda strap's pad on the same 2 um strip
-        welltie $i 0.2
+        # narrow on 2 um strips, to clear the vdda strap's pad
+        welltie $i [expr {min(0.3, $mmw / 10.0)}]
         if {$r == 1} { set ym($s) $ymm; set yr1_vdda $ys; set yr1_q($s) $yq; set yr1_p($s) $yp }
     }
 }
@@ -336,7 +336,9 @@ trunk $X(a) $ymta1 $q2_a2
 trunk $X(b) $ymtb1 $q2_b2
 
 # R6 M1 QUAD: same arrangement and sizes, S xa/xb, D fa/fb, G inp/inn
-set m1w 15; set m1l 1; set m1n {5 5 5 5}
+# fingers a side m1nf, the larger half above
+set m1w 15; set m1l 1; set m1nf 10
+set m1n [list [expr {($m1nf + 1) / 2}] [expr {($m1nf + 1) / 2}] [expr {$m1nf / 2}] [expr {$m1nf / 2}]]
 set y6 [expr {$ybot - $CH}]
 set ybot [quad Q1 $m1w $m1l $m1n $y6]
 set ymid6 [expr {[dv Q1TL y] - [dv Q1TL hy]}]
@@ -410,9 +412,11 @@ pin qfg_short m2 0 $yg2
 # cascodes centred on the fa and fb trunks; per side from the outside in: tail Mbt, load pair Mbl/Mbo, input pair Mbr/Mbf
 # tail: w and l of one finger, and the finger count
 set btw 25; set btl 4; set btn 4
+# input pair Mbr and Mbf: w and l of one finger
+set brw 4; set brl 1
 set NR sky130_fd_pr__nfet_01v8
 set c [makedev $NL [mosparams 10 0.5 6 n {}]]
-set crf [makedev $P [mosparams 4 1 2 b {}]]
+set crf [makedev $P [mosparams $brw $brl 2 b {}]]
 set clo [makedev $NR [mosparams 2 2 2 b {}]]
 set cbt [makedev $P [mosparams $btw $btl $btn l {}]]
 set chy [expr {max([lindex $cellsize($c) 1], [lindex $cellsize($cbt) 1])}]
@@ -423,7 +427,7 @@ set xrf [expr {[lindex $cellsize($crf) 0] + 15.5}]
 set xlo [expr {$xrf + [lindex $cellsize($crf) 0] + $G + [lindex $cellsize($clo) 0]}]
 set xbt [expr {$xlo + [lindex $cellsize($clo) 0] + $G + [lindex $cellsize($cbt) 0]}]
 foreach s {a b} sg {-1 1} {
-    mos Mbrf$s $P 4 1 2 [expr {$sg * $xrf}] $y7 b
+    mos Mbrf$s $P $brw $brl 2 [expr {$sg * $xrf}] $y7 b
     mos Mblo$s $NR 2 2 2 [expr {$sg * $xlo}] $y7 b
     mos Mbt$s $P $btw $btl $btn [expr {$sg * $xbt}] $y7 l
 }
@@ -493,31 +497,31 @@ pin vcn m2 0 $yvcn
 foreach s {a b} { trunk $X(m$s) $ym($s) $ym7($s) }
 set ybot [expr {$y7 - $chy}]
 
-# R8 FOLD SINKS: two devices of 20 fingers, even strips vssa
-# odd strips are drains, abbaabbaab in the upper device and baabbaabba in the lower, ten fingers a side in each
-set y8 [expr {$ybot - $CH}]
-set skw 19.5; set skl 2
-set ymid8 [row [list [list SINK1 $NL $skw $skl 20 b]] $G $y8]
-set ybot [row [list [list SINK2 $NL $skw $skl 20 b]] $G [expr {$ymid8 - $G}]]
+# R8 FOLD SINKS: rows of 20 fingers, ten a side in each, even strips vssa
+# odd strips are drains, abbaabbaab and baabbaabba in turn from the top row
+set skw 19.5; set skl 2; set sknf 20
 set da8 {1 7 9 15 17}
 set db8 {3 5 11 13 19}
-set ysv [strap SINK1 {0 2 4 6 8 10 12 14 16 18 20} 6.0 $X(vssa)]
-set ysa1 [strap SINK1 $da8 0.0 $X(fa)]
-set ysb1 [strap SINK1 $db8 -6.0 $X(fb)]
-strap SINK2 {0 2 4 6 8 10 12 14 16 18 20} 6.0 $X(vssa)
-set ysa [strap SINK2 $db8 0.0 $X(fa)]
-set ysb [strap SINK2 $da8 -6.0 $X(fb)]
-set yvbn1 [gate SINK1 t 0 19 [fx SINK1 19] $X(vbn)]
-set yvbn2 [gate SINK2 t 0 19 [fx SINK2 19] $X(vbn)]
-trunk $X(vbn) $yvbn1 $yvbn2
-pin vbn m2 [fx SINK1 19] $yvbn1
-# substrate ties: the bottom guard rings to vssa
-set ysr [ringb SINK2]
-foreach i {SINK1 SINK2} {
-    set yy [ringb $i]
-    v1 $X(vssa) $yy h
-    v2 $X(vssa) $yy
+set nsink [expr {$sknf / 10}]
+set ytop [expr {$ybot - $CH}]
+set y8 $ytop
+for {set r 1} {$r <= $nsink} {incr r} {
+    set i SINK$r
+    set ybot [row [list [list $i $NL $skw $skl 20 b]] $G $ytop]
+    set ytop [expr {$ybot - $G}]
+    set yv [strap $i [evens 20] 6.0 $X(vssa)]
+    if {$r % 2} { set pa $da8; set pb $db8 } else { set pa $db8; set pb $da8 }
+    set ysa [strap $i $pa 0.0 $X(fa)]
+    set ysb [strap $i $pb -6.0 $X(fb)]
+    set yvbn($r) [gate $i t 0 19 [fx $i 19] $X(vbn)]
+    # substrate tie: the bottom guard ring to vssa
+    set ysr [ringb $i]
+    v1 $X(vssa) $ysr h
+    v2 $X(vssa) $ysr
+    if {$r == 1} { set ysv $yv }
 }
+trunk $X(vbn) $yvbn(1) $yvbn($nsink)
+pin vbn m2 [fx SINK1 19] $yvbn(1)
 trunk $X(vssa) $ysv $ysr
 pin vssa m2 [sx SINK1 0] $ysv
 trunk $X(fa) $q1_fa1 $ysa
