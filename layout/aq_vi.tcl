@@ -528,17 +528,20 @@ trunk $X(fa) $q1_fa1 $ysa
 trunk $X(fb) $q1_fb1 $ysb
 
 # CAPACITORS
-# batteries beside the quads, mirrored; input filters below them
-set cbw 89; set ciw 22
+# batteries beside the quads, mirrored, bootstrap capacitors above them and input filters below; sides of each square
+set cbw 89; set ciw 22; set csw 22
 set cb [makedev sky130_fd_pr__cap_mim_m3_1 [list w $cbw l $cbw bconnect 0]]
 set ci [makedev sky130_fd_pr__cap_mim_m3_1 [list w $ciw l $ciw bconnect 0]]
+set cs [makedev sky130_fd_pr__cap_mim_m3_1 [list w $csw l $csw bconnect 0]]
 lassign $cellsize($cb) bhx bhy
 lassign $cellsize($ci) ihx ihy
+lassign $cellsize($cs) shx shy
 # the widest device row of side a sets the core's edge
 set core 0.0
 foreach i [array names dev] { set core [expr {max($core, -[left $i])}] }
 set xcb [expr {$core + 3.0 + $bhx}]
 set xci [expr {$core + 3.0 + $ihx}]
+set xcs [expr {$core + 3.0 + $shx}]
 set ycb [expr {$y6 + 2.0}]
 set ycv [expr {$y8 + 1.5}]
 set yci $ycv
@@ -548,8 +551,8 @@ set rbw 0.35; set rbl 50.0; set rbnx 50
 set crb [makedev sky130_fd_pr__res_high_po_0p35 [list w $rbw l $rbl nx $rbnx snake 1 guard 1]]
 lassign $cellsize($crb) rbhx rbhy
 set xrb [expr {$core + 3.0 + $rbhx}]
-set ycba [expr {$ycb + $bhy + 3.0 + $ihy}]
-set yrb [expr {$ycba + $ihy + 3.0 + $rbhy}]
+set ycba [expr {$ycb + $bhy + 3.0 + $shy}]
+set yrb [expr {$ycba + $shy + 3.0 + $rbhy}]
 load aq_vi
 # the generator puts the bottom plate's M4 contact strip on the east side: turn side a so it faces out
 foreach s {a b} sg {-1 1} o {180 0} {
@@ -557,7 +560,7 @@ foreach s {a b} sg {-1 1} o {180 0} {
     identify Cbat$s
     getcell $ci $o child 0 0 parent [g [expr {$sg * $xci}]]um [g $yci]um
     identify Cin$s
-    getcell $ci $o child 0 0 parent [g [expr {$sg * $xci}]]um [g $ycba]um
+    getcell $cs $o child 0 0 parent [g [expr {$sg * $xcs}]]um [g $ycba]um
     identify Cb$s
     getcell $crb child 0 0 parent [g [expr {$sg * $xrb}]]um [g $yrb]um
     identify Rb$s
@@ -580,11 +583,11 @@ foreach s {a b} sg {-1 1} {
         v2 $X($net) $y
     }
     # bootstrap capacitor: top plate (bias node) on M4 to its trunk, bottom plate joined to the battery's on M3
-    set edge [expr {$sg * ($xci - $ihx)}]
+    set edge [expr {$sg * ($xcs - $shx)}]
     set ytc [expr {$ycba + 5.0}]
     hw m4 $ytc [expr {$edge + $sg * 3.0}] $X(bias$s) 1.0
     v3 $X(bias$s) $ytc
-    rect m3 [expr {$edge + $sg * 0.5}] [expr {$ycb + $bhy - 1.0}] [expr {$edge + $sg * 2.0}] [expr {$ycba - $ihy + 1.0}]
+    rect m3 [expr {$edge + $sg * 0.5}] [expr {$ycb + $bhy - 1.0}] [expr {$edge + $sg * 2.0}] [expr {$ycba - $shy + 1.0}]
     trunk $X(bias$s) $ybias $ypv($s)
     trunk $X(vb$s) $yvb $ysh
 }
