@@ -442,7 +442,13 @@ foreach s {a b} {
     # fold node into the input pair's bottom gate contact, on the cascode's fa strap row
     set yf [gate $rf b [dict get $r rf_f] [dict get $r rf_f] [fx $rf [dict get $r rf_f]] $X(f$s)]
     set yf7($s) [strap MCAS$s {0 2 4 6} [expr {$yf - $y7}] $X(f$s)]
-    set ym7($s) [strap MCAS$s {1 3 5} -4.0 $X(m$s)]
+    # ma: strap across the cascode's drains, then on M4 over the boosters onto the mirror trunk
+    set ym7($s) [strap MCAS$s {1 3 5} 0.0]
+    set xm7 [sx MCAS$s [expr {$s eq "a" ? 1 : 5}]]
+    v2 $xm7 $ym7($s)
+    v3 $xm7 $ym7($s)
+    hw m4 $ym7($s) $xm7 $X(m$s) 0.6
+    v3 $X(m$s) $ym7($s)
     # tail: vdda and the well on strip 0, the pair's source sa on strip 1, gate vbp
     set yv [strap $bt [evens $btn] 3.0 $X(vdd2$s)]
     set xg [expr {$s eq "a" ? [fx $bt 0] : [fx $bt [expr {$btn - 1}]]}]
