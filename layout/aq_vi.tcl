@@ -169,7 +169,7 @@ set CH 4.0  ;# gap between rows that carries cross wires
 # each side two devices, input (Mmin, 25 fingers) and output (Mmout, 26 fingers) interdigitated in both
 # strips: even = vdda, odd = drains, each drain strip two fingers except the end strip of the lower device
 # upper (26 fingers): out in in out out in in out out in in out out; lower (25): in out out in in out out in in out out in in
-set mmw 2; set mml 1   ;# w and l of one finger
+set mmw 4; set mml 2   ;# w and l of one finger
 set mm1 26; set mm2 25
 set mmout1 {1 7 9 15 17 23 25}; set mmin1 {3 5 11 13 19 21}
 set mmin2 {1 7 9 15 17 23 25}; set mmout2 {3 5 11 13 19 21}
@@ -337,7 +337,7 @@ trunk $X(b) $ymtb1 $q2_b2
 
 # R6 M1 QUAD: same arrangement and sizes, S xa/xb, D fa/fb, G inp/inn
 # fingers a side m1nf, the larger half above
-set m1w 15; set m1l 1; set m1nf 10
+set m1w 15; set m1l 1.5; set m1nf 15
 set m1n [list [expr {($m1nf + 1) / 2}] [expr {($m1nf + 1) / 2}] [expr {$m1nf / 2}] [expr {$m1nf / 2}]]
 set y6 [expr {$ybot - $CH}]
 set ybot [quad Q1 $m1w $m1l $m1n $y6]
@@ -413,7 +413,7 @@ pin qfg_short m2 0 $yg2
 # tail: w and l of one finger, and the finger count
 set btw 25; set btl 4; set btn 4
 # input pair Mbr and Mbf: w and l of one finger
-set brw 4; set brl 1
+set brw 8; set brl 2
 set NR sky130_fd_pr__nfet_01v8
 set c [makedev $NL [mosparams 10 0.5 6 n {}]]
 set crf [makedev $P [mosparams $brw $brl 2 b {}]]
@@ -535,7 +535,7 @@ trunk $X(fb) $q1_fb1 $ysb
 
 # CAPACITORS
 # batteries beside the quads, mirrored, bootstrap capacitors above them and input filters below; sides of each square
-set cbw 89; set ciw 22; set csw 22
+set cbw 89; set ciw 21; set csw 22
 set cb [makedev sky130_fd_pr__cap_mim_m3_1 [list w $cbw l $cbw bconnect 0]]
 set ci [makedev sky130_fd_pr__cap_mim_m3_1 [list w $ciw l $ciw bconnect 0]]
 set cs [makedev sky130_fd_pr__cap_mim_m3_1 [list w $csw l $csw bconnect 0]]
