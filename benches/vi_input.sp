@@ -18,6 +18,12 @@ Rvcn vcn 0 1k
 Rvb vb 0 1k
 Rshort vccd qfg_short 1k
 
+* SOURCE NODES
+* with every device off, leakage alone would set nodes a and b, and in the drawn block it lifts them far enough to turn M1 on, so each is held at the inputs' level, which keeps M1 off
+Vhold hold 0 0.225
+Rholda hold xvi.a 1k
+Rholdb hold xvi.b 1k
+
 * OUTPUTS
 * held at the common mode through 1 kOhm
 Vcm vcm 0 0.9
