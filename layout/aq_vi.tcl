@@ -169,7 +169,7 @@ set CH 4.0  ;# gap between rows that carries cross wires
 # each side two devices, input (Mmin, 25 fingers) and output (Mmout, 26 fingers) interdigitated in both
 # strips: even = vdda, odd = drains, each drain strip two fingers except the end strip of the lower device
 # upper (26 fingers): out in in out out in in out out in in out out; lower (25): in out out in in out out in in out out in in
-set mmw 4; set mml 2   ;# w and l of one finger
+set mmw 2; set mml 1   ;# w and l of one finger
 set mm1 26; set mm2 25
 set mmout1 {1 7 9 15 17 23 25}; set mmin1 {3 5 11 13 19 21}
 set mmin2 {1 7 9 15 17 23 25}; set mmout2 {3 5 11 13 19 21}
