@@ -2,6 +2,7 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
 CONFIG := signoff/ashquad.toml
+CROSSINGS := signoff/crossings.toml
 PYTHON ?= python3
 
 .PHONY: all cosim data layout test unit rtl-test signoff sim headroom offset-spread crossings clean
@@ -33,6 +34,7 @@ rtl-test:
 	$(MAKE) -C rtl lint test
 
 signoff: cosim
+	signoff run signoff/aq_vi.toml | tee build/signoff_aq_vi.log
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "Pending rows:"
 	@cat signoff/pending
@@ -53,12 +55,15 @@ offset-spread:
 	mkdir -p build/records
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 2 --out build/records/offset_$$corner | tee build/records/offset_$$corner.log; done
 
+# Crossings of the ranges that no named corner reaches; the tt corners with passives high and low are in $(CROSSINGS)
 crossings: cosim
 	mkdir -p build/records
-	signoff sim $(CONFIG) headroom --corner ss_cold --at temp=125 --out build/records/crossing_headroom_ss_hot | tee build/records/crossing_headroom_ss_hot.log
-	signoff sim $(CONFIG) headroom --corner ff_hot --at vdd=1.62 --out build/records/crossing_headroom_ff_low | tee build/records/crossing_headroom_ff_low.log
-	signoff sim $(CONFIG) gm --corner ss_cold --at temp=125 --out build/records/crossing_gm_ss_hot | tee build/records/crossing_gm_ss_hot.log
-	signoff sim $(CONFIG) gm --corner ff_hot --at vdd=1.62 --out build/records/crossing_gm_ff_low | tee build/records/crossing_gm_ff_low.log
+	for bench in headroom gm; do \
+	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.98 --out build/records/crossing_$${bench}_ss_cold_high | tee build/records/crossing_$${bench}_ss_cold_high.log; \
+	  signoff sim $(CONFIG) $$bench --corner ss_cold --at temp=125 --out build/records/crossing_$${bench}_ss_hot | tee build/records/crossing_$${bench}_ss_hot.log; \
+	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 --out build/records/crossing_$${bench}_ff_low | tee build/records/crossing_$${bench}_ff_low.log; \
+	  signoff sim $(CROSSINGS) $$bench --corner tt_passives_high,tt_passives_low --out build/records/crossing_$${bench}_tt_passives | tee build/records/crossing_$${bench}_tt_passives.log; \
+	done
 
 clean:
 	rm -rf build spec

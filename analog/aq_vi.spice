@@ -96,19 +96,4 @@ XMcinb mb vcp pb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=4
 XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15 as=15 pd=156 ps=156
 XMcoutb outp_i vcp qb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
 
-* WIRE LOADS
-Cwirea a vssa 30f ; estimated wire load
-Cwireb b vssa 30f ; estimated wire load
-Cwirexa xa vssa 20f ; estimated wire load
-Cwirexb xb vssa 20f ; estimated wire load
-Cwirega ga vssa 10f ; estimated wire load
-Cwiregb gb vssa 10f ; estimated wire load
-Cwirefa fa vssa 20f ; estimated wire load
-Cwirefb fb vssa 20f ; estimated wire load
-Cwirema ma vssa 15f ; estimated wire load
-Cwiremb mb vssa 15f ; estimated wire load
-Cwirepba pba vssa 10f ; estimated wire load
-Cwirepbb pbb vssa 10f ; estimated wire load
-Cwirecga cga vssa 10f ; estimated wire load
-Cwirecgb cgb vssa 10f ; estimated wire load
 .ends aq_vi

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading it against the specification before any circuit existed, and a second review later added five cases. Each row below gives the failing case as the review worked it, its severity, the fix now in the design (or why there is none), and the bench or test that covers it. "Exists" says whether that bench or test is in the repository today. Figures quoted here are from the schematic, and the runs that made them are listed in the README's results table.
+The plan was reviewed by reading it against the specification before any circuit existed (rows 1 to 9), and a second reading added five cases. The first cut was then rerun with mismatch (rows 10 to 16), and the revised plan read again (rows 17 to 21). The numbers of rows 1 to 21 follow the plan's design review. Each row below gives the failing case as the review worked it, its severity, the fix now in the design (or why there is none), and the bench or test that covers it. "Exists" says whether that bench or test is in the repository today. Figures quoted here are from the schematic, and the runs that made them are listed in the README's results table.
 
 First review
 ------------
@@ -20,24 +20,24 @@ First review
      - The search nulls Ip·Rp - In·Rn, so a 1.2% leg mismatch times the 41.5 µA DC leaves about 0.5 µA of offset.
      - serious
      - Chopped load. The comparator stores its offset with the outputs straight on the legs and decides with them crossed (cal_swap).
-     - top bench, offset_after over six seeds at three corners; a case with one leg 1% long
-     - top yes; leg case no (pending)
+     - top bench, offset_after over six seeds at three corners; a case with one leg 1% long (tests/cases)
+     - yes (offset_after; leg_mismatch_case)
    * - 2
      - With the kit's |Vtp| of 0.69 V at ss_cold the stack needs 1.71 V against 1.62 V.
      - serious
-     - M1 and M2 are pfet_01v8_lvt at L = 1 µm, so their VSG at ss_cold is about 0.7 V. VB sits a fixed shift above vrefh (not below vdda), which keeps M2 in saturation and leaves the top source its room.
+     - M1 and M2 are pfet_01v8_lvt at L = 1 µm, so their VSG at ss_cold is about 0.7 V. The references sit at 0.06 and 0.31 V, and VB sits above vrefh by a shift that grows with temperature (twice a PTAT current through a resistor), not below vdda and not following res_high_po, which keeps M2 in saturation and leaves the top source its room.
      - headroom bench at ss_cold and ff_hot; sfdr at both corners
      - yes
    * - 3
      - At ff_hot M1 leaves saturation above a fixed fold node.
      - serious
-     - The fold cascode bias comes from an M1 replica, and the references sit 50 mV higher (0.10 V and 0.35 V) to give M1 room at ff_hot.
+     - The fold cascode bias comes from an M1 replica, and each fold cascode is regulated by a small booster from F, so F can follow the references down to 0.06 and 0.31 V while M1 keeps its room at ff_hot.
      - headroom and sfdr at ff_hot
      - yes
    * - 4
      - Resistor heads and the unbootstrapped part of Cgs2 are missing from the Gm·R budget.
      - serious
-     - The replica in the gm bench is drawn exactly as Rdeg, in two halves. Cbat is 6 pF.
+     - The replica in the gm bench is drawn exactly as Rdeg, in two halves. Each battery Cbat is an 89 × 89 µm MIM.
      - gm bench, printing the replica-to-Rdeg ratio and 1 - α
      - yes
    * - 5
@@ -50,8 +50,8 @@ First review
      - Converter noise on a bare 20 kΩ leg is 2.5 mV at 3σ against a 1.9 mV step.
      - serious
      - A 4 pF MIM is switched onto each leg during calibration.
-     - .noise at the calibration point
-     - no (pending)
+     - .noise at the calibration point (noise bench, calibration_noise)
+     - yes (calibration_noise, missed at ff_hot, pending)
    * - 7
      - No trim code is zero, so a keep-or-clear search can end a whole step away.
      - serious
@@ -62,17 +62,63 @@ First review
      - The ladders' MSB mismatch is stored when the QFG short opens at code 128.
      - moderate
      - Ladder units are drawn at w = 2 µm.
-     - top bench with mismatch; a case with one MSB leg 1% long
-     - top yes; MSB case no (pending)
+     - top bench with mismatch; a case with one MSB leg 1% long (tests/cases)
+     - yes (offset_after; msb_mismatch_case, about 62 nA on each output, 112 to 118 nA differential); the model's figure waits for the model
    * - 9
      - The QFG level drifts under full-scale signal through the pseudo-resistors.
      - serious
-     - None within the specified pseudo-resistors. A servo on the gates' differential level is needed (second review, case 1).
-     - qfg_drift bench
-     - no (pending)
+     - Each pseudo-resistor returns to a bootstrapped bias node (pba, pbb) that follows its gate's battery above about 64 kHz, so it sees only the residue of the swing. A servo on the gates' differential level is still not built (case 1 below).
+     - qfg_drift bench and its offset_equilibrium row, six samples, every corner
+     - qfg_drift yes (offset_equilibrium, missed at ss_cold, pending); servo no (pending)
 
-Second review
--------------
+Cases added after the first review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - case 1
+     - At 125 °C the pseudo-resistors rectify the ±0.15 V gate swing, so the calibrated offset is lost within milliseconds, long after any CI run ends.
+     - serious
+     - A slow servo that holds the gates' differential level belongs to this architecture. It is not built yet. The offset run for it must start from the equilibrium that qfg_drift finds and hold 0.2 µA.
+     - qfg_drift bench and a servo offset run
+     - no (pending)
+   * - case 2
+     - VB followed vdda, so a supply fall after calibration pushed node A above the new supply and the sine was lost while ready stayed high.
+     - serious
+     - VB is vrefh plus a shift of twice a PTAT current through a resistor, and does not depend on vdda.
+     - supply_fall bench and row: the QFG short opens at 1.98 V, the supply falls to 1.62 V, and each output's fundamental must stay within 20 to 30 µA at every corner
+     - yes
+   * - case 3
+     - offset_after has only a max, so a large negative offset passed.
+     - serious
+     - The top bench prints offset_after_ua as the magnitude of the mean over whole periods, per sample, beside the signed value. The model's fund_error_pct must also be a magnitude when it is built.
+     - top bench; test of the mean's sign in tests/test_spectrum.py
+     - yes
+   * - case 4
+     - The direction of the search's half step was undefined, and the natural choice gives -143 to -48 nA.
+     - serious
+     - trim_half = 1 adds 47.6 nA to outn_i and 0 turns the unit off. A bit is cleared when comp_out = 1.
+     - trim bench (trim_half_na); RTL bench
+     - yes
+   * - case 5
+     - Noise frozen on the batteries when the QFG short opens adds about 75 nA at 3σ, which no transient run shows.
+     - serious
+     - Each short switch is one nfet_01v8_lvt of 0.6/1 µm, and each battery an 89 × 89 µm MIM. The frozen term is estimated by .noise at the release point.
+     - .noise at the release point (noise bench, release_noise)
+     - yes (release_noise)
+
+Review of the first cut
+-----------------------
+
+The first cut was rerun with mismatch (the top bench at ss_cold and tt with six samples, the offset bench with 30 samples at tt). Each row is a measured failure of the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -85,32 +131,90 @@ Second review
      - Covered by
      - Exists
    * - 10
-     - At 125 °C the pseudo-resistors rectify the ±0.15 V gate swing, so the calibrated offset is lost within milliseconds, long after any CI run ends.
+     - The QFG short switch (nfet_01v8 0.42/1 µm, source at VB) is barely on at ss_cold, so the gates reach VB about 10 µs after power-up and the six ss_cold samples end at codes 63, 7, 62, 7, 3 and 7.
      - serious
-     - A slow servo that holds the gates' differential level belongs to this architecture. It is not built yet. The offset run for it must start from the equilibrium that qfg_drift finds and hold 0.2 µA.
-     - qfg_drift bench and a servo offset run
-     - no (pending)
+     - One nfet_01v8_lvt per gate, under 36 kΩ at ss_cold, and a settle phase of 256 cycles so VB and the batteries settle before the first decision.
+     - top bench rows on the gates' distance from VB and from each other at the first decision, six samples, every corner; offset_after
+     - yes (qfg_gate_vb, qfg_gate_pair)
    * - 11
-     - VB followed vdda, so a supply fall after calibration pushed node A above the new supply and the sine was lost while ready stayed high.
+     - offset_before over 30 samples at tt has σ = 1.45 µA, so 4σ does not fit the ±3 µA trim span.
      - serious
-     - VB is now vrefh plus a resistor shift (5 µA through a res_high_po of about 69 kΩ) and does not depend on vdda.
-     - supply_fall bench and row: the QFG short opens at 1.98 V, the supply falls to 1.62 V, and each output's fundamental must stay within 20 to 30 µA at every corner
-     - yes
+     - Fold sinks and output mirrors sized for matching within the fold node's headroom.
+     - ``make offset-spread`` (30 samples at each corner, outside CI); offset_after
+     - yes; σ of 0.94, 1.09 and 0.80 µA misses 0.75 µA (pending)
    * - 12
-     - offset_after has only a max, so a large negative offset passed.
+     - The legs sit at 1.15 to 1.29 V during calibration at ss_cold, so the output stage is measured near triode.
      - serious
-     - The top bench prints offset_after_ua as the magnitude of the mean over whole periods, per sample, beside the signed value. The model's fund_error_pct must also be a magnitude when it is built.
-     - top bench; test of the mean's sign in tests/test_spectrum.py
-     - yes
+     - Rcal of 17 kΩ at tt.
+     - leg level printed by the top bench as a row, every corner and sample
+     - yes (leg_high, leg_low)
    * - 13
-     - The direction of the search's half step was undefined, and the natural choice gives -143 to -48 nA.
-     - serious
-     - trim_half = 1 adds 47.6 nA to outn_i and 0 turns the unit off. A bit is cleared when comp_out = 1.
-     - trim bench (trim_half_na); RTL bench
-     - yes
+     - The comparator's preamplifier saturates at about ±0.8 V and kicks the latch inputs to -0.05 V and 1.45 V.
+     - moderate
+     - Two opposed pfet_01v8_lvt diodes clamp the preamplifier's outputs.
+     - comparator bench, a 200 mV overdrive followed by 1 mV of the opposite sign, every corner
+     - yes (comp_overload, comp_recovery)
    * - 14
-     - Noise frozen on the batteries when the QFG short opens adds about 75 nA at 3σ, which no transient run shows.
+     - fund_ua spreads from 22.7 to 30.5 µA over the six ss_cold samples, and the function row judges the nominal run only.
      - serious
-     - Cbat is 6 pF and each short switch is an nfet_01v8 of 0.42/1 µm, several kΩ, to narrow the noise bandwidth at release. The .noise estimate of the frozen term is not run yet.
-     - .noise at the release point
-     - no (pending)
+     - The cause was the first cut's short switch. It left the gates a different distance above VB in each sample, and a gate 50 mV above VB takes the top sources toward triode (3.1% more fundamental, 18.8% at 100 mV, in the gm bench with the gate hold moved). Row 10's switch removes it.
+     - a row holding top.fund_ua within 20 to 30 µA in every sample at every corner
+     - yes (function_samples)
+   * - 15
+     - The converter alone gives H3 of -42, -40 and -35 dBc at tt, ss_cold and ff_hot.
+     - serious
+     - Bootstrapped pseudo-resistor bias, regulated fold cascodes, the references lowered and the mirrors resized (rows 17 to 20).
+     - sfdr bench at every corner on the extracted converter, each harmonic and term printed
+     - yes (sfdr, with the ladders' and the converter's H3 printed apart)
+   * - 16
+     - The gates swing ±0.15 V and their rectified equilibrium sits 40 to 60 mV above VB, with 45 to 300 nA of offset at 1σ between the gates.
+     - serious
+     - Bootstrapped bias nodes pba and pbb (Rb five res_high_po units in series, Cb a 22 × 22 µm MIM), so the pseudo-resistors see little of the swing.
+     - qfg_drift bench and the offset_equilibrium row, six samples, every corner
+     - yes (offset_equilibrium, missed at ss_cold, pending)
+
+Review of the revised plan
+--------------------------
+
+The revised plan was then read against the specification for faults at limits, mode changes and budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 17
+     - A bootstrap branch of about 500 kΩ to VB takes R/(2 Rb) = 1.0% of the signal from M1.
+     - serious
+     - Rb about 2.5 MΩ and Cb about 1 pF, as a line of the Gm budget.
+     - gm_r on the extracted converter; qfg_drift
+     - yes (gm_r, missed at ff_hot, pending; offset_equilibrium)
+   * - 18
+     - A larger IB does not lower H3 and widens the spread before trim.
+     - serious
+     - IB stays at 50 µA.
+     - sfdr and offset_before
+     - yes
+   * - 19
+     - The fold sink in weak inversion at 125 °C takes about 0.9% of the signal through its output conductance.
+     - serious
+     - A regulated fold cascode, a small booster from F to each cascode gate.
+     - gm_r at ff_hot; the booster's phase margin as a row at every corner
+     - yes (booster_margin); the share, 0.35% at ff_hot, misses the plan's 0.2% (pending)
+   * - 20
+     - At ss_cold the first cut's VB leaves the top source about 40 mV at the top of the swing, no window for 30 mV of margin on each device.
+     - serious
+     - References at 0.06 and 0.31 V, F following them behind the regulated cascode, and VB a PTAT shift above vrefh that does not follow res_high_po.
+     - headroom bench at every corner and sample; the crossings
+     - headroom yes, six samples at every corner; crossings not run with make crossings (pending)
+   * - 21
+     - A transmission gate of regular devices turns off on the final approach to VB at ss_cold and settles like the first cut's nfet.
+     - serious
+     - One nfet_01v8_lvt per gate (row 10).
+     - the rows of row 10
+     - yes
