@@ -1,12 +1,12 @@
 Ashquad datasheet notes
 =======================
 
-Ashquad delivers a differential 1 MHz sine current of ±25 µA peak on each output, in antiphase, from an 8-bit code stream at 32 MS/s. Every figure on this page comes from the schematic (no block is drawn yet). The runs that made them are named in the README's results table.
+Ashquad delivers a differential 1 MHz sine current of ±25 µA peak on each output, in antiphase, from an 8-bit code stream at 32 MS/s. The converter aq_vi is drawn (layout/aq_vi.tcl) and simulated from its extracted layout, capacitance only; the other blocks are simulated from their schematics. The runs that made each figure are named in the README's results table.
 
 Operation
 ---------
 
-After power-up the logic holds the settle state while enable is low. When enable rises it sets both ladders to 128, shorts the quasi-floating gates to VB, and routes the outputs onto the calibration legs. It then runs a six-step chopped binary search on the trim DAC, removes the half step, opens the QFG short with both ladders still at 128, returns the outputs to the pins and raises ready. Enable to ready is 368 code clocks (11.5 µs). From then on the true ladder follows the code and the inverted ladder its bitwise inverse.
+After power-up the logic holds the settle state while enable is low. When enable rises it sets both ladders to 128, shorts the quasi-floating gates to VB, and routes the outputs onto the calibration legs. It then runs a six-step chopped binary search on the trim DAC, removes the half step, opens the QFG short with both ladders still at 128, returns the outputs to the pins and raises ready. Enable to ready is 560 code clocks (17.5 µs). From then on the true ladder follows the code and the inverted ladder its bitwise inverse.
 
 Ports
 -----
@@ -32,8 +32,8 @@ Ports
      - bias current
    * - vrefh, vrefl
      - in
-     - 0.35 V, 0.10 V
-     - ladder references, 50 mV above the first plan to give M1 room at ff_hot
+     - 0.31 V, 0.06 V
+     - ladder references, low enough that the stack closes at ss_cold behind the regulated fold cascodes
    * - clk, rst_n, enable, code[7:0]
      - in
      - vccd
@@ -45,9 +45,9 @@ Ports
    * - outp, outn
      - out
      - current
-     - 46.5 µA DC ± 25 µA peak into 1 kΩ to 0.9 V and 1 pF
+     - DC ± 25 µA peak into 1 kΩ to 0.9 V and 1 pF
 
-The DC output current is 46.5 µA rather than the plan's 41.5 µA, because the output mirrors are 9 to 8 (see Transconductance) and the trim DAC adds 1.5 µA on each side at its mid code.
+By design the DC output current is the plan's 41.5 µA times the 26 to 25 output mirrors (see Transconductance), plus the 1.5 µA that the trim DAC adds on each side at its mid code, about 44.7 µA.
 
 Inner interfaces
 ----------------
@@ -64,7 +64,7 @@ Inner interfaces
    * - comp_out
      - 1 when outp_i carries more current than outn_i; the logic clears the bit under test on 1
    * - qfg_short
-     - 1 ties both floating gates to VB through about 20 kΩ
+     - 1 ties both floating gates to VB, each through one nfet_01v8_lvt of 0.6/1 µm
    * - cal_load, cal_swap
      - outputs on the legs, and crossed onto them
    * - comp_az, comp_clk
@@ -73,12 +73,12 @@ Inner interfaces
 Transconductance
 ----------------
 
-The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through the batteries (Cbat = 6 pF). M1 and M2 are pfet_01v8_lvt at 150/1 µm, whose output conductance is about 3% of their gm, so the two followers in each branch lose about 10% of the ideal transconductance. The output mirrors are scaled 9 to 8 to make that up at the typical corner. A 1 pF capacitor on each converter input keeps the M1 gates from following their sources at high frequency, which with the ladder's 20 kΩ would otherwise raise the cross-coupling loop gain above one.
+The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through the batteries (89 × 89 µm MIM). M1 is pfet_01v8_lvt at 225/1.5 µm. M2's output conductance takes about 3.6% of the signal at every corner, and the 26 to 25 output mirrors correct that share because it tracks. M1's own output conductance and the battery coupling loss do not track, which leaves gm_r low at ff_hot. Each fold cascode is regulated by a small booster from its fold node, and each pseudo-resistor returns to a bootstrapped bias node that follows its gate's battery above about 64 kHz. A 1 pF capacitor on each converter input keeps the M1 gates from following their sources at high frequency, which with the ladder's 20 kΩ would otherwise raise the cross-coupling loop gain above one.
 
-The QFG bias VB is vrefh plus 5 µA through a res_high_po of about 69 kΩ (0.34 V at tt). It does not follow vdda, so the sine survives a supply fall from 1.98 V at calibration to 1.62 V (supply_fall bench).
+The QFG bias VB is vrefh plus twice a PTAT current through a resistor, a shift of about 0.30, 0.36 and 0.43 V at ss_cold, tt and ff_hot that follows neither vdda nor the resistor corner. It does not follow vdda, so the sine survives a supply fall from 1.98 V at calibration to 1.62 V (supply_fall bench).
 
 Known limits
 ------------
 
-- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal the level drifts over milliseconds at 125 °C (QFG drift, not measured yet), which will move the calibrated offset until a servo on the gates' differential level is added.
-- The offset before trim has a spread of about 1.3 µA (1σ) at tt, so a few percent of parts fall outside the ±3 µA trim range.
+- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles at an equilibrium a few mV above VB, which the qfg_drift bench finds; at ss_cold the two gates' equilibria are not resolved (see the pending list), and the servo on the gates' differential level is not built.
+- The offset before trim has a spread of 0.94 µA (1σ, 30 samples) at tt and 1.09 µA at ss_cold against the 0.75 µA that keeps 4σ inside the ±3 µA trim range.
