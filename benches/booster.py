@@ -7,48 +7,63 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-# booster input device, fold node it senses, and the test port that replaces it
-BOOSTERS = {"xmbfa": ("fa", "sense_a"), "xmbfb": ("fb", "sense_b")}
-# bootstrap capacitor, source node it follows, and the test port on its bottom plate
-BOOTSTRAPS = {"xcba": ("xb", "follow_a"), "xcbb": ("xa", "follow_b")}
+sys.path.insert(0, str(ROOT / "benches"))
+import terminals  # noqa: E402
+
+# the fold node each booster senses with its input's gate, the booster's output that input drives, and the test port
+BOOSTERS = {"a": ("fa", "cga", "sense_a"), "b": ("fb", "cgb", "sense_b")}
+# each bootstrap capacitor by its plates (pseudo-resistor end, source node it follows), and the test port on its bottom plate
+BOOTSTRAPS = {"a": ("pba", "xb", "follow_a"), "b": ("pbb", "xa", "follow_b")}
 BOOSTER_FIGURES = ("phase_margin_deg", "dc_gain", "unity_mhz", "dc_phase_deg")
 # A bootstrap loop whose gain stays below this at every frequency has no crossover, so it cannot ring.
 NO_CROSSOVER = 0.5
 
 
-def open_loop(netlist, device, terminal, nodes, name):
-    """aq_vi with one terminal of a device moved to a test port, which a series test source drives from the node it left."""
-    found = re.search(r"(?ims)^\.subckt aq_vi (.*?)$(.*?)^\.ends\b.*?$", netlist)
-    if not found:
-        raise SystemExit("the netlist has no aq_vi")
-    node, port = nodes
-    lines, moved = [], False
-    for line in found[2].split("\n"):
+def open_loop(netlist, chosen, node, port, name, what):
+    """aq_vi with one terminal of the chosen devices (every finger where extracted) moved to a test port, which a series test source drives from the node it left."""
+    ports, body = terminals.subcircuit(netlist, "aq_vi")
+    lines, moved = [], 0
+    for line in body:
         words = line.split()
-        if words and words[0].lower() == device:
+        terminal = chosen(line)
+        if terminal is not None:
             if len(words) <= terminal or words[terminal].lower() != node:
                 raise SystemExit(f"{words[0]} does not reach {node}: {line}")
             lines.append(" ".join([*words[:terminal], port, *words[terminal + 1:]]))
-            # The series source carries whatever the device draws, so the loop is broken without loading either side.
-            lines.append(f"Vinject {port} {node} dc 0 ac 1")
-            moved = True
+            moved += 1
         else:
             lines.append(line)
     if not moved:
-        raise SystemExit(f"{device} not found in aq_vi")
-    return f".subckt {name} {found[1].strip()}\n" + "\n".join(lines) + f"\n.ends {name}\n", node, port
+        raise SystemExit(f"{what} not found in aq_vi")
+    # The series source carries whatever the devices draw, so the loop is broken without loading either side.
+    lines.append(f"Vinject {port} {node} dc 0 ac 1")
+    return f".subckt {name} {ports}\n" + "\n".join(lines) + f"\n.ends {name}\n", node, port
 
 
 def open_boosters(netlist, side):
-    """aq_vi with one booster's fold-node gate moved to a node driven from the fold node through a test source."""
-    device = f"xmbf{side}"
-    return open_loop(netlist, device, 2, BOOSTERS[device], "aq_vi_booster")
+    """aq_vi with one booster input's gate, the pfet from the fold node to the booster's output, moved to a node driven from the fold node through a test source."""
+    fold, output, port = BOOSTERS[side]
+
+    def chosen(line):
+        device = terminals.mosfet(line)
+        if device and "pfet" in device[5] and device[2] == fold and output in (device[1], device[3]):
+            return 2
+        return None
+    return open_loop(netlist, chosen, fold, port, "aq_vi_booster", f"the booster input on {fold}")
 
 
 def open_bootstrap(netlist, side):
-    """aq_vi with one bootstrap capacitor's bottom plate moved to a node driven from its source node through a test source."""
-    device = f"xcb{side}"
-    return open_loop(netlist, device, 2, BOOTSTRAPS[device], "aq_vi_booster")
+    """aq_vi with one bootstrap capacitor's bottom plate, and the extracted coupling beside it, moved to a node driven from its source node through a test source."""
+    top, source, port = BOOTSTRAPS[side]
+
+    def chosen(line):
+        device, wire = terminals.terminals(line), terminals.capacitor(line)
+        if device:
+            return 2 if "cap_mim" in device[2] and device[1] == [top, source] else None
+        if wire and {wire[1], wire[2]} == {top, source}:
+            return 2 if wire[2] == source else 1
+        return None
+    return open_loop(netlist, chosen, source, port, "aq_vi_booster", f"the bootstrap capacitor from {top} to {source}")
 
 
 def read_figures(output):

@@ -7,41 +7,55 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BATTERIES = {"xcbata": ("xb", "break_b"), "xcbatb": ("xa", "break_a")}
+sys.path.insert(0, str(ROOT / "benches"))
+import terminals  # noqa: E402
+
+# each battery by its plates (gate, source node of the other side), and the test port that takes its bottom plate
+BATTERIES = {"a": ("ga", "xb", "break_b"), "b": ("gb", "xa", "break_a")}
 
 
 def open_converter(netlist):
     """aq_vi with each battery's bottom plate moved to a test port, and a replica battery left on the source node."""
-    found = re.search(r"(?ims)^\.subckt aq_vi (.*?)$(.*?)^\.ends\b.*?$", netlist)
-    if not found:
-        raise SystemExit("the netlist has no aq_vi")
-    # each gate's pseudo-resistor (drain and gate on the gate) and the bias node it returns to
-    returns = {}
-    for line in found[2].split("\n"):
+    ports, body = terminals.subcircuit(netlist, "aq_vi")
+    # The MIM from gate to source node, finger by finger where extracted, and the gate's pseudo-resistor (gate and one end on the gate).
+    batteries, returns = {side: [] for side in BATTERIES}, {}
+    for line in body:
+        device, transistor = terminals.terminals(line), terminals.mosfet(line)
+        if device and "cap_mim" in device[2]:
+            for side, (gate, source, port) in BATTERIES.items():
+                if device[1] == [gate, source]:
+                    batteries[side].append(device[0])
+        if transistor and "pfet" in transistor[5] and transistor[2] in (transistor[1], transistor[3]):
+            gate = transistor[2]
+            returns[gate] = transistor[3] if transistor[1] == gate else transistor[1]
+    missing = [side for side in BATTERIES if not batteries[side]]
+    if missing:
+        raise SystemExit(f"batteries not found in aq_vi: side {', '.join(missing)}")
+    for side, (gate, source, port) in BATTERIES.items():
+        if gate not in returns:
+            raise SystemExit(f"no pseudo-resistor on the gate {gate} of battery {side}")
+    lines = []
+    for line in body:
+        device, wire = terminals.terminals(line), terminals.capacitor(line)
         words = line.split()
-        if len(words) > 5 and words[0].lower().startswith("x") and words[1] == words[2] and "pfet" in words[5]:
-            returns[words[1].lower()] = words[3]
-    lines, moved = [], set()
-    for line in found[2].split("\n"):
-        words = line.split()
-        if words and words[0].lower() in BATTERIES:
-            source, port = BATTERIES[words[0].lower()]
-            if len(words) < 3 or words[2].lower() != source:
-                raise SystemExit(f"battery {words[0]} does not sit on {source}: {line}")
-            moved.add(words[0].lower())
-            replica = words[0] + "_replica"
-            if words[1].lower() not in returns:
-                raise SystemExit(f"no pseudo-resistor on the gate of battery {words[0]}")
-            bias = returns[words[1].lower()]
-            lines.append(" ".join([words[0], words[1], port, *words[3:]]))
-            # The source node keeps the load of its battery, whose top plate keeps a pseudo-resistor to the gate's own bias node.
-            lines.append(" ".join([replica, f"{replica}_top", source, *words[3:]]))
-            lines.append(f"{replica}_bias {replica}_top {replica}_top {bias} {bias} sky130_fd_pr__pfet_01v8 w=0.42 l=0.15")
+        for side, (gate, source, port) in BATTERIES.items():
+            replica = batteries[side][0] + "_replica"
+            if device and device[0] in batteries[side]:
+                lines.append(" ".join([words[0], words[1], port, *words[3:]]))
+                # The source node keeps the load of its battery, whose top plate keeps a pseudo-resistor to the gate's own bias node.
+                lines.append(" ".join([device[0] + "_replica", f"{replica}_top", source, *words[3:]]))
+                if device[0] == batteries[side][0]:
+                    bias = returns[gate]
+                    lines.append(f"{replica}_bias {replica}_top {replica}_top {bias} {bias} sky130_fd_pr__pfet_01v8 w=0.42 l=0.15")
+                break
+            # the extracted coupling between the two plates' wiring moves with its battery
+            if wire and {wire[1], wire[2]} == {gate, source}:
+                lines.append(" ".join([wire[0], gate, port, *wire[3]]))
+                lines.append(" ".join([wire[0] + "_replica", f"{replica}_top", source, *wire[3]]))
+                break
         else:
             lines.append(line)
-    if moved != set(BATTERIES):
-        raise SystemExit(f"batteries not found in aq_vi: {sorted(set(BATTERIES) - moved)}")
-    return f".subckt aq_vi_open {found[1].strip()} break_a break_b\n" + "\n".join(lines) + "\n.ends aq_vi_open\n"
+    return f".subckt aq_vi_open {ports} break_a break_b\n" + "\n".join(lines) + "\n.ends aq_vi_open\n"
 
 
 def main():

@@ -19,6 +19,26 @@ XCbb pbb xa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends aq_vi
 """
 
+# the extracted converter numbers its devices finger by finger, may swap drain and source, and adds the wiring's coupling
+EXTRACTED = """.subckt aq_vi inp inn outp_i outn_i qfg_short vb vbp vbn vcn vcp vdda vssa
+X3 gb xa sky130_fd_pr__cap_mim_m3_1 l=89 w=89
+X7 ga xb sky130_fd_pr__cap_mim_m3_1 l=89 w=89
+X8 ga ga pba pba sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X9 pbb gb gb pbb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X10 cga fa sa sa sky130_fd_pr__pfet_01v8 w=4 l=2
+X11 sa fa cga sa sky130_fd_pr__pfet_01v8 w=4 l=2
+X12 sb fb cgb sb sky130_fd_pr__pfet_01v8 w=4 l=2
+X13 cgb fb sb sb sky130_fd_pr__pfet_01v8 w=4 l=2
+X14 fa vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=19.5 l=2
+X20 pba xb sky130_fd_pr__cap_mim_m3_1 l=22 w=22
+X21 pbb xa sky130_fd_pr__cap_mim_m3_1 l=22 w=22
+Cw1 ga xb 6.8e-13
+Cw2 xa gb 6.8e-13
+Cw3 pba xb 4.3e-14
+Cw4 xa xb 4.6e-15
+.ends
+"""
+
 RUN = """dc_gain = 8.1e+01
 unity_mhz = 3.6e+01
 phase_margin_deg = 5.7e+01
@@ -38,7 +58,7 @@ def test_booster_gate_moves_to_its_test_source():
 
 def test_booster_without_its_input_fails():
     with pytest.raises(SystemExit):
-        booster.open_boosters(CONVERTER.replace("XMbfa", "XMbxa"), "a")
+        booster.open_boosters(CONVERTER.replace("XMbfa cga fa", "XMbfa cga fb"), "a")
     with pytest.raises(SystemExit):
         booster.open_boosters(CONVERTER.replace("XMbfb cgb fb", "XMbfb cgb fa"), "b")
     with pytest.raises(SystemExit):
@@ -95,3 +115,33 @@ def test_bootstrap_peak_is_read_and_a_large_one_fails():
     for garbled in ("", "peak = 0.02\n", "peak_gain = 7.0e-01\n", "peak_gain = 1.2e+00\n"):
         with pytest.raises(ValueError):
             booster.read_peak(garbled)
+
+
+def test_extracted_booster_moves_every_finger_behind_one_test_source():
+    converter, fold, sense = booster.open_boosters(EXTRACTED, "a")
+    assert "X10 cga sense_a sa sa " in converter
+    assert "X11 sa sense_a cga sa " in converter
+    assert converter.count("Vinject") == 1
+    assert "X12 sb fb cgb sb " in converter
+    assert "X14 fa vbn vssa vssa " in converter
+
+
+def test_extracted_bootstrap_moves_its_coupling_too():
+    converter, node, port = booster.open_bootstrap(EXTRACTED, "a")
+    assert "X20 pba follow_a " in converter
+    assert "Cw3 pba follow_a 4.3e-14" in converter
+    assert "Cw4 xa xb 4.6e-15" in converter
+    assert "X21 pbb xa " in converter
+
+
+def test_extracted_loop_break_moves_batteries_and_their_coupling():
+    opened = loopgain.open_converter(EXTRACTED)
+    assert "X7 ga break_b " in opened
+    assert "X7_replica_bias X7_replica_top X7_replica_top pba pba " in opened
+    # the pseudo-resistor of side b is written source first, so its bias node is read from the other end
+    assert "X3_replica_bias X3_replica_top X3_replica_top pbb pbb " in opened
+    assert "Cw1 ga break_b 6.8e-13" in opened
+    assert "Cw1_replica X7_replica_top xb 6.8e-13" in opened
+    assert "Cw2 gb break_a 6.8e-13" in opened
+    assert "Cw2_replica X3_replica_top xa 6.8e-13" in opened
+    assert "Cw4 xa xb 4.6e-15" in opened
