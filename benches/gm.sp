@@ -44,26 +44,16 @@ Xreplica_b replica_mid 0 0 sky130_fd_pr__res_high_po w=2 l=29.6
 
 .control
 op
+* The extracted converter numbers its devices, so this deck reads nets and the replica only.
+* Rdeg's own resistance and the fold sinks' gds and cdd need device names, so the replica ratio and the sink share are not printed.
 let r_replica = 0.1 / abs(i(vreplica))
-let r_deg = @r.xvi.xrdega.rhead[resistance] + @r.xvi.xrdega.rbody[resistance] + @r.xvi.xrdegb.rhead[resistance] + @r.xvi.xrdegb.rbody[resistance]
-let r_replica_drawn = @r.xreplica_a.rhead[resistance] + @r.xreplica_a.rbody[resistance] + @r.xreplica_b.rhead[resistance] + @r.xreplica_b.rbody[resistance]
-let replica_ratio = r_replica_drawn / r_deg
-print r_replica replica_ratio
+print r_replica
 let qfg_gate_offset_mv = (v(xvi.ga) - v(vb)) * 1e3
 print qfg_gate_offset_mv
-let sink_gds = @m.xvi.xmsinka.msky130_fd_pr__nfet_01v8_lvt[gds]
-let sink_cdd = @m.xvi.xmsinka.msky130_fd_pr__nfet_01v8_lvt[cdd]
 ac lin 1 1meg 1meg
 let vdiff = v(inp) - v(inn)
 let iout = (i(vmeasp) - i(vmeasn)) / 2
 let gm_r = mag(iout / vdiff) * op1.r_replica
 let one_minus_alpha = 1 - mag(v(xvi.ga) / v(xvi.xb))
 print gm_r one_minus_alpha
-
-* FOLD SINK SHARE
-* the current the sinks draw from the fold nodes' residual swing, against the ideal vdiff / R
-let sink_current = (op1.sink_gds + j(2 * pi * 1e6 * op1.sink_cdd)) * (v(xvi.fa) - v(xvi.fb)) / 2
-let sink_share_pct = 100 * mag(sink_current / (vdiff / op1.r_replica))
-let sink_inphase_pct = 100 * real(sink_current / (vdiff / op1.r_replica))
-print sink_share_pct sink_inphase_pct
 .endc
