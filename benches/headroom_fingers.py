@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import headroom_gen  # noqa: E402
 import terminals  # noqa: E402
 
-SAVES = "headroom_saves.cmd"
+RUN = "headroom_run.cmd"
 MEASURES = "headroom_measures.cmd"
 
 
@@ -60,14 +60,16 @@ def write(listing, folder):
                     # the least over fingers, point by point
                     measures += [f"let finger_margin = {here}",
                                  f"let {margin} = ({margin} + finger_margin - abs({margin} - finger_margin)) / 2"]
-            measures.append(f"meas tran headroom_{label}_v min {margin} {headroom_gen.WINDOW}")
-    (folder / SAVES).write_text("\n".join(saves) + "\n")
+            # A probe that was not saved reads as one value of the final point, so a short vector stops the run with an error.
+            measures += [f"if length({margin}) < 2", f"echo Error: {margin} was not saved", f"let {margin}_not_saved = {margin}_missing", "end",
+                         f"meas tran headroom_{label}_v min {margin} {headroom_gen.WINDOW}"]
+    (folder / RUN).write_text("\n".join([*saves, "run"]) + "\n")
     (folder / MEASURES).write_text("\n".join(measures) + "\n")
 
 
 def main():
     folder = Path.cwd()
-    for name in (SAVES, MEASURES):
+    for name in (RUN, MEASURES):
         (folder / name).unlink(missing_ok=True)
     # the listing numbers each line; the netlist is what follows the colon
     text = Path(sys.argv[1]).read_text()

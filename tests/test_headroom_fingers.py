@@ -31,7 +31,7 @@ def test_every_saturated_device_of_the_schematic_is_measured_on_its_own_netlist(
     listing = "\n".join((Path(headroom_gen.ROOT) / "analog" / f"{block}.spice").read_text().lower() for block in headroom_gen.BLOCKS)
     headroom_fingers.write(listing, tmp_path)
     measures = (tmp_path / headroom_fingers.MEASURES).read_text()
-    saves = (tmp_path / headroom_fingers.SAVES).read_text()
+    saves = (tmp_path / headroom_fingers.RUN).read_text()
     for block in headroom_gen.BLOCKS:
         for device in headroom_gen.saturated(block):
             assert f"meas tran headroom_{headroom_gen.label(block, device[0])}_v min " in measures
