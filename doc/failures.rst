@@ -77,3 +77,10 @@ Figures in this section are from the extracted converter (capacitance only) unle
 - **The bootstrap resistors extract as the kit's 0.35 µm device.** Magic reads each 0.35 µm snake as one sky130_fd_pr__res_high_po_0p35 of l = 2502 µm, whose model has its own sheet and contact resistance, while the schematic has five generic res_high_po of w = 0.35 µm. LVS does not compare resistor bodies, so the two pass as one, but at tt the drawn Rb is 2.78 MΩ against 2.43 MΩ, 14% high (plain deck on the kit's models). Open. The schematic should name the device that is drawn, with its length set for the Rb it wants.
 - **The input capacitance bench left the converter's source nodes to leakage.** With every bias at its off rail, nodes a and b floated to a level set by junction and channel leakage. In the drawn block, whose M2 dummies carry large source junctions on a and b, that level was 0.98 V at ss_cold against 0.52 V in the schematic, which turned M1 on and read 2.18 pF against 1.69 pF. Fix: the bench holds a and b at the inputs' level through 1 kΩ, so M1 stays off. With M1 at 225/1.5 µm the row then reads 1.71 pF (tt), 1.90 pF (ss_cold) and 1.65 pF (ff_hot) extracted against 1.7 pF, and 1.60, 1.80 and 1.55 pF on the schematic. Open.
 - **The extraction gives the two sides different junctions on xa and xb.** Each finger gets its own share of drain and source area, and the rest of a net's diffusion, 87 µm² and 612 µm of edge on xa and on xb, goes to one device. On side a that device is an M1 dummy, whose well is xa, so the junction is shorted; on side b it is an M2 dummy in well b, so xb carries about 0.1 pF of junction that xa lacks. The totals per net are equal on both sides, but the extracted converter shows H2 of -77 dBc (tt) against -108 dBc on the schematic. Open; it does not bind, since H3 sets sfdr.
+
+Benches on the extracted converter
+----------------------------------
+
+- **Four benches found converter devices by their instance names.** The extracted aq_vi keeps the net names but numbers its devices finger by finger, so the gm, headroom, loop-gain and booster benches gave no value on it. Fix: the devices are found by their terminals. A battery is the MIM from ga to xb (gb to xa), its pseudo-resistor the pfet with its gate and one end on that gate, a booster input the pfet with its gate on fa and one end on cga, a bootstrap capacitor the MIM from pba to xb (pbb to xa). Every finger is moved, with one test source a loop, and the extracted coupling between the two plates' wiring moves with its capacitor, since it is part of the same branch. Extraction may write drain and source the other way round, so a channel matches in either order.
+- **A save in a sourced ngspice script is dropped.** The headroom bench writes its saves and measures at run time from the circuit's listing and sources them. With the saves in one script and `run` in the deck, ngspice saved every node and no device parameter, read each unsaved probe as one value at the last point, and measured 0 V for every device (schematic, tt). Fix: the run script holds the saves and the run, and a margin shorter than two points stops the run with an error.
+- **The gm bench's replica ratio and fold sink share need device names.** Rdeg's resistance came from `@r.xvi.xrdega.rhead[resistance]` and the like, and the sink share from the gds and cdd of xmsinka, and a deck cannot find a numbered finger by its terminals. Open. Both lines are dropped from the deck; gm_r stands, since it takes R from the replica's current and reads only nets.
