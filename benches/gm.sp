@@ -44,10 +44,16 @@ Xreplica_b replica_mid 0 0 sky130_fd_pr__res_high_po w=2 l=29.6
 
 .control
 op
-* The extracted converter numbers its devices, so this deck reads nets and the replica only.
-* Rdeg's own resistance and the fold sinks' gds and cdd need device names, so the replica ratio and the sink share are not printed.
 let r_replica = 0.1 / abs(i(vreplica))
-print r_replica
+
+* DRAWN TERMS
+* the extracted converter numbers its devices finger by finger, so Rdeg's strips and the fold sink's fingers are found by their terminals in the circuit's listing
+listing logical > gm_listing.txt
+shell python3 $ROOT/benches/gm_devices.py gm_listing.txt
+source gm_devices.cmd
+let r_replica_drawn = @r.xreplica_a.rhead[resistance] + @r.xreplica_a.rbody[resistance] + @r.xreplica_b.rhead[resistance] + @r.xreplica_b.rbody[resistance]
+let replica_ratio = r_replica_drawn / r_deg
+print r_replica replica_ratio
 let qfg_gate_offset_mv = (v(xvi.ga) - v(vb)) * 1e3
 print qfg_gate_offset_mv
 ac lin 1 1meg 1meg
@@ -56,4 +62,11 @@ let iout = (i(vmeasp) - i(vmeasn)) / 2
 let gm_r = mag(iout / vdiff) * op1.r_replica
 let one_minus_alpha = 1 - mag(v(xvi.ga) / v(xvi.xb))
 print gm_r one_minus_alpha
+
+* FOLD SINK SHARE
+* the current the sinks draw from the fold nodes' residual swing, against the ideal vdiff / R
+let sink_current = (op1.sink_gds + j(2 * pi * 1e6 * op1.sink_cdd)) * (v(xvi.fa) - v(xvi.fb)) / 2
+let sink_share_pct = 100 * mag(sink_current / (vdiff / op1.r_replica))
+let sink_inphase_pct = 100 * real(sink_current / (vdiff / op1.r_replica))
+print sink_share_pct sink_inphase_pct
 .endc

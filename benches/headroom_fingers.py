@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Writes the headroom bench's saves and measures from the circuit's listing, finding each saturated device's fingers by their terminals."""
-import re
 import sys
 from pathlib import Path
 
@@ -71,10 +70,7 @@ def main():
     folder = Path.cwd()
     for name in (RUN, MEASURES):
         (folder / name).unlink(missing_ok=True)
-    # the listing numbers each line; the netlist is what follows the colon
-    text = Path(sys.argv[1]).read_text()
-    listing = "\n".join(re.sub(r"^\s*\d+\s*:\s?", "", line) for line in text.split("\n"))
-    write(listing, folder)
+    write(terminals.listing(Path(sys.argv[1]).read_text()), folder)
 
 
 if __name__ == "__main__":

@@ -40,3 +40,8 @@ def capacitor(line):
     if len(words) < 4 or not words[0].lower().startswith("c"):
         return None
     return words[0], words[1].lower(), words[2].lower(), words[3:]
+
+
+def listing(text):
+    """The netlist of an ngspice `listing logical`, whose lines each start with their number and a colon."""
+    return "\n".join(re.sub(r"^\s*\d+\s*:\s?", "", line) for line in text.split("\n"))
