@@ -83,4 +83,4 @@ Benches on the extracted converter
 
 - **Four benches found converter devices by their instance names.** The extracted aq_vi keeps the net names but numbers its devices finger by finger, so the gm, headroom, loop-gain and booster benches gave no value on it. Fix: the devices are found by their terminals. A battery is the MIM from ga to xb (gb to xa), its pseudo-resistor the pfet with its gate and one end on that gate, a booster input the pfet with its gate on fa and one end on cga, a bootstrap capacitor the MIM from pba to xb (pbb to xa). Every finger is moved, with one test source a loop, and the extracted coupling between the two plates' wiring moves with its capacitor, since it is part of the same branch. Extraction may write drain and source the other way round, so a channel matches in either order.
 - **A save in a sourced ngspice script is dropped.** The headroom bench writes its saves and measures at run time from the circuit's listing and sources them. With the saves in one script and `run` in the deck, ngspice saved every node and no device parameter, read each unsaved probe as one value at the last point, and measured 0 V for every device (schematic, tt). Fix: the run script holds the saves and the run, and a margin shorter than two points stops the run with an error.
-- **The gm bench's replica ratio and fold sink share need device names.** Rdeg's resistance came from `@r.xvi.xrdega.rhead[resistance]` and the like, and the sink share from the gds and cdd of xmsinka, and a deck cannot find a numbered finger by its terminals. Open. Both lines are dropped from the deck; gm_r stands, since it takes R from the replica's current and reads only nets.
+- **The gm bench's replica ratio and fold sink share read devices by name.** Rdeg's resistance came from `@r.xvi.xrdega.rhead[resistance]` and the like, and the sink share from the gds and cdd of xmsinka, and a deck is not handed the netlist. Fix: as in the headroom bench, the deck writes its listing, finds Rdeg's strips (the res_high_po from a to rmid and from rmid to b, in parallel) and the sink's fingers (gate on vbn, channel from fa to vssa) by their terminals, and sources the sums. On the extracted converter the replica ratio reads 1.0017 at tt, the drawn parallel strips' 0.17%, against 1 on the schematic.
