@@ -19,6 +19,7 @@ SINK = ("vbn", "fa", "vssa")
 def terms(listing):
     """ngspice lines for each Rdeg half, their sum, and the fold sink's gds and cdd summed over fingers."""
     _, body = terminals.subcircuit(listing, "aq_vi")
+    terminals.whole(body, "aq_vi")
     strips = {half: [] for half in HALVES}
     sinks = []
     for line in body:

@@ -28,6 +28,7 @@ def fingers(listing, block):
     """Each schematic device of a block with the fingers that the circuit draws for it."""
     devices = list(headroom_gen.schematic(block))
     _, body = terminals.subcircuit(listing, block)
+    terminals.whole(body, block)
     found = {device[0]: [] for device in devices}
     for line in body:
         finger = terminals.mosfet(line)

@@ -45,3 +45,15 @@ def capacitor(line):
 def listing(text):
     """The netlist of an ngspice `listing logical`, whose lines each start with their number and a colon."""
     return "\n".join(re.sub(r"^\s*\d+\s*:\s?", "", line) for line in text.split("\n"))
+
+
+# ngspice cuts a listed line at about 4100 characters
+LISTING_WIDTH = 4000
+
+
+def whole(body, name):
+    """The body lines of a listed subcircuit, failing where the listing cut one."""
+    for line in body:
+        if len(line) >= LISTING_WIDTH:
+            raise SystemExit(f"a line of {name} is cut in the listing: {line[:80]}")
+    return body

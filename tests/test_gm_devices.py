@@ -43,3 +43,8 @@ def test_missing_half_or_sink_fails():
 
 def test_listing_lines_lose_their_numbers():
     assert terminals.listing("     1 : title\n  8148 : xmtopa a vbp vdda vdda x\n") == "title\nxmtopa a vbp vdda vdda x\n"
+
+
+def test_a_line_cut_by_the_listing_fails():
+    with pytest.raises(SystemExit):
+        gm_devices.terms(EXTRACTED.replace("x3 fa vbn", "x3 " + "x" * 4100 + " fa vbn"))
