@@ -45,14 +45,17 @@ Xreplica_b replica_mid 0 0 sky130_fd_pr__res_high_po w=2 l=29.6
 .control
 op
 let r_replica = 0.1 / abs(i(vreplica))
-let r_deg = @r.xvi.xrdega.rhead[resistance] + @r.xvi.xrdega.rbody[resistance] + @r.xvi.xrdegb.rhead[resistance] + @r.xvi.xrdegb.rbody[resistance]
+
+* DRAWN TERMS
+* the extracted converter numbers its devices finger by finger, so Rdeg's strips and the fold sink's fingers are found by their terminals in the circuit's listing
+listing logical > gm_listing.txt
+shell python3 $ROOT/benches/gm_devices.py gm_listing.txt
+source gm_devices.cmd
 let r_replica_drawn = @r.xreplica_a.rhead[resistance] + @r.xreplica_a.rbody[resistance] + @r.xreplica_b.rhead[resistance] + @r.xreplica_b.rbody[resistance]
 let replica_ratio = r_replica_drawn / r_deg
 print r_replica replica_ratio
 let qfg_gate_offset_mv = (v(xvi.ga) - v(vb)) * 1e3
 print qfg_gate_offset_mv
-let sink_gds = @m.xvi.xmsinka.msky130_fd_pr__nfet_01v8_lvt[gds]
-let sink_cdd = @m.xvi.xmsinka.msky130_fd_pr__nfet_01v8_lvt[cdd]
 ac lin 1 1meg 1meg
 let vdiff = v(inp) - v(inn)
 let iout = (i(vmeasp) - i(vmeasn)) / 2
