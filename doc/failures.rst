@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, its cause and the fix. Figures are from the schematic.
+Each entry is a failure met while building the design, its cause and the fix. Figures are from the schematic unless a section or an entry says otherwise.
 
 Converter and bias
 ------------------
@@ -64,6 +64,7 @@ Benches
 - **Param measures failed on their second evaluation.** With .meas cards and a run command in .control, ngspice evaluated the param measures twice and the second pass failed ("insertnumber: fails"). Fix: the whole-circuit bench measures in .control.
 - **The drift bench's DC sweeps did not converge at ss_cold.** With gmin at 1e-18 S, 1e-16 S or 1e-15 S every point of the sweep failed Newton, both gmin steppings and source stepping, and fell back to a transient operating point of minutes, so one run did not end within 10 minutes. The comparator's floating latch inputs were reported as a singular node, but holding them did not help. Fix: each sweep runs at gmin 1e-13 S and 2e-13 S, where it converges at every corner, and the measurement takes the currents to zero gmin. At -40 °C the pseudo-resistor's own conductance is near 7e-14 S, so gmin alone would have set the equilibrium.
 - **The gates' equilibrium at ss_cold is not resolved.** Over six ss_cold samples of the drift bench the two gates settle up to 3.35 mV apart, 0.495 µA of offset (sample 3), against at most 0.08 µA at tt and 0.15 µA at ff_hot. At -40 °C the pseudo-resistor conducts about 1e-15 S and the short switch about 1e-15 S, so the currents that set the equilibrium are 1e-18 to 1e-16 A, beside a gmin current of 7e-14 A that the sweeps take out with reltol at 1e-4. A pseudo-resistor ten times wider (w = 4.2 µm) read 0.245 µA worst, with one sample whose sweep at twice gmin did not follow the first, and in sweeps at reltol 1e-6 or 1e-7 every point fell back to a transient operating point, so those runs were stopped. Open. The equilibrium takes hours to form at that conductance, and the servo on the gates' differential level that the plan gives would hold it; it is not built.
+- **Rows with samples and no corners were sampled at tt only.** signoff samples a row at the typical corner unless the row names its corners, so the CI run of the drawn converter judged headroom, offset_equilibrium and the gate, leg and fundamental rows on six samples at tt and on the nominal runs elsewhere, and the pending line of offset_equilibrium had nothing to hold. Fix: each sampled row of our own names tt, ss_cold and ff_hot.
 
 Layout
 ------

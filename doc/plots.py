@@ -20,7 +20,7 @@ def main():
     axis.plot(time * 1e6, negative * 1e6, label="I(outn)", linewidth=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("output current (uA)")
-    axis.set_title(f"Power-up, calibration and 1 MHz sine, schematic, {corner}")
+    axis.set_title(f"Power-up, calibration and 1 MHz sine, converter extracted, {corner}")
     axis.grid(alpha=0.3)
     axis.legend(loc="lower left")
     figure.tight_layout()

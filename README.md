@@ -17,31 +17,59 @@ Ashquad is a self-calibrating 8-bit excitation DAC for an inductive position sen
 
 ## Results
 
-All figures come from the schematic, since no block is drawn yet. The rows were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone on 2026-12-24, which ended SIGNOFF OPEN. Every failing item of that run is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples.
+The converter aq_vi is drawn (layout/aq_vi.tcl) and every bench simulates it from its extracted layout, capacitance only, while the other blocks run from their schematics. The rows below were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone of commit 1be84af on 2026-12-25, which ended SIGNOFF FAIL on three items that the next commit mends. Rows with samples give the range over the fixed-seed mismatch samples, and at tt the range includes the nominal run. In that run the rows with samples other than offset_after were sampled at tt only, and only the nominal run was judged at ss_cold and ff_hot. The next commit gives those rows all three corners. Their samples at ss_cold and ff_hot come from `signoff sim signoff/ashquad.toml headroom qfg_drift --corner ss_cold,ff_hot --samples 6` on the final commit, and for the rows of the whole-circuit bench from the same CI run's 18 samples of that bench, which it runs for offset_after, read from each run's log. Every failing item is listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| function_typical, fundamental per output (µA) | 23.75 to 26.25, tt | 24.45 | | | met |
-| function (µA) | 20 to 30 | 24.45 | 24.53 | 25.35 | met |
-| cal_time, enable to ready (µs) | ≤ 25 | 11.52 | 11.52 | 11.52 | met |
-| supply_current (mA) | ≤ 0.7, tt | 0.303 | | | met |
-| loop_gain, peak over frequency | ≤ 0.9 | 0.335 | 0.330 | 0.404 | met |
-| ripple, 8 samples (nA) | ≤ 20 | 0.4 to 4.1 | 1.1 to 13.7 | 0.5 to 2.0 | met |
-| ripple_stretch (nA) | ≤ 6 | as above | as above | as above | stretch, missed at ss_cold |
-| gm_r, Gm × replica R at 1 MHz | 0.97 to 1.03 | 1.011 | 1.052 | 0.966 | pending |
-| sfdr within 16 MHz (dB) | ≥ 40 | 40.8 | 37.4 | 34.4 | pending |
-| sfdr_stretch (dB) | ≥ 50, tt | 40.8 | | | stretch, missed |
-| offset_after, magnitude, 6 samples (µA) | ≤ 0.2 | 0.023 to 0.399 | 0.71 to 6.26 | 0.05 to 0.22 | pending |
-| offset_before, 8 samples (µA) | stated | -1.41 to 1.75 | -1.70 to 1.91 | -1.06 to 1.41 | stated |
-| headroom, least VDS - Vdsat (V) | ≥ 0, project row | 0.047 | 0.002 | -0.188 | pending |
-| supply_fall, fundamental after 1.98 V to 1.62 V (µA) | 20 to 30, project row | 24.4 | 25.8 | 25.2 | met |
+| function_typical, fundamental per output (µA) | 23.75 to 26.25, tt | 23.82 | | | met |
+| function (µA) | 20 to 30 | 23.82 | 22.08 | 25.65 | met |
+| function_samples, 6 samples (µA) | 20 to 30, project row | 23.57 to 24.09 | 21.74 to 22.39 | 25.39 to 25.93 | met |
+| cal_time, enable to ready (µs) | ≤ 25 | 17.52 | 17.52 | 17.52 | met |
+| supply_current (mA) | ≤ 0.7, tt | 0.321 | | | met |
+| gm_r, Gm × replica R at 1 MHz, extracted | 0.97 to 1.03 | 0.974 | 0.993 | 0.954 | pending |
+| sfdr within 16 MHz (dB), extracted | ≥ 40 | 41.79 | 45.17 | 40.63 | met |
+| sfdr_stretch (dB) | ≥ 50, tt | 41.79 | | | stretch, missed |
+| offset_after, magnitude, 6 samples (µA) | ≤ 0.2 | 0.0007 to 0.060 | 0.006 to 0.047 | 0.012 to 0.067 | met |
+| offset_before, 8 samples (µA) | stated | -1.91 to 0.95 | -2.09 to 1.02 | -1.70 to 0.85 | stated |
+| ripple, 8 samples (nA) | ≤ 20 | 0.49 to 12.5 | 0.44 to 18.3 | 0.39 to 9.15 | met |
+| ripple_stretch (nA) | ≤ 6 | as above | as above | as above | stretch, missed |
+| loop_gain, peak over frequency | ≤ 0.9 | 0.538 | 0.584 | 0.623 | met |
+| headroom, least VDS - Vdsat, 6 samples (V) | ≥ 0.030, project row | 0.052 to 0.058 | 0.038 to 0.050 (sim) | 0.039 to 0.044 (sim) | met |
+| supply_fall (µA) | 20 to 30, project row | 23.83 | 22.37 | 25.58 | met |
+| booster_margin (deg) | ≥ 45, project row | 48.9 | 53.1 | 45.6 | met |
+| bootstrap_loop, peak gain | ≤ 0.5, project row | 0.054 | 0.069 | 0.046 | met |
+| offset_equilibrium, 6 samples (µA) | ≤ 0.2, project row | 0.014 to 0.077 | 0.066 to 0.613 (sim, 3 of 6) | 0.036 to 0.232 (sim, 4 of 6) | pending |
+| qfg_gate_vb, first decision (mV) | ≤ 12, project row | 1.40 to 1.56 | 9.68 to 10.50 | 0.031 to 0.081 | met |
+| qfg_gate_pair, first decision (mV) | ≤ 0.3, project row | 0 to 0.009 | 0 to 0.156 | 0 to 0.0004 | met; the CI run read 0.0087 as a missing prefix, see below |
+| leg_high, leg_low (V) | ≤ 1.27, ≥ 0.55, project rows | 0.656 to 0.707 | 0.731 to 0.789 | 0.598 to 0.644 | met |
+| calibration_noise, .noise estimate (nA) | ≤ 25, plan's budget | 34.8 | 28.2 | 47.7 | pending |
+| release_noise, .noise estimate (nA) | ≤ 40, plan's budget | 19.7 | 14.6 | 25.3 | met |
+| leg_mismatch_case (nA) | ≤ 50, case | 0.049 | 0.295 | 0.033 | met |
+| msb_mismatch_case (nA) | 100 to 125, case | 121.5 | 114.8 | 129.8 | listed miss |
+| comp_overload, comp_recovery | 1 | 1 | 1 | 1 | met |
 | model_agreement, logic and flow rows | | | | | not built, pending |
 
-The nominal runs of the whole circuit end with offsets of 0.048 µA (tt), 0.040 µA (ss_cold) and 0.095 µA (ff_hot) after calibration. At ss_cold the search picks wrong codes in every mismatch sample, which is the main open fault of this cut.
+The drawn converter passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in `signoff run signoff/aq_vi.toml`, which ends SIGNOFF OPEN on input_cap in the same CI run. The planted layout slip (tests/faults/layout_batteries_uncrossed.patch, the batteries wired uncrossed) fails lvs:aq_vi there, and function_typical in the whole circuit.
 
-Headroom is the design's tightest point. At tt every saturated device keeps at least 47 mV (the output mirrors' main devices). At ss_cold the top current sources keep only 2 mV at the top of the swing and the fold cascodes 22 mV, so the stack closes with almost nothing to spare. At ff_hot the input cascode of each output mirror sits 188 mV inside triode, because the lvt mirror's VSG at 125 °C cannot hold two saturation voltages, and M1 keeps 54 mV above the fold node. The per-device margins are printed by `make headroom`.
+| aq_vi row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| input_cap, extracted (pF) | 1.0 to 1.7 | 1.705 | 1.902 | 1.651 | pending |
+| area, drawn (µm²) | ≤ 150000 | 97121 | | | met |
 
-The whole-circuit bench takes about 7 minutes of CPU time per run (421 s of analysis at tt), and the whole `.ci/run` took 15 minutes of wall time on 8 cores (92 minutes of CPU), of which 21 runs of the whole-circuit bench and one planted fault made most.
+![Layout of the converter aq_vi](doc/aq_vi_layout.png)
+
+Figures outside CI, all from the schematic:
+
+- `make offset-spread` gives σ of offset_before over 30 samples of 0.94 µA at tt, 1.09 µA at ss_cold and 0.80 µA at ff_hot, against the plan's 0.75 µA (pending, offset_spread).
+- The crossings ss at 125 °C and 1.62 V and ff at 125 °C and 1.62 V were run by hand with the headroom and gm benches: headroom 57.8 to 64.8 mV and 45.3 to 48.2 mV over six samples, gm_r 0.977 and 0.957. `make crossings` itself was not run.
+
+That CI run took 69 minutes of wall time on 8 cores (441 minutes of CPU), against the 30 minutes we aim for (pending, ci_time). The 21 runs of the whole-circuit bench took about 9 minutes of CPU each, and each of the two case decks, which run the whole circuit twice, about 17 minutes. It failed on three items, all mended in the next commit without a rerun of the whole CI:
+
+- qfg_gate_pair read 0.0087 mV at tt, which signoff took for a missing unit prefix; the top bench now lists its two gate figures in as_printed.
+- msb_mismatch_case read 129.8 nA at ff_hot against the case's own band, and is now a listed miss in signoff/pending.
+- The pending line of offset_equilibrium had nothing to hold, because rows with samples and no corners were sampled at tt only. The sampled project rows now name all three corners, and their samples at ss_cold and ff_hot were run with `signoff sim` on the final commit (marked "sim" above; offset_equilibrium has only the samples that finished before this commit).
+
+The block benches ladder, trim, calload, cosim and startup were not run by signoff, since no row uses them.
 
 ![Output currents through power-up, calibration and the sine, schematic, tt](doc/top_tt.png)
 
