@@ -38,7 +38,7 @@ The converter aq_vi is drawn (layout/aq_vi.tcl) and every bench simulates it fro
 | supply_fall (µA) | 20 to 30, project row | 23.83 | 22.37 | 25.58 | met |
 | booster_margin (deg) | ≥ 45, project row | 48.9 | 53.1 | 45.6 | met |
 | bootstrap_loop, peak gain | ≤ 0.5, project row | 0.054 | 0.069 | 0.046 | met |
-| offset_equilibrium, 6 samples (µA) | ≤ 0.2, project row | 0.014 to 0.077 | 0.066 to 0.613 (sim, 3 of 6) | 0.036 to 0.232 (sim, 4 of 6) | pending |
+| offset_equilibrium, 6 samples (µA) | ≤ 0.2, project row | 0.014 to 0.077 | 0.025 to 0.613 (sim) | 0.034 to 0.232 (sim) | pending |
 | qfg_gate_vb, first decision (mV) | ≤ 12, project row | 1.40 to 1.56 | 9.68 to 10.50 | 0.031 to 0.081 | met |
 | qfg_gate_pair, first decision (mV) | ≤ 0.3, project row | 0 to 0.009 | 0 to 0.156 | 0 to 0.0004 | met; the CI run read 0.0087 as a missing prefix, see below |
 | leg_high, leg_low (V) | ≤ 1.27, ≥ 0.55, project rows | 0.656 to 0.707 | 0.731 to 0.789 | 0.598 to 0.644 | met |
@@ -67,7 +67,7 @@ That CI run took 69 minutes of wall time on 8 cores (441 minutes of CPU), agains
 
 - qfg_gate_pair read 0.0087 mV at tt, which signoff took for a missing unit prefix; the top bench now lists its two gate figures in as_printed.
 - msb_mismatch_case read 129.8 nA at ff_hot against the case's own band, and is now a listed miss in signoff/pending.
-- The pending line of offset_equilibrium had nothing to hold, because rows with samples and no corners were sampled at tt only. The sampled project rows now name all three corners, and their samples at ss_cold and ff_hot were run with `signoff sim` on the final commit (marked "sim" above; offset_equilibrium has only the samples that finished before this commit).
+- The pending line of offset_equilibrium had nothing to hold, because rows with samples and no corners were sampled at tt only. The sampled project rows now name all three corners, and their samples at ss_cold and ff_hot were run with `signoff sim` on the final commit (marked "sim" above).
 
 The block benches ladder, trim, calload, cosim and startup were not run by signoff, since no row uses them.
 
