@@ -109,18 +109,23 @@ def run(folder, bench, converter, node, port, tag):
     return done.stdout
 
 
+def measured(folder, bench, opened, tag, reader):
+    """One loop-break run read by reader; a figure it cannot read fails the bench."""
+    output = run(folder, bench, *opened, tag)
+    try:
+        return reader(output)
+    except ValueError as error:
+        sys.stderr.write(output[-3000:])
+        raise SystemExit(f"the {tag.replace('_', ' ')} run failed: {error}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     bench = (ROOT / "benches" / "booster.sp").read_text()
     results = {}
     for side in "ab":
-        output = run(folder, bench, *open_boosters(netlist, side), f"booster_{side}")
-        try:
-            results[side] = read_figures(output)
-        except ValueError as error:
-            sys.stderr.write(output[-3000:])
-            raise SystemExit(f"the booster {side} run failed: {error}")
+        results[side] = measured(folder, bench, open_boosters(netlist, side), f"booster_{side}", read_figures)
         for name, value in results[side].items():
             print(f"{name}_{side} = {value:.4g}")
     least = results[worst(results)]
@@ -129,12 +134,7 @@ def main():
     # the branch from each source node through Cb and the pseudo-resistor to the gate is a loop of its own
     peaks = {}
     for side in "ab":
-        output = run(folder, bench, *open_bootstrap(netlist, side), f"bootstrap_{side}")
-        try:
-            peaks[side] = read_peak(output)
-        except ValueError as error:
-            sys.stderr.write(output[-3000:])
-            raise SystemExit(f"the bootstrap {side} run failed: {error}")
+        peaks[side] = measured(folder, bench, open_bootstrap(netlist, side), f"bootstrap_{side}", read_peak)
         print(f"bootstrap_peak_gain_{side} = {peaks[side]:.4g}")
     print(f"bootstrap_peak_gain = {max(peaks.values()):.4g}")
     print(f"phase_margin_deg = {least['phase_margin_deg']:.4g}")
