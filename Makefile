@@ -56,14 +56,17 @@ offset-spread:
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 2 --out build/records/offset_$$corner | tee build/records/offset_$$corner.log; done
 
 # Crossings of the ranges that no named corner reaches; the tt corners with passives high and low are in $(CROSSINGS)
+# Every crossing runs, and the target fails at the end if any of them missed.
 crossings: cosim
 	mkdir -p build/records
+	missed=0; \
 	for bench in headroom gm; do \
-	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.98 --out build/records/crossing_$${bench}_ss_cold_high | tee build/records/crossing_$${bench}_ss_cold_high.log; \
-	  signoff sim $(CONFIG) $$bench --corner ss_cold --at temp=125 --out build/records/crossing_$${bench}_ss_hot | tee build/records/crossing_$${bench}_ss_hot.log; \
-	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 --out build/records/crossing_$${bench}_ff_low | tee build/records/crossing_$${bench}_ff_low.log; \
-	  signoff sim $(CROSSINGS) $$bench --corner tt_passives_high,tt_passives_low --out build/records/crossing_$${bench}_tt_passives | tee build/records/crossing_$${bench}_tt_passives.log; \
-	done
+	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.98 --out build/records/crossing_$${bench}_ss_cold_high | tee build/records/crossing_$${bench}_ss_cold_high.log || missed=1; \
+	  signoff sim $(CONFIG) $$bench --corner ss_cold --at temp=125 --out build/records/crossing_$${bench}_ss_hot | tee build/records/crossing_$${bench}_ss_hot.log || missed=1; \
+	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 --out build/records/crossing_$${bench}_ff_low | tee build/records/crossing_$${bench}_ff_low.log || missed=1; \
+	  signoff sim $(CROSSINGS) $$bench --corner tt_passives_high,tt_passives_low --out build/records/crossing_$${bench}_tt_passives | tee build/records/crossing_$${bench}_tt_passives.log || missed=1; \
+	done; \
+	exit $$missed
 
 clean:
 	rm -rf build spec

@@ -70,7 +70,7 @@ alter rgate_a = 1e30
 alter rgate_b = 1e30
 alter rnode_a = 1e30
 alter rnode_b = 1e30
-tran 0.5n 5u
+tran 0.5n 5u 0 4n
 wrdata drift_wave.txt v(xanalog.xvi.ga) v(xanalog.xvi.$NODE_A) v(xanalog.xvi.gb) v(xanalog.xvi.$NODE_B) v(xanalog.vb) i(vmeasp) i(vmeasn)
 .endc
 .end

@@ -2,7 +2,8 @@ Ashquad case: one MSB leg of the true ladder 1% long, change of the offset after
 .include ../../benches/include/whole_circuit.inc
 
 * ANALYSIS
-.tran 1n 23u
+* The output step is 1/1024 us, the whole-circuit bench's grid; steps of at most 4 ns between edges
+.tran 0.9765625n 23u 0 4n
 .save v(enable) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vmeasp) i(vmeasn)
 .control
 set num_threads=1
@@ -34,6 +35,9 @@ foreach stretch 1 1.01
     end
     let weight = weight / 2
   end
+  * The mean is taken on an even grid, as in the whole-circuit bench, since a straight line
+  * through the solver's sparse points after a code edge misstates the edge's charge.
+  linearize i(vmeasp) i(vmeasn)
   let difference = i(vmeasp) - i(vmeasn)
   meas tran offset_mean avg difference from=21u to=23u
   if $stretch < 1.005

@@ -1,9 +1,9 @@
-Ashquad case: one calibration leg 1% long, change of the offset after calibration
+Ashquad case: one calibration leg 1% long, change of the offset that the first decision trims to
 .include ../../benches/include/whole_circuit.inc
 
 * ANALYSIS
-.tran 1n 23u
-.save v(enable) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vmeasp) i(vmeasn)
+* to just after the first decision, at 10.8 us
+.tran 1n 11u 0 4n
 .save v(comp_az) v(comp_clk) v(xanalog.legp) v(xanalog.legn)
 .control
 set num_threads=1
@@ -22,19 +22,6 @@ foreach stretch 1 1.01
   let resistance_now = @r.xanalog.xcalload.xrcal_p.rbody[resistance]
   print length_ratio resistance_now
 
-  * Code and offset
-  let trim_code = 0
-  let weight = 32
-  foreach bit trim5 trim4 trim3 trim2 trim1 trim0
-    meas tran level find v($bit) at=20.5u > /dev/null
-    if level > 0.8
-      let trim_code = trim_code + weight
-    end
-    let weight = weight / 2
-  end
-  let difference = i(vmeasp) - i(vmeasn)
-  meas tran offset_mean avg difference from=21u to=23u
-
   * Chopped leg difference at the first decision
   * What the comparator compares, the crossed legs just before the latch clock against
   * the straight legs when autozero ended.
@@ -46,12 +33,8 @@ foreach stretch 1 1.01
   meas tran legs_crossed find legs at=$&t_crossed
   let chopped = legs_crossed - legs_stored
   if $stretch < 1.005
-    set offset_equal = "$&offset_mean"
-    set code_equal = "$&trim_code"
     set chopped_equal = "$&chopped"
   else
-    set offset_long = "$&offset_mean"
-    set code_long = "$&trim_code"
     set chopped_long = "$&chopped"
   end
 end
@@ -60,14 +43,7 @@ let r_legs = @r.xanalog.xcalload.xrcal_p.rhead[resistance] + @r.xanalog.xcalload
 * CHANGE
 * The chopped load removes the leg mismatch, so the chopped difference that the first
 * decision reads should not move. Its change over Rp + Rn is the change of the offset
-* that the search trims to. The offset after calibration is printed too, but a circuit
-* without mismatch makes the first decision a tie, so its code may move by one and the
-* offset jump by a step whatever the legs do. Unchopped, 1% of 41.5 uA would read as
-* 415 nA.
-let leg_case_code_equal = $code_equal
-let leg_case_code_long = $code_long
-let leg_case_offset_na = $offset_long*1e9
-let leg_case_end_change_na = abs(abs($offset_long) - abs($offset_equal))*1e9
+* that the search trims to. Unchopped, 1% of 41.5 uA would read as 415 nA.
 let leg_case_change_na = abs($chopped_long - $chopped_equal)/r_legs*1e9
-print leg_case_code_equal leg_case_code_long leg_case_offset_na leg_case_end_change_na leg_case_change_na
+print leg_case_change_na
 .endc
