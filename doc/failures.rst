@@ -46,7 +46,7 @@ Trim, calibration load and comparator
 - **The legs sat at 1.26 to 1.44 V at ss_cold,** the highest leg level over the search in six samples of the whole-circuit bench, against vdda - 0.35 V = 1.27 V. The outputs carry 53 µA there rather than 45 µA, and res_high_po is 11% high, so the output stage was calibrated near its triode edge, 0.2 to 0.5 V above where it runs. Fix: Rcal of 17 kΩ at tt. Over the search the legs now sit at 0.66 to 0.72 V at tt, 0.73 to 0.80 V at ss_cold and 0.60 to 0.64 V at ff_hot, over the nominal run and six samples at each corner (`signoff sim signoff/ashquad.toml top --samples 6` at each corner, 2026-12-25).
 - **The ss_cold calibration still failed in one sample of six with the lvt short switch.** Sample 5 ended at code 31 with -0.70 µA. The gates followed VB within 8 to 16 mV at the first decision, but VB itself was still 47 mV above its level. VB comes from a 69 kΩ shift resistor in aq_bias and charges both batteries (about 14 pF at ss_cold) through the switches, a time constant of 1.2 to 1.3 µs, from about 0.86 V after power-up. Node A sat 30 to 50 mV below vdda through the settle phase, and the two gates were 2.2 mV apart at the first decision, which reads as about 0.37 µA. Fix: the settle phase grows from 64 to 256 cycles, so enable to ready is 560 cycles (17.5 µs). At the first decision the gates are now within 1.2 to 1.4 mV (tt), 8.6 to 10.2 mV (ss_cold) and 0.09 to 0.14 mV (ff_hot) of the VB level that the batteries store when the short opens, and at most 0.007, 0.12 and 0.0015 mV from each other, which reads as at most 20 nA (`signoff sim signoff/ashquad.toml top --samples 6` at each corner, 2026-12-25). The tt figures against the stored VB were taken from that run's saved waveforms, since its deck still compared the gates with VB at the decision (0.15 to 0.16 mV). A buffered VB would let the settle phase shrink again.
 - **The comparator's preamplifier overloaded.** With a few µA of offset the whole tail current steered to one side and each preamplifier output swung 0.65 to 0.8 V. The storage capacitors passed that to the latch inputs, which went to -0.05 V and 1.45 V at ss_cold. Fix: two opposed pfet_01v8_lvt diodes (8/1 µm, each n-well on its source) across the preamplifier outputs. They clamp the difference at about 0.75 V (ss_cold) to 0.55 V (ff_hot), cost 20% of the gain at ff_hot (7.7 against 9.6) and nothing at tt. A clamp at L = 0.5 µm took 43% of the ff_hot gain. The latch inputs now stay within 0.07 to 1.24 V (tt), -0.02 to 1.40 V (ss_cold) and 0.19 to 1.05 V (ff_hot) in the comparator bench (`signoff sim signoff/ashquad.toml comp` at each corner, 2026-12-25), whose input common mode takes the corner's leg level and the legs' range ends of 0.55 V and 1.27 V. At the corner's own leg level and 0.9 and 1.3 times it, the first version of that bench, the lowest was 0.04 V at ss_cold. There a 200 mV overdrive followed by 1 mV of the opposite sign, and one followed by 1 mV of the same sign, are decided right at every corner and common mode (comp_opposite_ok and comp_recover_ok are 1). The 18 mV below vssa at ss_cold is far from forward-biasing the autozero switch's junction. At 0.55 V and ss_cold the preamplifier's tail sits at 31 mV, in triode, and still decides right.
-- **The leg case first read a tie as a leak.** The case deck runs the whole circuit twice, with equal legs and with the body of legp 1% long. Its first figure, the change of the offset's magnitude after calibration, read 12.3 nA (tt), 9.1 nA (ss_cold) and 67.9 nA (ff_hot) against 50 nA (`signoff sim signoff/ashquad.toml case_rcal_leg` at each corner, 2026-12-25). In every corner the search ended at code 31 instead of 32. A circuit without mismatch makes the first decision a tie, and at ff_hot the chopped leg difference there is 3.08 µV with equal legs and 2.93 µV with the long one, 0.1 nA of offset, so any change flips it. The two ends then differ by a whole step, +18 nA and -86 nA at ff_hot, because the offset moves by about -34 nA between the calibration and the running sine. Fix: the figure is now the change of the chopped difference at the first decision over Rp + Rn, which is what the search trims to. It reads 0.05 nA (tt), 0.29 nA (ss_cold) and 0.04 nA (ff_hot) against 50 nA, in the same deck rerun at each corner. The offset after calibration is still printed.
+- **The leg case first read a tie as a leak.** The case deck runs the whole circuit twice, with equal legs and with the body of legp 1% long. Its first figure, the change of the offset's magnitude after calibration, read 12.3 nA (tt), 9.1 nA (ss_cold) and 67.9 nA (ff_hot) against 50 nA (`signoff sim signoff/ashquad.toml case_rcal_leg` at each corner, 2026-12-25). In every corner the search ended at code 31 instead of 32. A circuit without mismatch makes the first decision a tie, and at ff_hot the chopped leg difference there is 3.08 µV with equal legs and 2.93 µV with the long one, 0.1 nA of offset, so any change flips it. The two ends then differ by a whole step, +18 nA and -86 nA at ff_hot, because the offset moves by about -34 nA between the calibration and the running sine. Fix: the figure is now the change of the chopped difference at the first decision over Rp + Rn, which is what the search trims to. It reads 0.05 nA (tt), 0.29 nA (ss_cold) and 0.04 nA (ff_hot) against 50 nA, in the same deck rerun at each corner. Since the figure is read at the first decision, the deck now ends at 11 µs and no longer prints the offset after calibration.
 - **The MSB case reads twice the per-output figure.** With both units of the true ladder's bit-7 leg 1% long, the differential offset after calibration changes by 111.6 nA (tt), 116.1 nA (ss_cold) and 118.4 nA (ff_hot), once the one-code move of the near tie is taken out (`signoff sim signoff/ashquad.toml case_msb_leg` at each corner, 2026-12-25). The true ladder's output at 128 falls by a quarter of 1% of 0.25 V, 0.62 mV, which the batteries store at release. That is 62 nA on each output and 125 nA between them, less the coupling ratio. The review's 62 nA is the per-output figure.
 - **Decision noise above its budget line.** The .noise estimate of converter and comparator noise at a decision (`signoff sim signoff/ashquad.toml noise` at each corner, 2026-12-25) gives 34.9 nA (tt), 28.4 nA (ss_cold) and 47.6 nA (ff_hot) of offset at 3σ, against the plan's 25 nA. At ff_hot the converter's fold sinks make 47% of the noise power at the preamplifier output, and its output mirrors and top sources most of the rest. The calibration load and the comparator add about 2%. The estimate weights the spectrum by the difference of the two samples that a decision compares, 531 ns apart, which gave 47.6 nA where two uncorrelated samples had given 46.6 nA. On the noise bench alone at ff_hot, 8 pF legs gave 38.9 nA, a 0.5 pF band limit in the comparator 40.7 nA, both together 35.2 nA and 16 pF legs 30.8 nA. The current-equivalent noise falls only with the legs' time constant, and the 750 ns autozero and 500 ns crossed windows bound it, since 16 pF would give about 300 ns at ss_cold, where the 54 mV swap step of the second bit would still leave about 4 mV in the sample that the third bit stores. None was taken into the design. Open; a quieter fold sink or a longer search step is the fix. With the measured ff_hot figure in place of its line, the random terms add to 76 nA at 3σ and the whole offset budget to 144 nA against 0.2 µA. The release noise, 19.5 nA (tt), 14.4 nA (ss_cold) and 24.9 nA (ff_hot), meets its 40 nA line.
 

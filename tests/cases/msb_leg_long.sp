@@ -2,7 +2,7 @@ Ashquad case: one MSB leg of the true ladder 1% long, change of the offset after
 .include ../../benches/include/whole_circuit.inc
 
 * ANALYSIS
-* The output step is 1/1024 us, the whole-circuit bench's grid; steps of at most 4 ns between edges
+* output step 1/1024 us, the whole-circuit bench's grid; steps of at most 4 ns between edges
 .tran 0.9765625n 23u 0 4n
 .save v(enable) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vmeasp) i(vmeasn)
 .control
@@ -35,17 +35,21 @@ foreach stretch 1 1.01
     end
     let weight = weight / 2
   end
-  * The mean is taken on an even grid, as in the whole-circuit bench, since a straight line
-  * through the solver's sparse points after a code edge misstates the edge's charge.
+  set code_now = "$&trim_code"
+  * The mean is taken over the 2048 points of an even grid from 21 us, as in the whole-circuit
+  * bench. meas avg starts at the first solver point after its from time and leaves out the
+  * interval before it, up to 4 ns of a 17 uA difference here, which read as 32 nA.
+  * linearize makes a new plot, so the code is kept in a shell variable first.
   linearize i(vmeasp) i(vmeasn)
   let difference = i(vmeasp) - i(vmeasn)
-  meas tran offset_mean avg difference from=21u to=23u
+  let inside = (time ge 20.9995u) * (time lt 22.9995u)
+  let offset_mean = mean(difference * inside) / mean(inside)
   if $stretch < 1.005
     set offset_equal = "$&offset_mean"
-    set code_equal = "$&trim_code"
+    set code_equal = "$code_now"
   else
     set offset_long = "$&offset_mean"
-    set code_long = "$&trim_code"
+    set code_long = "$code_now"
   end
 end
 
