@@ -211,7 +211,7 @@ The revised plan was then read against the specification for faults at limits, m
      - serious
      - References at 0.06 and 0.31 V, F following them behind the regulated cascode, and VB a PTAT shift above vrefh that does not follow res_high_po.
      - headroom bench at every corner and sample; the crossings
-     - headroom yes, six samples at every corner; crossings not run with make crossings (pending)
+     - yes; make crossings was run once outside CI, headroom met at every crossing (README)
    * - 21
      - A transmission gate of regular devices turns off on the final approach to VB at ss_cold and settles like the first cut's nfet.
      - serious

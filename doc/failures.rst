@@ -47,7 +47,7 @@ Trim, calibration load and comparator
 - **The ss_cold calibration still failed in one sample of six with the lvt short switch.** Sample 5 ended at code 31 with -0.70 µA. The gates followed VB within 8 to 16 mV at the first decision, but VB itself was still 47 mV above its level. VB comes from a 69 kΩ shift resistor in aq_bias and charges both batteries (about 14 pF at ss_cold) through the switches, a time constant of 1.2 to 1.3 µs, from about 0.86 V after power-up. Node A sat 30 to 50 mV below vdda through the settle phase, and the two gates were 2.2 mV apart at the first decision, which reads as about 0.37 µA. Fix: the settle phase grows from 64 to 256 cycles, so enable to ready is 560 cycles (17.5 µs). At the first decision the gates are now within 1.2 to 1.4 mV (tt), 8.6 to 10.2 mV (ss_cold) and 0.09 to 0.14 mV (ff_hot) of the VB level that the batteries store when the short opens, and at most 0.007, 0.12 and 0.0015 mV from each other, which reads as at most 20 nA (`signoff sim signoff/ashquad.toml top --samples 6` at each corner, 2026-12-25). The tt figures against the stored VB were taken from that run's saved waveforms, since its deck still compared the gates with VB at the decision (0.15 to 0.16 mV). A buffered VB would let the settle phase shrink again.
 - **The comparator's preamplifier overloaded.** With a few µA of offset the whole tail current steered to one side and each preamplifier output swung 0.65 to 0.8 V. The storage capacitors passed that to the latch inputs, which went to -0.05 V and 1.45 V at ss_cold. Fix: two opposed pfet_01v8_lvt diodes (8/1 µm, each n-well on its source) across the preamplifier outputs. They clamp the difference at about 0.75 V (ss_cold) to 0.55 V (ff_hot), cost 20% of the gain at ff_hot (7.7 against 9.6) and nothing at tt. A clamp at L = 0.5 µm took 43% of the ff_hot gain. The latch inputs now stay within 0.07 to 1.24 V (tt), -0.02 to 1.40 V (ss_cold) and 0.19 to 1.05 V (ff_hot) in the comparator bench (`signoff sim signoff/ashquad.toml comp` at each corner, 2026-12-25), whose input common mode takes the corner's leg level and the legs' range ends of 0.55 V and 1.27 V. At the corner's own leg level and 0.9 and 1.3 times it, the first version of that bench, the lowest was 0.04 V at ss_cold. There a 200 mV overdrive followed by 1 mV of the opposite sign, and one followed by 1 mV of the same sign, are decided right at every corner and common mode (comp_opposite_ok and comp_recover_ok are 1). The 18 mV below vssa at ss_cold is far from forward-biasing the autozero switch's junction. At 0.55 V and ss_cold the preamplifier's tail sits at 31 mV, in triode, and still decides right.
 - **The leg case first read a tie as a leak.** The case deck runs the whole circuit twice, with equal legs and with the body of legp 1% long. Its first figure, the change of the offset's magnitude after calibration, read 12.3 nA (tt), 9.1 nA (ss_cold) and 67.9 nA (ff_hot) against 50 nA (`signoff sim signoff/ashquad.toml case_rcal_leg` at each corner, 2026-12-25). In every corner the search ended at code 31 instead of 32. A circuit without mismatch makes the first decision a tie, and at ff_hot the chopped leg difference there is 3.08 µV with equal legs and 2.93 µV with the long one, 0.1 nA of offset, so any change flips it. The two ends then differ by a whole step, +18 nA and -86 nA at ff_hot, because the offset moves by about -34 nA between the calibration and the running sine. Fix: the figure is now the change of the chopped difference at the first decision over Rp + Rn, which is what the search trims to. It reads 0.05 nA (tt), 0.29 nA (ss_cold) and 0.04 nA (ff_hot) against 50 nA, in the same deck rerun at each corner. Since the figure is read at the first decision, the deck now ends at 11 µs and no longer prints the offset after calibration.
-- **The MSB case reads twice the per-output figure.** With both units of the true ladder's bit-7 leg 1% long, the differential offset after calibration changes by 111.6 nA (tt), 116.1 nA (ss_cold) and 118.4 nA (ff_hot), once the one-code move of the near tie is taken out (`signoff sim signoff/ashquad.toml case_msb_leg` at each corner, 2026-12-25). The true ladder's output at 128 falls by a quarter of 1% of 0.25 V, 0.62 mV, which the batteries store at release. That is 62 nA on each output and 125 nA between them, less the coupling ratio. The review's 62 nA is the per-output figure.
+- **The MSB case reads twice the per-output figure.** With both units of the true ladder's bit-7 leg 1% long, the differential offset after calibration changes by 111.6 nA (tt), 116.1 nA (ss_cold) and 118.4 nA (ff_hot), once the one-code move of the near tie is taken out (`signoff sim signoff/ashquad.toml case_msb_leg` at each corner, 2026-12-25). The true ladder's output at 128 falls by a quarter of 1% of 0.25 V, 0.62 mV, which the batteries store at release. That is 62 nA on each output and 125 nA between them, less the coupling ratio. The review's 62 nA is the per-output figure. The CI run of the drawn converter read 121.5 nA (tt), 114.8 nA (ss_cold) and 129.8 nA (ff_hot), over the case's band of 100 to 125 nA at ff_hot, because the deck's mean left out the start of its window (see Benches). With the mean on the even grid the case reads 116.0 nA (tt), 116.4 nA (ss_cold) and 117.9 nA (ff_hot), each with the search one code lower in the long run (`signoff sim signoff/ashquad.toml case_msb_leg` at each corner, 2026-12-25).
 - **Decision noise above its budget line.** The .noise estimate of converter and comparator noise at a decision (`signoff sim signoff/ashquad.toml noise` at each corner, 2026-12-25) gives 34.9 nA (tt), 28.4 nA (ss_cold) and 47.6 nA (ff_hot) of offset at 3σ, against the plan's 25 nA. At ff_hot the converter's fold sinks make 47% of the noise power at the preamplifier output, and its output mirrors and top sources most of the rest. The calibration load and the comparator add about 2%. The estimate weights the spectrum by the difference of the two samples that a decision compares, 531 ns apart, which gave 47.6 nA where two uncorrelated samples had given 46.6 nA. On the noise bench alone at ff_hot, 8 pF legs gave 38.9 nA, a 0.5 pF band limit in the comparator 40.7 nA, both together 35.2 nA and 16 pF legs 30.8 nA. The current-equivalent noise falls only with the legs' time constant, and the 750 ns autozero and 500 ns crossed windows bound it, since 16 pF would give about 300 ns at ss_cold, where the 54 mV swap step of the second bit would still leave about 4 mV in the sample that the third bit stores. None was taken into the design. Open; a quieter fold sink or a longer search step is the fix. With the measured ff_hot figure in place of its line, the random terms add to 76 nA at 3σ and the whole offset budget to 144 nA against 0.2 µA. The release noise, 19.5 nA (tt), 14.4 nA (ss_cold) and 24.9 nA (ff_hot), meets its 40 nA line.
 
 Logic and co-simulation
@@ -65,6 +65,8 @@ Benches
 - **The drift bench's DC sweeps did not converge at ss_cold.** With gmin at 1e-18 S, 1e-16 S or 1e-15 S every point of the sweep failed Newton, both gmin steppings and source stepping, and fell back to a transient operating point of minutes, so one run did not end within 10 minutes. The comparator's floating latch inputs were reported as a singular node, but holding them did not help. Fix: each sweep runs at gmin 1e-13 S and 2e-13 S, where it converges at every corner, and the measurement takes the currents to zero gmin. At -40 °C the pseudo-resistor's own conductance is near 7e-14 S, so gmin alone would have set the equilibrium.
 - **The gates' equilibrium at ss_cold is not resolved.** Over six ss_cold samples of the drift bench the two gates settle up to 3.35 mV apart, 0.495 µA of offset (sample 3), against at most 0.08 µA at tt and 0.15 µA at ff_hot. At -40 °C the pseudo-resistor conducts about 1e-15 S and the short switch about 1e-15 S, so the currents that set the equilibrium are 1e-18 to 1e-16 A, beside a gmin current of 7e-14 A that the sweeps take out with reltol at 1e-4. A pseudo-resistor ten times wider (w = 4.2 µm) read 0.245 µA worst, with one sample whose sweep at twice gmin did not follow the first, and in sweeps at reltol 1e-6 or 1e-7 every point fell back to a transient operating point, so those runs were stopped. Open. The equilibrium takes hours to form at that conductance, and the servo on the gates' differential level that the plan gives would hold it; it is not built.
 - **Rows with samples and no corners were sampled at tt only.** signoff samples a row at the typical corner unless the row names its corners, so the CI run of the drawn converter judged headroom, offset_equilibrium and the gate, leg and fundamental rows on six samples at tt and on the nominal runs elsewhere, and the pending line of offset_equilibrium had nothing to hold. Fix: each sampled row of our own names tt, ss_cold and ff_hot.
+- **CI took 69 minutes against 30.** The whole-circuit runs spent most of their steps on code edges. With reltol at 1e-4 the charge floor of the truncation error, reltol times chgtol, was 1e-18 C, ten times below ngspice's default, so each code edge of the running phase took about 80 steps of 7 ps, and steps were held to 1 ns between edges. Fix: chgtol 1e-13, which restores the default floor of 1e-17 C, steps of at most 4 ns in the whole-circuit decks, and the leg case ends just after its first decision. On one tt run each (`signoff sim signoff/ashquad.toml BENCH --corner tt`, 2026-12-25) the whole-circuit bench went from 428 s to 167 s of CPU and the sfdr bench from 221 s to 140 s. The figures moved by at most 0.2 nA of offset_after, 0.01 dB of H3 and sfdr, 0.01 mV of headroom, 0.1 nA of offset_equilibrium and 0.02 nA of the leg case, and ripple, offset_before and supply_fall did not move in their printed digits. The MSB case moved from 121.5 nA to 116.0 nA, see the next entry.
+- **meas avg leaves out the start of its window.** ngspice's average begins at the first solver point after its from time. The MSB case took its offset that way over 21 to 23 µs, where the differential output is about 17 µA, so with steps of up to 1 ns it could read up to 8.5 nA off, and with steps of 4 ns it read 83.6 nA against 52.5 nA for the same run on an even grid (tt). Fix: the case takes the mean over the 2048 points of an even grid from 21 µs, as the whole-circuit bench does. The equal run then reads 52.58 nA, the whole-circuit bench's own figure, and the case 116.0 nA at tt.
 
 Layout
 ------
