@@ -61,7 +61,17 @@ The drawn converter passes DRC (the kit's KLayout deck and Magic's full rules) a
 Figures outside CI, all from the schematic:
 
 - `make offset-spread` gives σ of offset_before over 30 samples of 0.94 µA at tt, 1.09 µA at ss_cold and 0.80 µA at ff_hot, against the plan's 0.75 µA (pending, offset_spread).
-- The crossings ss at 125 °C and 1.62 V and ff at 125 °C and 1.62 V were run by hand with the headroom and gm benches: headroom 57.8 to 64.8 mV and 45.3 to 48.2 mV over six samples, gm_r 0.977 and 0.957. `make crossings` itself was not run.
+- `make crossings` (headroom with six samples and gm, extracted converter, run once on this design) gives:
+
+| Crossing | headroom, least of six samples (mV) | gm_r | sink share (%) |
+|---|---|---|---|
+| ss, -40 °C, 1.98 V | 58.6 | 0.988 | 0.24 |
+| ss, 125 °C, 1.62 V | 59.5 | 0.982 | 0.34 |
+| ff, 125 °C, 1.62 V | 44.0 | 0.951, missed | 0.42 |
+| tt, passives high | 58.0 | 0.978 | 0.28 |
+| tt, passives low | 43.0 | 0.968, missed | 0.36 |
+
+  gm_r misses at the two crossings where Rdeg is low, as at ff_hot (pending, crossings).
 
 That CI run took 69 minutes of wall time on 8 cores (441 minutes of CPU), against the 30 minutes we aim for (pending, ci_time). The 21 runs of the whole-circuit bench took about 9 minutes of CPU each, and each of the two case decks, which run the whole circuit twice, about 17 minutes. It failed on three items, all mended in the next commit without a rerun of the whole CI:
 
