@@ -24,13 +24,12 @@ Converter and bias
 - **The spread before trim is still above 0.75 µA.** `make offset-spread` (30 fixed-seed samples, schematic) gives σ of 0.943 µA at tt, 1.09 µA at ss_cold and 0.796 µA at ff_hot. The Vt sensitivity of each device at tt, times the kit's Pelgrom coefficient over its area, puts the output mirrors' main devices at 0.73 µA together, the fold sinks at 0.52 µA, the boosters at 0.25 µA (their offset moves the fold node, which the sinks' 59 µS output conductance turns into current) and M2 at 0.20 µA. Attempts, each recorded above: mirrors of 100/2 (0.73 µA predicted at tt, but sfdr fell to 38.9 dB at ff_hot), sinks of twice the area (phase margin 34 degrees), and a booster pair of 8/2, which is kept and takes the boosters from 0.41 to 0.25 µA. Open.
 - **The start-up bench judged ss_cold too early.** At 5 to 6 µs after the supply ramp VB was still 150 mV above its level at ss_cold, because it charges both batteries through the QFG short, and the fold nodes sat 358 mV from vcn (39 mV and 59 µA outputs in the merged cut). At 19 to 20 µs the fold error is 0.26 mV, VB's shift 335 mV and each output 40.9 µA. Fix: the bench runs 20 µs and judges the last microsecond.
 
-
 Fold sink share
 ---------------
 
 The plan wants the fold sink to take under about 0.2% of the signal at ff_hot. The gm bench reads 0.331% there on the schematic (0.285% tt, 0.266% ss_cold), and the share is about g_sink / (gm_cas (1 + A)) at 1 MHz, with the sink's 50 µS output conductance, the cascode's 0.64 mS and the booster's gain of 22 at 1 MHz in the circuit (gm bench on the schematic with the converter's layout key removed, 2026-12-25).
 
-- **A higher fold level took M1's room before it took the sink's share.** With the fold level's resistor in aq_bias at l = 70 against 64, the fold node rose 14 mV at ff_hot to 0.165 V and the sink's output conductance fell from 50 to 40 µS. Only part of it is the exp(-VDS/UT) term of weak inversion, and the rest, drain-induced barrier lowering at L = 2, falls slowly with VDS. The share read 0.259% at ff_hot, 0.228% at tt and 0.217% at ss_cold, and M1 kept 34 mV of headroom at ff_hot against 47 mV (gm, booster and headroom benches on the schematic, nominal runs, 2026-12-25). A lone device at ff_hot puts 0.2% near 0.19 V at the fold node, which would leave M1 about 7 mV. Open on this route.
+- **A higher fold level took M1's room before it took the sink's share.** With the fold level's resistor in aq_bias at l = 70 against 64, the fold node rose 14 mV at ff_hot to 0.165 V and the sink's output conductance fell from 50 to 40 µS. Only part of it is the exp(-VDS/UT) term of weak inversion, and the rest, drain-induced barrier lowering at L = 2, falls slowly with VDS. The share read 0.259% at ff_hot, 0.228% at tt and 0.217% at ss_cold, and M1 kept 34 mV of headroom at ff_hot against 47 mV (gm, booster and headroom benches on the schematic, nominal runs, 2026-12-25). A sweep of one sink device at ff_hot puts 0.2% near 0.19 V at the fold node (30 µS), which would leave M1 about 7 mV. Open on this route.
 - **Booster loads of 4/4 raised its DC gain and not its gain at 1 MHz.** The booster's dominant pole sits near 0.4 MHz, below the signal, so its gain at 1 MHz is its gm over the capacitance on the cascode gate. With 4/4 loads the DC loop gain rose from 85 to 117 at ff_hot, the share went from 0.331% to 0.333% (its in-phase part from 0.056% to 0.032%) and the phase margin fell from 43.0 to 41.8 degrees through the load mirror's pole (gm and booster benches on the schematic at ff_hot, 2026-12-25). Open on this route.
 
 Ladder
