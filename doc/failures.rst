@@ -72,6 +72,7 @@ Benches
 - **Param measures failed on their second evaluation.** With .meas cards and a run command in .control, ngspice evaluated the param measures twice and the second pass failed ("insertnumber: fails"). Fix: the whole-circuit bench measures in .control.
 - **The drift bench's DC sweeps did not converge at ss_cold.** With gmin at 1e-18 S, 1e-16 S or 1e-15 S every point of the sweep failed Newton, both gmin steppings and source stepping, and fell back to a transient operating point of minutes, so one run did not end within 10 minutes. The comparator's floating latch inputs were reported as a singular node, but holding them did not help. Fix: each sweep runs at gmin 1e-13 S and 2e-13 S, where it converges at every corner, and the measurement takes the currents to zero gmin. At -40 °C the pseudo-resistor's own conductance is near 7e-14 S, so gmin alone would have set the equilibrium.
 - **The gates' equilibrium at ss_cold is not resolved.** Over six ss_cold samples of the drift bench the two gates settle up to 3.35 mV apart, 0.495 µA of offset (sample 3), against at most 0.08 µA at tt and 0.15 µA at ff_hot. At -40 °C the pseudo-resistor conducts about 1e-15 S and the short switch about 1e-15 S, so the currents that set the equilibrium are 1e-18 to 1e-16 A, beside a gmin current of 7e-14 A that the sweeps take out with reltol at 1e-4. A pseudo-resistor ten times wider (w = 4.2 µm) read 0.245 µA worst, with one sample whose sweep at twice gmin did not follow the first, and in sweeps at reltol 1e-6 or 1e-7 every point fell back to a transient operating point, so those runs were stopped. Open. The equilibrium takes hours to form at that conductance, and the servo on the gates' differential level that the plan gives would hold it; it is not built.
+- **The gates' equilibrium at ff_hot does not follow the pseudo-resistor's swing.** The extracted converter misses offset_equilibrium in one ff_hot sample of six (0.232 µA, sample 2), where the schematic reads at most 0.163 µA (qfg_drift at ff_hot, six samples, schematic, 2026-12-25). Each gate settles 7.8 to 8.3 mV above VB there, with up to 1.0 mV between the two. With bootstrap capacitors of 31 µm (twice the area) the pseudo-resistor's swing fell from 13.6 to 7.2 mV but the gates' common shift only from 7.8 to 7.5 mV and the worst offset rose to 0.171 µA. With the short switches returned to the bootstrapped bias nodes instead of VB the figures did not move (0.162 µA). So the shift is not the rectified swing across the pseudo-resistor or the switch, but a static balance of the leakage on each gate node against its pseudo-resistor, and the pair's spread follows the two pseudo-resistors' mismatch. Neither change was kept. Open.
 - **Rows with samples and no corners were sampled at tt only.** signoff samples a row at the typical corner unless the row names its corners, so the CI run of the drawn converter judged headroom, offset_equilibrium and the gate, leg and fundamental rows on six samples at tt and on the nominal runs elsewhere, and the pending line of offset_equilibrium had nothing to hold. Fix: each sampled row of our own names tt, ss_cold and ff_hot.
 - **CI took 69 minutes against 30.** The whole-circuit runs spent most of their steps on code edges. With reltol at 1e-4 the charge floor of the truncation error, reltol times chgtol, was 1e-18 C, ten times below ngspice's default, so each code edge of the running phase took about 80 steps of 7 ps, and steps were held to 1 ns between edges. Fix: chgtol 1e-13, which restores the default floor of 1e-17 C, steps of at most 4 ns in the whole-circuit decks, and the leg case ends just after its first decision. On one tt run each (`signoff sim signoff/ashquad.toml BENCH --corner tt`, 2026-12-25) the whole-circuit bench went from 428 s to 167 s of CPU and the sfdr bench from 221 s to 140 s. The figures moved by at most 0.2 nA of offset_after, 0.01 dB of H3 and sfdr, 0.01 mV of headroom, 0.1 nA of offset_equilibrium and 0.02 nA of the leg case, and ripple, offset_before and supply_fall did not move in their printed digits. The MSB case moved from 121.5 nA to 116.0 nA, see the next entry.
 - **meas avg leaves out the start of its window.** ngspice's average begins at the first solver point after its from time. The MSB case took its offset that way over 21 to 23 µs, where the differential output is about 17 µA, so with steps of up to 1 ns it could read up to 8.5 nA off, and with steps of 4 ns it read 83.6 nA against 52.5 nA for the same run on an even grid (tt). Fix: the case takes the mean over the 2048 points of an even grid from 21 µs, as the whole-circuit bench does. The equal run then reads 52.58 nA, the whole-circuit bench's own figure, and the case 116.0 nA at tt.
