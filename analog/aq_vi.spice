@@ -64,23 +64,27 @@ XMsinkb fb vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=390 l=2 nf=20 ad=113 as=1
 
 * FOLD CASCODES
 * regulated, so the fold node holds its level and the sink's output conductance takes no signal
-XMcasa ma cga fa vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=121 ps=121
-XMcasb mb cgb fb vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=121 ps=121
+* the cascode gate is the booster's load and its gm sets the fold node's pole, so L = 0.25 for little gate area and 100 um for weak inversion, gm near I/(n UT)
+XMcasa ma cga fa vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=10 ad=29 as=29 pd=202 ps=202
+XMcasb mb cgb fb vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=10 ad=29 as=29 pd=202 ps=202
 
 * BOOSTERS
 * PMOS pair, reference vcn on the diode side and the fold node on the output side; regular devices keep the pair's sources above the cascode gate at ff_hot
 * the pair's offset moves the fold node, which the sink's output conductance turns into output offset, so the pair is 8/2
-* loads of 4/4 put the load mirror's pole inside the loop, so they stay 2/2
-XMbta sa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
+* 15 uA tails at 1.5x the PMOS master; the booster's gain at 1 MHz is its gm over the cascode gate's capacitance, and sets the sink's share of the signal
+* 1 pF on each tail holds it still above a few MHz, so the fold-node input alone drives the output there and the load mirror's pole leaves the loop; the loads are then 4/4 for DC gain
+XMbta sa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=300 l=4 nf=12 ad=87 as=87 pd=606 ps=606
+XCta sa vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMbra da vcn sa sa sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbfa cga fa sa sa sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMbla da da vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMboa cga da vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbtb sb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
+XMbla da da vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMboa cga da vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbtb sb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=300 l=4 nf=12 ad=87 as=87 pd=606 ps=606
+XCtb sb vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMbrb db vcn sb sb sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbfb cgb fb sb sb sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMblb db db vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbob cgb db vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMblb db db vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbob cgb db vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT MIRRORS
 * regular main devices, whose VSG holds both saturation voltages at ff_hot; the regulated fold sits low enough to leave the fold cascode its drain room under them at ss_cold
