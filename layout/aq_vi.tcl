@@ -205,6 +205,7 @@ set X(vdd2a) -36.0; set X(vdd2b) 36.0
 
 # R1 wiring
 proc evens {n} { set l {}; for {set k 0} {$k <= $n} {incr k 2} { lappend l $k }; return $l }
+proc odds {n} { set l {}; for {set k 1} {$k <= $n} {incr k 2} { lappend l $k }; return $l }
 foreach s {a b} {
     foreach r {1 2} {
         set i MM$s$r
@@ -410,30 +411,33 @@ pin qfg_short m2 0 $yg2
 
 # R7 FOLD CASCODES AND BOOSTERS
 # cascodes centred on the fa and fb trunks; per side from the outside in: tail Mbt, load pair Mbl/Mbo, input pair Mbr/Mbf
+# cascode: w and l of one finger, and the finger count
+set fcw 10; set fcl 0.25; set fcn 10
 # tail: w and l of one finger, and the finger count
-set btw 25; set btl 4; set btn 4
-# input pair Mbr and Mbf: w and l of one finger
+set btw 25; set btl 4; set btn 12
+# input pair Mbr and Mbf, and load pair Mbl and Mbo: w and l of one finger
 set brw 8; set brl 2
+set blw 4; set bll 4
 set NR sky130_fd_pr__nfet_01v8
-set c [makedev $NL [mosparams 10 0.5 6 n {}]]
+set c [makedev $NL [mosparams $fcw $fcl $fcn n {}]]
 set crf [makedev $P [mosparams $brw $brl 2 b {}]]
-set clo [makedev $NR [mosparams 2 2 2 b {}]]
+set clo [makedev $NR [mosparams $blw $bll 2 b {}]]
 set cbt [makedev $P [mosparams $btw $btl $btn l {}]]
 set chy [expr {max([lindex $cellsize($c) 1], [lindex $cellsize($cbt) 1])}]
 set y7 [expr {$ybot - $G - $chy}]
-mos MCASa $NL 10 0.5 6 -7.0 $y7 n
-mos MCASb $NL 10 0.5 6 7.0 $y7 n
+mos MCASa $NL $fcw $fcl $fcn -7.0 $y7 n
+mos MCASb $NL $fcw $fcl $fcn 7.0 $y7 n
 set xrf [expr {[lindex $cellsize($crf) 0] + 15.5}]
 set xlo [expr {$xrf + [lindex $cellsize($crf) 0] + $G + [lindex $cellsize($clo) 0]}]
 set xbt [expr {$xlo + [lindex $cellsize($clo) 0] + $G + [lindex $cellsize($cbt) 0]}]
 foreach s {a b} sg {-1 1} {
     mos Mbrf$s $P $brw $brl 2 [expr {$sg * $xrf}] $y7 b
-    mos Mblo$s $NR 2 2 2 [expr {$sg * $xlo}] $y7 b
+    mos Mblo$s $NR $blw $bll 2 [expr {$sg * $xlo}] $y7 b
     mos Mbt$s $P $btw $btl $btn [expr {$sg * $xbt}] $y7 l
 }
 # strips facing each other carry da; side b is the mirror, so its strip roles swap ends
 #            Mbrf: da sa cg    fingers: vcn f       Mblo: cg vssa da
-set yvs7 [expr {$y7 - 5.5}]
+set yvs7 [expr {$y7 - 7.0}]
 set role(a) {rf_d 0 rf_c 2 rf_vcn 0 rf_f 1 lo_c 0 lo_d 2}
 set role(b) {rf_d 2 rf_c 0 rf_vcn 1 rf_f 0 lo_c 2 lo_d 0}
 foreach s {a b} {
@@ -441,16 +445,17 @@ foreach s {a b} {
     set rf Mbrf$s; set lo Mblo$s; set bt Mbt$s
     # fold node into the input pair's bottom gate contact, on the cascode's fa strap row
     set yf [gate $rf b [dict get $r rf_f] [dict get $r rf_f] [fx $rf [dict get $r rf_f]] $X(f$s)]
-    set yf7($s) [strap MCAS$s {0 2 4 6} [expr {$yf - $y7}] $X(f$s)]
+    set yf7($s) [strap MCAS$s [evens $fcn] [expr {$yf - $y7}] $X(f$s)]
     # ma: strap across the cascode's drains, then on M4 over the boosters onto the mirror trunk
-    set ym7($s) [strap MCAS$s {1 3 5} 0.0]
-    set xm7 [sx MCAS$s [expr {$s eq "a" ? 1 : 5}]]
+    set ym7($s) [strap MCAS$s [odds $fcn] 0.0]
+    set xm7 [sx MCAS$s [expr {$s eq "a" ? 1 : $fcn - 1}]]
     v2 $xm7 $ym7($s)
     v3 $xm7 $ym7($s)
     hw m4 $ym7($s) $xm7 $X(m$s) 0.6
     v3 $X(m$s) $ym7($s)
     # tail: vdda and the well on strip 0, the pair's source sa on strip 1, gate vbp
     set yv [strap $bt [evens $btn] 3.0 $X(vdd2$s)]
+    set yvt($s) $yv
     set xg [expr {$s eq "a" ? [fx $bt 0] : [fx $bt [expr {$btn - 1}]]}]
     set ybg [gate $bt t 0 [expr {$btn - 1}] $xg $X(vbp2$s)]
     # sa: the pair's source strip down to its guard ring (its well), and along the ring row to the tail
@@ -488,9 +493,11 @@ foreach s {a b} {
     hw m2 $yc [sx $lo [dict get $r lo_c]] $X(cg$s)
     v2 $X(cg$s) $yc
     set ycg($s) $yc
-    set xg [expr {$s eq "a" ? [fx MCAS$s 0] : [fx MCAS$s 5]}]
-    set ycg2($s) [gate MCAS$s t 0 5 $xg $X(cg$s)]
-    trunk $X(cg$s) $yc $ycg2($s)
+    set xg [expr {$s eq "a" ? [fx MCAS$s 0] : [fx MCAS$s [expr {$fcn - 1}]]}]
+    set ycg2($s) [gate MCAS$s t 0 [expr {$fcn - 1}] $xg $X(cg$s)]
+    # at L = 0.25 the generator contacts the fingers' gates at the top and bottom in turn
+    set ycg3 [gate MCAS$s b 0 [expr {$fcn - 1}] $xg $X(cg$s)]
+    trunk $X(cg$s) $ycg3 $ycg2($s)
     # input pair's top contact of the other finger: vcn
     set yvcn [gate $rf t [dict get $r rf_vcn] [dict get $r rf_vcn] [fx $rf [dict get $r rf_vcn]]]
     set xvcn($s) [fx $rf [dict get $r rf_vcn]]
@@ -534,7 +541,7 @@ trunk $X(fa) $q1_fa1 $ysa
 trunk $X(fb) $q1_fb1 $ysb
 
 # CAPACITORS
-# batteries beside the quads, mirrored, bootstrap capacitors above them and input filters below; sides of each square
+# batteries beside the quads, mirrored, bootstrap capacitors above them, input filters below and tail capacitors under the booster tails; sides of each square
 set cbw 89; set ciw 21; set csw 22
 set cb [makedev sky130_fd_pr__cap_mim_m3_1 [list w $cbw l $cbw bconnect 0]]
 set ci [makedev sky130_fd_pr__cap_mim_m3_1 [list w $ciw l $ciw bconnect 0]]
@@ -551,6 +558,7 @@ set xcs [expr {$core + 3.0 + $shx}]
 set ycb [expr {$y6 + 2.0}]
 set ycv [expr {$y8 + 1.5}]
 set yci $ycv
+set yct [expr {$y8 - $shy}]
 # bootstrap capacitors above the batteries, and above them the bootstrap resistors:
 # one snake of 50 strips w = 0.35, l = 50 each, for the five 500 um segments of the schematic
 set rbw 0.35; set rbl 50.0; set rbnx 50
@@ -570,6 +578,8 @@ foreach s {a b} sg {-1 1} o {180 0} {
     identify Cb$s
     getcell $crb child 0 0 parent [g [expr {$sg * $xrb}]]um [g $yrb]um
     identify Rb$s
+    getcell $cs $o child 0 0 parent [g [dv Mbt$s x]]um [g $yct]um
+    identify Ct$s
 }
 select clear
 # Rb terminals: li pads at the foot of the outer strips, brought up to M1 and M2
@@ -626,6 +636,18 @@ foreach s {a b} sg {-1 1} n {inp inn} {
     pin $n m3 $X($n) $yt
 }
 hw m2 $ycv [expr {-$xci + $ihx - 1.0}] [expr {$xci - $ihx + 1.0}]
+# tail capacitors: top plate up to the tail's sa bar on M3, bottom plate on the vdda trunk, which runs on down past the tail
+foreach s {a b} sg {-1 1} {
+    set xct [dv Mbt$s x]
+    set yt [expr {$yct + $shy + 1.5}]
+    vw m4 $xct $yct $yt 1.0
+    v3 $xct $yt
+    trunk $xct $yt $ysar($s)
+    v2 $xct $ysar($s)
+    set edge [expr {$xct - $sg * $shx}]
+    trunk $X(vdd2$s) $yvt($s) $yct
+    hw m3 $yct $X(vdd2$s) [expr {$edge + $sg * 0.5}] 1.0
+}
 trunk $X(vssa) $yvs7 $ysv
 v2 $X(vssa) $ycv
 v2 $X(vssa) $yvs7
