@@ -81,6 +81,8 @@ Figures in this section are from the extracted converter (capacitance only) unle
 - **The bootstrap resistors extract as the kit's 0.35 µm device.** Magic reads each 0.35 µm snake as one sky130_fd_pr__res_high_po_0p35 of l = 2502 µm, whose model has its own sheet and contact resistance, while the schematic has five generic res_high_po of w = 0.35 µm. LVS does not compare resistor bodies, so the two pass as one, but at tt the drawn Rb is 2.78 MΩ against 2.43 MΩ, 14% high (plain deck on the kit's models). Open. The schematic should name the device that is drawn, with its length set for the Rb it wants.
 - **The input capacitance bench left the converter's source nodes to leakage.** With every bias at its off rail, nodes a and b floated to a level set by junction and channel leakage. In the drawn block, whose M2 dummies carry large source junctions on a and b, that level was 0.98 V at ss_cold against 0.52 V in the schematic, which turned M1 on and read 2.18 pF against 1.69 pF. Fix: the bench holds a and b at the inputs' level through 1 kΩ, so M1 stays off. With M1 at 225/1.5 µm the row then reads 1.71 pF (tt), 1.90 pF (ss_cold) and 1.65 pF (ff_hot) extracted against 1.7 pF, and 1.60, 1.80 and 1.55 pF on the schematic. Open.
 - **The extraction gives the two sides different junctions on xa and xb.** Each finger gets its own share of drain and source area, and the rest of a net's diffusion, 87 µm² and 612 µm of edge on xa and on xb, goes to one device. On side a that device is an M1 dummy, whose well is xa, so the junction is shorted; on side b it is an M2 dummy in well b, so xb carries about 0.1 pF of junction that xa lacks. The totals per net are equal on both sides, but the extracted converter shows H2 of -77 dBc (tt) against -108 dBc on the schematic. Open; it does not bind, since H3 sets sfdr.
+- **Half the fold cascode's fingers had open gates at L = 0.25 µm.** At that length the kit's generator contacts the fingers' gates at the top and the bottom of the diffusion in turn, so the one gate row on top joined five of the ten fingers of each cascode. LVS found 16 lvt nfets in the layout against 6 in the schematic, and five floating gates a side. Fix: a second gate row on the bottom contacts, on the same cg trunk. The booster loads' vssa bar, which ran at the height of that row, moves below the cascodes.
+- **The tail capacitors' bottom plates floated.** The vdda trunk that carries on down to them began at the row's centre, 2.5 µm below the end of the trunk it extends, which stops at the tail's vdda strap. LVS found port vdda without its two MIM bottom plates. Fix: the extension begins at the strap's row.
 
 Benches on the extracted converter
 ----------------------------------
