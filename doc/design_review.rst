@@ -203,9 +203,9 @@ The revised plan was then read against the specification for faults at limits, m
    * - 19
      - The fold sink in weak inversion at 125 °C takes about 0.9% of the signal through its output conductance.
      - serious
-     - A regulated fold cascode, a small booster from F to each cascode gate.
+     - A regulated fold cascode, a small booster from F to each cascode gate, with 15 µA tails held still by 1 pF above a few MHz so its gain at 1 MHz is about 39 at ff_hot.
      - gm_r at ff_hot; the booster's phase margin as a row at every corner
-     - yes (booster_margin); the share, 0.35% at ff_hot, misses the plan's 0.2% (pending)
+     - yes (booster_margin); the share is 0.194% at ff_hot on the extracted converter (gm bench)
    * - 20
      - At ss_cold the first cut's VB leaves the top source about 40 mV at the top of the swing, no window for 30 mV of margin on each device.
      - serious

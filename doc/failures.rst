@@ -31,6 +31,7 @@ The plan wants the fold sink to take under about 0.2% of the signal at ff_hot. T
 
 - **A higher fold level took M1's room before it took the sink's share.** With the fold level's resistor in aq_bias at l = 70 against 64, the fold node rose 14 mV at ff_hot to 0.165 V and the sink's output conductance fell from 50 to 40 µS. Only part of it is the exp(-VDS/UT) term of weak inversion, and the rest, drain-induced barrier lowering at L = 2, falls slowly with VDS. The share read 0.259% at ff_hot, 0.228% at tt and 0.217% at ss_cold, and M1 kept 34 mV of headroom at ff_hot against 47 mV (gm, booster and headroom benches on the schematic, nominal runs, 2026-12-25). A sweep of one sink device at ff_hot puts 0.2% near 0.19 V at the fold node (30 µS), which would leave M1 about 7 mV. Open on this route.
 - **Booster loads of 4/4 raised its DC gain and not its gain at 1 MHz.** The booster's dominant pole sits near 0.4 MHz, below the signal, so its gain at 1 MHz is its gm over the capacitance on the cascode gate. With 4/4 loads the DC loop gain rose from 85 to 117 at ff_hot, the share went from 0.331% to 0.333% (its in-phase part from 0.056% to 0.032%) and the phase margin fell from 43.0 to 41.8 degrees through the load mirror's pole (gm and booster benches on the schematic at ff_hot, 2026-12-25). Open on this route.
+- **The booster's gain at 1 MHz was too low for the sink's share.** Its gain there is its gm over the capacitance on the cascode gate, 22 at ff_hot with 5 µA tails, so the sink took 0.331%. Fix: 15 µA tails (300/4, 12 fingers), a 1 pF MIM from each tail node to vdda, which holds the tail still above a few MHz so the load mirror's pole leaves the loop, 4/4 loads for the DC gain, and fold cascodes of 100/0.25 with less gate area. The booster's gain at 1 MHz is then 38.7 at ff_hot and the share 0.179% (schematic). On the extracted converter the share reads 0.163% (tt), 0.150% (ss_cold) and 0.194% (ff_hot), the booster's phase margin 54.4, 52.7 and 54.8 degrees against 48.9, 53.1 and 45.6 before, gm_r 0.974, 0.993 and 0.953, and the least headroom over six samples 37.4 mV at ff_hot and 39.1 mV at ss_cold (gm, booster and headroom benches, 2026-12-25). The converter's area grows from 97121 to 122986 µm², since the tails are now the widest device row.
 
 Ladder
 ------
