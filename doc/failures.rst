@@ -21,7 +21,7 @@ Converter and bias
 - **A larger fold sink took the booster's phase margin.** Sinks of twice the area put more drain capacitance on the fold node, and the booster's margin fell from 52 to 34 degrees at tt. Booster loads of 4/4 put the load mirror's pole inside the loop (22 degrees at ff_hot). Fix: sinks stay 390/2 and the loads 2/2; the pair goes to 8/2, and the margin is 51 degrees or more at every corner.
 - **Output mirrors of 100/2 went into triode at ss_cold and cost sfdr.** At the same W/L and four times the area they would halve the mirrors' share of the offset before trim, but their larger saturation voltage left the main devices -63 mV at ss_cold. A 1.5/2 cascode bias diode mended the headroom, but the mirror pole's movement with the signal current took sfdr at ff_hot from 41.9 to 38.9 dB (converter H3 -44.5 to -41.0 dBc). Fix: the mirrors stay 50/1. The offset spread before trim stays above its target, see below.
 - **The fundamental spread with mismatch comes through the gates' level at release.** In the gm bench no converter device's Vt mismatch moves Gm·R by more than 1% at 3σ (the output mirror pair). Holding both gates above VB moves it far more at ss_cold, because node A rises and the top sources go into triode: +50 mV gave +3.1%, +100 mV +18.8% in the merged cut (+1.4% and +6.2% with VB at l = 96). The first cut's short switch, a 0.42/1 nfet near its threshold at ss_cold, left the gates a different distance from VB in each sample, which matches the 22.7 to 30.5 µA spread.
-- **The spread before trim is still above 0.75 µA.** `make offset-spread` (30 fixed-seed samples, schematic) gives σ of 0.943 µA at tt, 1.09 µA at ss_cold and 0.796 µA at ff_hot. The Vt sensitivity of each device at tt, times the kit's Pelgrom coefficient over its area, puts the output mirrors' main devices at 0.73 µA together, the fold sinks at 0.52 µA, the boosters at 0.25 µA (their offset moves the fold node, which the sinks' 59 µS output conductance turns into current) and M2 at 0.20 µA. Attempts, each recorded above: mirrors of 100/2 (0.73 µA predicted at tt, but sfdr fell to 38.9 dB at ff_hot), sinks of twice the area (phase margin 34 degrees), and a booster pair of 8/2, which is kept and takes the boosters from 0.41 to 0.25 µA. Open.
+- **The spread before trim is still above 0.75 µA.** `make offset-spread` (30 fixed-seed samples, schematic) gives σ of 0.943 µA at tt, 1.09 µA at ss_cold and 0.796 µA at ff_hot. The Vt sensitivity of each device at tt, times the kit's Pelgrom coefficient over its area, puts the output mirrors' main devices at 0.73 µA together, the fold sinks at 0.52 µA, the boosters at 0.25 µA (their offset moves the fold node, which the sinks' 59 µS output conductance turns into current) and M2 at 0.20 µA. Attempts, each recorded above: mirrors of 100/2 (0.73 µA predicted at tt, but sfdr fell to 38.9 dB at ff_hot), sinks of twice the area (phase margin 34 degrees), and a booster pair of 8/2, which is kept and takes the boosters from 0.41 to 0.25 µA. With the booster's 15 µA tails and 4/4 loads (see Fold sink share) the extracted converter gives 0.908 µA (tt), 1.04 µA (ss_cold) and 0.78 µA (ff_hot) in the same command. Open.
 - **The start-up bench judged ss_cold too early.** At 5 to 6 µs after the supply ramp VB was still 150 mV above its level at ss_cold, because it charges both batteries through the QFG short, and the fold nodes sat 358 mV from vcn (39 mV and 59 µA outputs in the merged cut). At 19 to 20 µs the fold error is 0.26 mV, VB's shift 335 mV and each output 40.9 µA. Fix: the bench runs 20 µs and judges the last microsecond.
 
 Fold sink share
