@@ -73,12 +73,12 @@ Inner interfaces
 Transconductance
 ----------------
 
-The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through the batteries (89 × 89 µm MIM). M1 is pfet_01v8_lvt at 225/1.5 µm. M2's output conductance takes about 3.6% of the signal at every corner, and the 26 to 25 output mirrors correct that share because it tracks. M1's own output conductance and the battery coupling loss do not track, which leaves gm_r low at ff_hot. Each fold cascode is regulated by a small booster from its fold node, and each pseudo-resistor returns to a bootstrapped bias node that follows its gate's battery above about 64 kHz. A 1 pF capacitor on each converter input keeps the M1 gates from following their sources at high frequency, which with the ladder's 20 kΩ would otherwise raise the cross-coupling loop gain above one.
+The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through the batteries (89 × 89 µm MIM). M1 is pfet_01v8_lvt at 225/1.5 µm. M2's output conductance takes about 3.6% of the signal at every corner, and the 26 to 25 output mirrors correct that share because it tracks. M1's own output conductance and the battery coupling loss do not track, which leaves gm_r low at ff_hot. Each fold cascode is regulated by a small booster from its fold node, whose 15 µA tail is held still above a few MHz by 1 pF, so that the fold sink takes under 0.2% of the signal at every corner, and each pseudo-resistor returns to a bootstrapped bias node that follows its gate's battery above about 64 kHz. A 1 pF capacitor on each converter input keeps the M1 gates from following their sources at high frequency, which with the ladder's 20 kΩ would otherwise raise the cross-coupling loop gain above one.
 
 The QFG bias VB is vrefh plus twice a PTAT current through a resistor, a shift of about 0.30, 0.36 and 0.43 V at ss_cold, tt and ff_hot that follows neither vdda nor the resistor corner. It does not follow vdda, so the sine survives a supply fall from 1.98 V at calibration to 1.62 V (supply_fall bench).
 
 Known limits
 ------------
 
-- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles at an equilibrium a few mV above VB, which the qfg_drift bench finds; at ss_cold the two gates' equilibria are not resolved (see the pending list), and the servo on the gates' differential level is not built.
-- The offset before trim has a spread of 0.94 µA (1σ, 30 samples) at tt and 1.09 µA at ss_cold against the 0.75 µA that keeps 4σ inside the ±3 µA trim range.
+- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles at an equilibrium a few mV above VB, which the qfg_drift bench finds; at ff_hot one sample of six leaves 0.23 µA against 0.2 µA; at ss_cold the two gates' equilibria are not resolved (see the pending list), and the servo on the gates' differential level is not built.
+- The offset before trim has a spread of 0.91 µA (1σ, 30 samples) at tt and 1.04 µA at ss_cold against the 0.75 µA that keeps 4σ inside the ±3 µA trim range.
