@@ -61,17 +61,15 @@ The drawn converter passes DRC (the kit's KLayout deck and Magic's full rules) a
 Figures outside CI, all from the schematic:
 
 - `make offset-spread` gives σ of offset_before over 30 samples of 0.94 µA at tt, 1.09 µA at ss_cold and 0.80 µA at ff_hot, against the plan's 0.75 µA (pending, offset_spread).
-- `make crossings` (headroom with six samples and gm, extracted converter, run once on this design) gives:
+- `make crossings` (headroom with six samples and the gm bench, converter extracted, run once on commit 0519c34) gives the table below. gm_r misses at the two crossings where Rdeg is low, as at ff_hot, and the fold sink's share is just over the plan's 0.2% at ff with 1.62 V (pending, crossings).
 
 | Crossing | headroom, least of six samples (mV) | gm_r | sink share (%) |
 |---|---|---|---|
-| ss, -40 °C, 1.98 V | 58.6 | 0.988 | 0.24 |
-| ss, 125 °C, 1.62 V | 59.5 | 0.982 | 0.34 |
-| ff, 125 °C, 1.62 V | 44.0 | 0.951, missed | 0.42 |
-| tt, passives high | 58.0 | 0.978 | 0.28 |
-| tt, passives low | 43.0 | 0.968, missed | 0.36 |
-
-  gm_r misses at the two crossings where Rdeg is low, as at ff_hot (pending, crossings).
+| ss, -40 °C, 1.98 V | 59.4 | 0.988 | 0.126 |
+| ss, 125 °C, 1.62 V | 61.9 | 0.982 | 0.179 |
+| ff, 125 °C, 1.62 V | 42.6 | 0.950, missed | 0.224 |
+| tt, passives high | 59.2 | 0.978 | 0.147 |
+| tt, passives low | 40.1 | 0.967, missed | 0.187 |
 
 That CI run took 69 minutes of wall time on 8 cores (441 minutes of CPU), against the 30 minutes we aim for (pending, ci_time). The 21 runs of the whole-circuit bench took about 9 minutes of CPU each, and each of the two case decks, which run the whole circuit twice, about 17 minutes. It failed on three items, all mended in the next commit without a rerun of the whole CI:
 
