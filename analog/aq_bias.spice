@@ -24,8 +24,10 @@ XMnd1 vgd vgd vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 
 XMnd2 nd2 vgd ns2 vssa sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=16 ad=46.4 as=46.4 pd=330 ps=330
 XR1 ns2 vssa vssa sky130_fd_pr__res_high_po w=1 l=36
 XMpd2 nd2 nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
-XMpvb vb nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=2 ad=14.5 as=14.5 pd=101 ps=101
-XR2 vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=100
+* four times I2 into R2 as two strips in parallel, each like R1, gives the same shift from half the source resistance, so VB and the batteries it charges settle within the settle phase at ss_cold
+XMpvb vb nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=29 as=29 pd=202 ps=202
+XR2a vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=100
+XR2b vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=100
 
 * FOLD LEVEL
 * the same PTAT current into a like resistor; the fold level rises with temperature as the sinks' saturation voltage does, and stays low at ss_cold where the boosters and the mirror input need the room

@@ -54,6 +54,7 @@ Trim, calibration load and comparator
 - **Leg settling at ss_cold is 502 ns** against the 500 ns swap window, set by 20 kΩ and 4 pF. Fix: the 17 kΩ legs below. In the nominal ss_cold run of the whole-circuit bench (2026-12-25) the chopped difference now settles within 0.1 mV of its value at the latch clock, about 3 nA of offset, 470 ns after the largest swap step (54 mV) and 310 to 370 ns after the last ones.
 - **The legs sat at 1.26 to 1.44 V at ss_cold,** the highest leg level over the search in six samples of the whole-circuit bench, against vdda - 0.35 V = 1.27 V. The outputs carry 53 µA there rather than 45 µA, and res_high_po is 11% high, so the output stage was calibrated near its triode edge, 0.2 to 0.5 V above where it runs. Fix: Rcal of 17 kΩ at tt. Over the search the legs now sit at 0.66 to 0.72 V at tt, 0.73 to 0.80 V at ss_cold and 0.60 to 0.64 V at ff_hot, over the nominal run and six samples at each corner (`signoff sim signoff/ashquad.toml top --samples 6` at each corner, 2026-12-25).
 - **The ss_cold calibration still failed in one sample of six with the lvt short switch.** Sample 5 ended at code 31 with -0.70 µA. The gates followed VB within 8 to 16 mV at the first decision, but VB itself was still 47 mV above its level. VB comes from a 69 kΩ shift resistor in aq_bias and charges both batteries (about 14 pF at ss_cold) through the switches, a time constant of 1.2 to 1.3 µs, from about 0.86 V after power-up. Node A sat 30 to 50 mV below vdda through the settle phase, and the two gates were 2.2 mV apart at the first decision, which reads as about 0.37 µA. Fix: the settle phase grows from 64 to 256 cycles, so enable to ready is 560 cycles (17.5 µs). At the first decision the gates are now within 1.2 to 1.4 mV (tt), 8.6 to 10.2 mV (ss_cold) and 0.09 to 0.14 mV (ff_hot) of the VB level that the batteries store when the short opens, and at most 0.007, 0.12 and 0.0015 mV from each other, which reads as at most 20 nA (`signoff sim signoff/ashquad.toml top --samples 6` at each corner, 2026-12-25). The tt figures against the stored VB were taken from that run's saved waveforms, since its deck still compared the gates with VB at the decision (0.15 to 0.16 mV). A buffered VB would let the settle phase shrink again.
+- **The gates sat 12.2 mV from the stored VB at the first decision at ss_cold.** With the booster's new tails the CI run of commit 0519c34 read 11.3 to 12.2 mV over the six ss_cold samples against the row's 12 mV (qfg_gate_vb), where the earlier converter had read 9.7 to 10.5 mV. VB still fell through the settle phase with a time constant near 2 µs, set by R2 charging both batteries through the short switches, and the new tail capacitors kick the gates higher at power-up (0.93 V against 0.80 V at 4 µs in sample 5). Fix: XMpvb carries four times I2 into R2 made of two w = 1 µm strips in parallel, each like R1, the same shift from half the source resistance, for 10 µA more supply current. At the first decision the gates are then within 1.36 to 1.54 mV of the stored VB at ss_cold and within 0.023 mV of each other, with offset_after at most 0.091 µA (`signoff sim signoff/ashquad.toml top --corner ss_cold --samples 6`, 2026-12-25), and the least headroom over six samples is 39.5 mV at ss_cold and 39.3 mV at ff_hot (headroom bench, same day).
 - **The comparator's preamplifier overloaded.** With a few µA of offset the whole tail current steered to one side and each preamplifier output swung 0.65 to 0.8 V. The storage capacitors passed that to the latch inputs, which went to -0.05 V and 1.45 V at ss_cold. Fix: two opposed pfet_01v8_lvt diodes (8/1 µm, each n-well on its source) across the preamplifier outputs. They clamp the difference at about 0.75 V (ss_cold) to 0.55 V (ff_hot), cost 20% of the gain at ff_hot (7.7 against 9.6) and nothing at tt. A clamp at L = 0.5 µm took 43% of the ff_hot gain. The latch inputs now stay within 0.07 to 1.24 V (tt), -0.02 to 1.40 V (ss_cold) and 0.19 to 1.05 V (ff_hot) in the comparator bench (`signoff sim signoff/ashquad.toml comp` at each corner, 2026-12-25), whose input common mode takes the corner's leg level and the legs' range ends of 0.55 V and 1.27 V. At the corner's own leg level and 0.9 and 1.3 times it, the first version of that bench, the lowest was 0.04 V at ss_cold. There a 200 mV overdrive followed by 1 mV of the opposite sign, and one followed by 1 mV of the same sign, are decided right at every corner and common mode (comp_opposite_ok and comp_recover_ok are 1). The 18 mV below vssa at ss_cold is far from forward-biasing the autozero switch's junction. At 0.55 V and ss_cold the preamplifier's tail sits at 31 mV, in triode, and still decides right.
 - **The leg case first read a tie as a leak.** The case deck runs the whole circuit twice, with equal legs and with the body of legp 1% long. Its first figure, the change of the offset's magnitude after calibration, read 12.3 nA (tt), 9.1 nA (ss_cold) and 67.9 nA (ff_hot) against 50 nA (`signoff sim signoff/ashquad.toml case_rcal_leg` at each corner, 2026-12-25). In every corner the search ended at code 31 instead of 32. A circuit without mismatch makes the first decision a tie, and at ff_hot the chopped leg difference there is 3.08 µV with equal legs and 2.93 µV with the long one, 0.1 nA of offset, so any change flips it. The two ends then differ by a whole step, +18 nA and -86 nA at ff_hot, because the offset moves by about -34 nA between the calibration and the running sine. Fix: the figure is now the change of the chopped difference at the first decision over Rp + Rn, which is what the search trims to. It reads 0.05 nA (tt), 0.29 nA (ss_cold) and 0.04 nA (ff_hot) against 50 nA, in the same deck rerun at each corner. Since the figure is read at the first decision, the deck now ends at 11 µs and no longer prints the offset after calibration.
 - **The MSB case reads twice the per-output figure.** With both units of the true ladder's bit-7 leg 1% long, the differential offset after calibration changes by 111.6 nA (tt), 116.1 nA (ss_cold) and 118.4 nA (ff_hot), once the one-code move of the near tie is taken out (`signoff sim signoff/ashquad.toml case_msb_leg` at each corner, 2026-12-25). The true ladder's output at 128 falls by a quarter of 1% of 0.25 V, 0.62 mV, which the batteries store at release. That is 62 nA on each output and 125 nA between them, less the coupling ratio. The review's 62 nA is the per-output figure. The CI run of the drawn converter read 121.5 nA (tt), 114.8 nA (ss_cold) and 129.8 nA (ff_hot), over the case's band of 100 to 125 nA at ff_hot, because the deck's mean left out the start of its window (see Benches). With the mean on the even grid the case reads 116.0 nA (tt), 116.4 nA (ss_cold) and 117.9 nA (ff_hot), each with the search one code lower in the long run (`signoff sim signoff/ashquad.toml case_msb_leg` at each corner, 2026-12-25).
