@@ -133,7 +133,7 @@ The first cut was rerun with mismatch (the top bench at ss_cold and tt with six 
    * - 10
      - The QFG short switch (nfet_01v8 0.42/1 µm, source at VB) is barely on at ss_cold, so the gates reach VB about 10 µs after power-up and the six ss_cold samples end at codes 63, 7, 62, 7, 3 and 7.
      - serious
-     - One nfet_01v8_lvt per gate, under 36 kΩ at ss_cold, and a settle phase of 256 cycles so VB and the batteries settle before the first decision.
+     - One nfet_01v8_lvt per gate, under 36 kΩ at ss_cold, a settle phase of 256 cycles, and VB driven from half the source resistance (four times I2 into two R2 strips in parallel), so VB and the batteries settle before the first decision.
      - top bench rows on the gates' distance from VB and from each other at the first decision, six samples, every corner; offset_after
      - yes (qfg_gate_vb, qfg_gate_pair)
    * - 11
