@@ -20,11 +20,17 @@ data:
 	$(PYTHON) analog/aq_trim_gen.py
 	git diff --exit-code -- benches/data benches/headroom.sp analog/aq_trim.spice
 
-# Magic writes build/layout/aq_vi.gds from the kit's device generators.
+# Magic writes build/layout/aq_vi.gds from the kit's device generators, then extracts it
+# (capacitance only), and the benches simulate that netlist with each transistor's fingers merged.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aq_vi.tcl > build/layout/magic.log 2>&1
+	$(MAGIC) layout/aq_vi.tcl > build/layout/magic.log 2>&1
 	test -s build/layout/aq_vi.gds
+	$(MAGIC) layout/aq_vi_extract.tcl > build/layout/extract.log 2>&1
+	test -s build/layout/aq_vi.magic.spice
+	$(PYTHON) layout/merge_fingers.py build/layout/aq_vi.magic.spice analog/aq_vi.spice build/layout/aq_vi.spice
 
 # TESTS
 unit:

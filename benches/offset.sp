@@ -20,7 +20,7 @@ xanalog code_msb code_low code_low code_low code_low code_low code_low code_low
 + outp outn vrefh vrefl ibias vdda 0 ashquad_analog
 Ccomp_out comp_out 0 5f
 
-.tran 2n 2.5u
+.tran 2n 2.5u 0 10n
 .control
 run
 let difference = i(vmeasp) - i(vmeasn)

@@ -21,7 +21,7 @@ xanalog cp7 cp6 cp5 cp4 cp3 cp2 cp1 cp0 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0
 Ccomp_out comp_out 0 5f
 
 * TEST CHARGE
-* 12 fC, about 2 mV on each gate in opposite directions, at 3 us; the second period measures its effect on the offset
+* 12 fC, about 2 mV on each gate in opposite directions, at 3 us; the period from 3.1 us measures its effect on the offset
 Itest_a 0 xanalog.xvi.ga pwl(0 0 3u 0 3.001u 1.2u 3.01u 1.2u 3.011u 0)
 Itest_b xanalog.xvi.gb 0 pwl(0 0 3u 0 3.001u 1.2u 3.01u 1.2u 3.011u 0)
 
@@ -70,7 +70,7 @@ alter rgate_a = 1e30
 alter rgate_b = 1e30
 alter rnode_a = 1e30
 alter rnode_b = 1e30
-tran 0.5n 5u 0 4n
+tran 0.5n 4.1u 0 4n
 wrdata drift_wave.txt v(xanalog.xvi.ga) v(xanalog.xvi.$NODE_A) v(xanalog.xvi.gb) v(xanalog.xvi.$NODE_B) v(xanalog.vb) i(vmeasp) i(vmeasn)
 .endc
 .end

@@ -10,7 +10,8 @@ Vvdda vdda 0 pwl(0 1.98 1.5u 1.98 2.5u 1.62)
 
 .include include/converter.inc
 
-.tran 1n 5u
+* one whole period from 3 us
+.tran 1n 4u 0 4n
 .control
 run
 wrdata supply_wave.txt i(vmeasp) i(vmeasn)

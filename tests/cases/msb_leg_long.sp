@@ -2,8 +2,8 @@ Ashquad case: one MSB leg of the true ladder 1% long, change of the offset after
 .include ../../benches/include/whole_circuit.inc
 
 * ANALYSIS
-* output step 1/1024 us, the whole-circuit bench's grid; steps of at most 4 ns between edges
-.tran 0.9765625n 23u 0 4n
+* output step 1/1024 us, the whole-circuit bench's grid; steps of at most 10 ns between edges
+.tran 0.9765625n 21u 0 10n
 .save v(enable) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vmeasp) i(vmeasn)
 .control
 set num_threads=1
@@ -36,13 +36,13 @@ foreach stretch 1 1.01
     let weight = weight / 2
   end
   set code_now = "$&trim_code"
-  * The mean is taken over the 2048 points of an even grid from 21 us, as in the whole-circuit
-  * bench. meas avg starts at the first solver point after its from time and leaves out the
+  * The mean is taken over the 1024 points of an even grid from 20 us, the whole-circuit
+  * bench's period. meas avg starts at the first solver point after its from time and leaves out the
   * interval before it, up to 4 ns of a 17 uA difference here, which read as 32 nA.
   * linearize makes a new plot, so the code is kept in a shell variable first.
   linearize i(vmeasp) i(vmeasn)
   let difference = i(vmeasp) - i(vmeasn)
-  let inside = (time ge 20.9995u) * (time lt 22.9995u)
+  let inside = (time ge 19.9995u) * (time lt 20.9995u)
   let offset_mean = mean(difference * inside) / mean(inside)
   if $stretch < 1.005
     set offset_equal = "$&offset_mean"

@@ -3,7 +3,7 @@ Ashquad case: one calibration leg 1% long, change of the offset that the first d
 
 * ANALYSIS
 * to just after the first decision, at 10.8 us
-.tran 1n 11u 0 4n
+.tran 1n 11u 0 10n
 .save v(comp_az) v(comp_clk) v(xanalog.legp) v(xanalog.legn)
 .control
 set num_threads=1

@@ -1,0 +1,85 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import merge_fingers  # noqa: E402
+
+PORTS = ["inp", "out", "vdda"]
+
+
+def netlist(*devices, ports="out vdda inp"):
+    return "\n".join([f".subckt aq_vi {ports}", *devices, ".ends"]) + "\n"
+
+
+def devices_of(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X"):
+            found[words[0]] = (words[1:6], dict(word.split("=") for word in words[6:]))
+    return found
+
+
+def test_fingers_of_one_device_become_one_with_summed_sizes():
+    text = netlist(
+        "X0 out inp vdda vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=2 ps=6 w=10 l=0.5",
+        # the second finger is drawn the other way round, so its areas swap
+        "X1 vdda inp out vdda sky130_fd_pr__pfet_01v8 ad=3 pd=8 as=0.5 ps=3 w=10 l=0.5",
+        "X2 out inp vdda vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=2 ps=6 w=10 l=0.5",
+    )
+    merged = devices_of(merge_fingers.merge(text, "aq_vi", PORTS))
+    assert list(merged) == ["X0"]
+    terminals, sizes = merged["X0"]
+    assert terminals == ["out", "inp", "vdda", "vdda", "sky130_fd_pr__pfet_01v8"]
+    assert float(sizes["w"]) == pytest.approx(30)
+    assert int(sizes["nf"]) == 3
+    assert float(sizes["ad"]) == pytest.approx(2.5)
+    assert float(sizes["as"]) == pytest.approx(7)
+    assert float(sizes["pd"]) == pytest.approx(11)
+    assert float(sizes["ps"]) == pytest.approx(20)
+
+
+def test_other_gates_lengths_and_models_stay_apart():
+    text = netlist(
+        "X0 out inp vdda vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=10 l=0.5",
+        "X1 out vdda vdda vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=10 l=0.5",
+        "X2 out inp vdda vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=10 l=1",
+        "X3 out inp vdda vdda sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=10 l=0.5",
+    )
+    assert sorted(devices_of(merge_fingers.merge(text, "aq_vi", PORTS))) == ["X0", "X1", "X2", "X3"]
+
+
+def test_a_dummy_on_one_net_is_left_out_and_capacitors_pass():
+    text = netlist(
+        "X0 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=10 l=0.5",
+        "X1 out out out vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=10 l=0.5",
+        "C0 out vdda 1.5f",
+    )
+    merged = merge_fingers.merge(text, "aq_vi", PORTS)
+    assert list(devices_of(merged)) == ["X1"]
+    assert "C0 out vdda 1.5f" in merged
+
+
+def test_the_ports_take_the_schematic_order():
+    merged = merge_fingers.merge(netlist(), "aq_vi", PORTS)
+    assert ".subckt aq_vi inp out vdda" in merged
+
+
+def test_units_are_read():
+    assert merge_fingers.number("1.25624k") == pytest.approx(1256.24)
+    assert merge_fingers.number("2.5u") == pytest.approx(2.5e-6)
+    assert merge_fingers.number("3meg") == pytest.approx(3e6)
+
+
+@pytest.mark.parametrize("text", [
+    netlist("X0 out inp vdda vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=ten l=0.5"),
+    netlist("X0 out inp vdda vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 l=0.5"),
+    netlist("X0 out inp vdda vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=10 l=0.5 junk"),
+    netlist(ports="out vdda"),
+    "* no subcircuit here\n",
+])
+def test_a_garbled_netlist_fails(text):
+    with pytest.raises(ValueError):
+        merge_fingers.merge(text, "aq_vi", PORTS)
