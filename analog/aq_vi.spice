@@ -12,9 +12,11 @@ XMtopa a vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1000 l=4 nf=40 ad=290 as=290 pd
 XMtopb b vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1000 l=4 nf=40 ad=290 as=290 pd=2080 ps=2080
 
 * DEGENERATION
-* two 5 kOhm halves, the gm bench replica is drawn the same way
-XRdega a rmid vssa sky130_fd_pr__res_high_po w=2 l=29.6
-XRdegb rmid b vssa sky130_fd_pr__res_high_po w=2 l=29.6
+* two 5 kOhm halves, each two 1 um strips in parallel as drawn; the gm bench replica is drawn the same way
+XRdega1 a rmid vssa sky130_fd_pr__res_high_po w=1 l=29.6
+XRdega2 a rmid vssa sky130_fd_pr__res_high_po w=1 l=29.6
+XRdegb1 rmid b vssa sky130_fd_pr__res_high_po w=1 l=29.6
+XRdegb2 rmid b vssa sky130_fd_pr__res_high_po w=1 l=29.6
 
 * CROSS-QUAD
 * M1 and M2 at the same W/L, so their VSG curves cancel to first order
@@ -31,22 +33,14 @@ XCbata ga xb sky130_fd_pr__cap_mim_m3_1 w=89 l=89
 XCbatb gb xa sky130_fd_pr__cap_mim_m3_1 w=89 l=89
 
 * PSEUDO-RESISTORS
-* each returns to its own bias node, which follows the gate's battery above about 64 kHz, so the pseudo-resistor sees only the residue of the 1 MHz swing and does not rectify it
+* each returns to its own bias node, which follows the gate's battery above about 60 kHz, so the pseudo-resistor sees only the residue of the 1 MHz swing and does not rectify it
 XMpra ga ga pba pba sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMprb gb gb pbb pbb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BOOTSTRAP
-* Rb of 2.5 MOhm in five segments holds each bias node at VB; its branch takes R/(2 Rb) of the signal, which tracks Rdeg
-XRba1 vb pba1 vssa sky130_fd_pr__res_high_po w=0.35 l=500
-XRba2 pba1 pba2 vssa sky130_fd_pr__res_high_po w=0.35 l=500
-XRba3 pba2 pba3 vssa sky130_fd_pr__res_high_po w=0.35 l=500
-XRba4 pba3 pba4 vssa sky130_fd_pr__res_high_po w=0.35 l=500
-XRba5 pba4 pba vssa sky130_fd_pr__res_high_po w=0.35 l=500
-XRbb1 vb pbb1 vssa sky130_fd_pr__res_high_po w=0.35 l=500
-XRbb2 pbb1 pbb2 vssa sky130_fd_pr__res_high_po w=0.35 l=500
-XRbb3 pbb2 pbb3 vssa sky130_fd_pr__res_high_po w=0.35 l=500
-XRbb4 pbb3 pbb4 vssa sky130_fd_pr__res_high_po w=0.35 l=500
-XRbb5 pbb4 pbb vssa sky130_fd_pr__res_high_po w=0.35 l=500
+* Rb, one 0.35 um snake as drawn (2.8 MOhm at tt), holds each bias node at VB; its branch takes R/(2 Rb) of the signal, which tracks Rdeg
+XRba vb pba vssa sky130_fd_pr__res_high_po_0p35 l=2502.21
+XRbb vb pbb vssa sky130_fd_pr__res_high_po_0p35 l=2502.21
 * 1 pF to the same source node as the gate's battery
 XCba pba xb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCbb pbb xa sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -36,10 +36,12 @@ Rhold_a xvi.ga vb 1g
 Rhold_b xvi.gb vb 1g
 
 * REPLICA
-* drawn exactly as Rdeg, two halves, so the heads count alike
+* drawn exactly as Rdeg, two halves of two 1 um strips in parallel, so the heads count alike
 Vreplica replica_top 0 0.1
-Xreplica_a replica_top replica_mid 0 sky130_fd_pr__res_high_po w=2 l=29.6
-Xreplica_b replica_mid 0 0 sky130_fd_pr__res_high_po w=2 l=29.6
+Xreplica_a1 replica_top replica_mid 0 sky130_fd_pr__res_high_po w=1 l=29.6
+Xreplica_a2 replica_top replica_mid 0 sky130_fd_pr__res_high_po w=1 l=29.6
+Xreplica_b1 replica_mid 0 0 sky130_fd_pr__res_high_po w=1 l=29.6
+Xreplica_b2 replica_mid 0 0 sky130_fd_pr__res_high_po w=1 l=29.6
 
 
 .control
@@ -47,11 +49,15 @@ op
 let r_replica = 0.1 / abs(i(vreplica))
 
 * DRAWN TERMS
-* the extracted converter numbers its devices finger by finger, so Rdeg's strips and the fold sink's fingers are found by their terminals in the circuit's listing
+* the extracted converter numbers its devices its own way, so Rdeg's strips and the fold sink's fingers are found by their terminals in the circuit's listing
 listing logical > gm_listing.txt
 shell python3 $ROOT/benches/gm_devices.py gm_listing.txt
 source gm_devices.cmd
-let r_replica_drawn = @r.xreplica_a.rhead[resistance] + @r.xreplica_a.rbody[resistance] + @r.xreplica_b.rhead[resistance] + @r.xreplica_b.rbody[resistance]
+let strip_a1 = @r.xreplica_a1.rhead[resistance] + @r.xreplica_a1.rbody[resistance]
+let strip_a2 = @r.xreplica_a2.rhead[resistance] + @r.xreplica_a2.rbody[resistance]
+let strip_b1 = @r.xreplica_b1.rhead[resistance] + @r.xreplica_b1.rbody[resistance]
+let strip_b2 = @r.xreplica_b2.rhead[resistance] + @r.xreplica_b2.rbody[resistance]
+let r_replica_drawn = strip_a1 * strip_a2 / (strip_a1 + strip_a2) + strip_b1 * strip_b2 / (strip_b1 + strip_b2)
 let replica_ratio = r_replica_drawn / r_deg
 print r_replica replica_ratio
 let qfg_gate_offset_mv = (v(xvi.ga) - v(vb)) * 1e3

@@ -73,7 +73,7 @@ Inner interfaces
 Transconductance
 ----------------
 
-The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through the batteries (89 × 89 µm MIM). M1 is pfet_01v8_lvt at 225/1.5 µm. M2's output conductance takes about 3.6% of the signal at every corner, and the 26 to 25 output mirrors correct that share because it tracks. M1's own output conductance and the battery coupling loss do not track, which leaves gm_r low at ff_hot. Each fold cascode is regulated by a small booster from its fold node, whose 15 µA tail is held still above a few MHz by 1 pF, so that the fold sink takes under 0.2% of the signal at every corner, and each pseudo-resistor returns to a bootstrapped bias node that follows its gate's battery above about 64 kHz. A 1 pF capacitor on each converter input keeps the M1 gates from following their sources at high frequency, which with the ladder's 20 kΩ would otherwise raise the cross-coupling loop gain above one.
+The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through the batteries (89 × 89 µm MIM). M1 is pfet_01v8_lvt at 225/1.5 µm. M2's output conductance takes about 3.6% of the signal at every corner, and the 26 to 25 output mirrors correct that share because it tracks. M1's own output conductance and the battery coupling loss do not track, which leaves gm_r low at ff_hot. Each fold cascode is regulated by a small booster from its fold node, whose 15 µA tail is held still above a few MHz by 1 pF, so that the fold sink takes under 0.2% of the signal at every corner, and each pseudo-resistor returns to a bootstrapped bias node that follows its gate's battery above about 60 kHz. A 1 pF capacitor on each converter input keeps the M1 gates from following their sources at high frequency, which with the ladder's 20 kΩ would otherwise raise the cross-coupling loop gain above one.
 
 The QFG bias VB is vrefh plus four times a PTAT current through two resistor strips in parallel, which vrefh takes, a shift of about 0.30, 0.36 and 0.43 V at ss_cold, tt and ff_hot that follows neither vdda nor the resistor corner. Its source resistance is low enough that VB and the batteries it charges settle within the settle phase at ss_cold. It does not follow vdda, so the sine survives a supply fall from 1.98 V at calibration to 1.62 V (supply_fall bench).
 

@@ -67,7 +67,7 @@ First review
    * - 9
      - The QFG level drifts under full-scale signal through the pseudo-resistors.
      - serious
-     - Each pseudo-resistor returns to a bootstrapped bias node (pba, pbb) that follows its gate's battery above about 64 kHz, so it sees only the residue of the swing. A servo on the gates' differential level is still not built (case 1 below).
+     - Each pseudo-resistor returns to a bootstrapped bias node (pba, pbb) that follows its gate's battery above about 60 kHz, so it sees only the residue of the swing. A servo on the gates' differential level is still not built (case 1 below).
      - qfg_drift bench and its offset_equilibrium row, six samples, every corner
      - qfg_drift yes (offset_equilibrium, missed at ss_cold, pending); servo no (pending)
 
@@ -191,7 +191,7 @@ The revised plan was then read against the specification for faults at limits, m
    * - 17
      - A bootstrap branch of about 500 kΩ to VB takes R/(2 Rb) = 1.0% of the signal from M1.
      - serious
-     - Rb about 2.5 MΩ and Cb about 1 pF, as a line of the Gm budget.
+     - Rb of 2.8 MΩ (one 0.35 µm snake a side, tt) and Cb of about 1 pF, as a line of the Gm budget.
      - gm_r on the extracted converter; qfg_drift
      - yes (gm_r, missed at ff_hot, pending; offset_equilibrium)
    * - 18

@@ -86,10 +86,10 @@ Figures in this section are from the extracted converter (capacitance only) unle
 
 - **The capacitors sat on the top sources after the mirrors shrank.** The script placed the batteries, bootstrap capacitors and input filters from the left edge of the first mirror row. With the mirrors at 2/1 µm per finger that row is 37 µm wide against 44 µm for the top sources and 48 µm for the booster tails, so the MIM plates landed on their M3 trunks, and LVS found vbp, vdda and vssa shorted. Fix: the core's edge is the widest device row of side a.
 - **Metal1 spacing on the 2 µm mirror strips.** The well tie (0.6 µm tall) and the vdda strap's via pad on strip 0 came within 0.12 µm of each other, so both decks flagged met1.2. Fix: a 0.4 µm well tie on the mirror rows.
-- **LVS refuses the schematic's estimated wire loads.** The fourteen Cwire capacitors of the converter netlist are ideal elements, which can't be drawn, so `signoff run` on the analog configuration fails lvs while they stand. Open until the drawn block loses them. In a copy of the project with those lines removed the same run ends SIGNOFF PASS, with the planted fault caught by lvs.
+- **LVS refuses the schematic's estimated wire loads.** The fourteen Cwire capacitors of the converter netlist are ideal elements, which can't be drawn, so `signoff run` on the analog configuration fails lvs while they stand. Fix: the drawn block lost them, since its extracted netlist carries its wiring, and lvs passes.
 - **Benches that found converter devices by name failed on the extracted converter** (fixed, see Benches on the extracted converter). The extracted netlist keeps the net names but numbers the devices, finger by finger. The gm bench sums `@r.xvi.xrdega.rhead[resistance]` and the like for its replica ratio and reads the fold sink's gds and cdd from `@m.xvi.xmsinka...`, the headroom bench saves `@m.xanalog.xvi.xmtopa...[vds]` for every device, the loop-gain bench looks for the batteries xcbata and xcbatb, and the booster bench for xmbfa. At tt each of the four runs gave no value. A device found by its terminals (the MIM from ga to xb, the pfet with its gate on fa and its drain on cga) serves both netlists. gm_r was measured on the extracted converter with those lines left out of a copy of its deck, and the loop-gain and booster figures with copies of their scripts that find the batteries, the booster inputs and the bootstrap capacitors by their terminals (and move the extracted plate-to-plate coupling with each battery).
-- **Rdeg halves drawn as two parallel 1 µm strips are not the replica.** Each half is two interdigitated w = 1 µm strips, which LVS merges into w = 2 µm, but each strip carries its own heads, so the drawn Rdeg simulates 0.17% below one w = 2 µm strip a half (tt, from a plain deck on the kit's model). Open. The schematic and the gm bench's replica should carry two parallel w = 1 µm strips a half, as drawn.
-- **The bootstrap resistors extract as the kit's 0.35 µm device.** Magic reads each 0.35 µm snake as one sky130_fd_pr__res_high_po_0p35 of l = 2502 µm, whose model has its own sheet and contact resistance, while the schematic has five generic res_high_po of w = 0.35 µm. LVS does not compare resistor bodies, so the two pass as one, but at tt the drawn Rb is 2.78 MΩ against 2.43 MΩ, 14% high (plain deck on the kit's models). Open. The schematic should name the device that is drawn, with its length set for the Rb it wants.
+- **Rdeg halves drawn as two parallel 1 µm strips are not the replica.** Each half is two interdigitated w = 1 µm strips, which LVS merges into w = 2 µm, but each strip carries its own heads, so the drawn Rdeg simulates 0.17% below one w = 2 µm strip a half (tt, from a plain deck on the kit's model). Fix: the schematic and the gm bench's replica carry two parallel w = 1 µm strips a half, as drawn, and the replica ratio reads 1 on the extracted converter.
+- **The bootstrap resistors extract as the kit's 0.35 µm device.** Magic reads each 0.35 µm snake as one sky130_fd_pr__res_high_po_0p35 of l = 2502 µm, whose model has its own sheet and contact resistance, while the schematic has five generic res_high_po of w = 0.35 µm. LVS does not compare resistor bodies, so the two pass as one, but at tt the drawn Rb is 2.78 MΩ against 2.43 MΩ, 14% high (plain deck on the kit's models). Fix: the schematic names the drawn device, one res_high_po_0p35 of l = 2502 µm a side, so schematic runs see the 2.8 MΩ that the extracted converter has. The bootstrap branch then takes R/(2 Rb) = 0.18% of the signal at tt, and its corner sits near 60 kHz.
 - **The input capacitance bench left the converter's source nodes to leakage.** With every bias at its off rail, nodes a and b floated to a level set by junction and channel leakage. In the drawn block, whose M2 dummies carry large source junctions on a and b, that level was 0.98 V at ss_cold against 0.52 V in the schematic, which turned M1 on and read 2.18 pF against 1.69 pF. Fix: the bench holds a and b at the inputs' level through 1 kΩ, so M1 stays off. With M1 at 225/1.5 µm the row then reads 1.71 pF (tt), 1.90 pF (ss_cold) and 1.65 pF (ff_hot) extracted against 1.7 pF, and 1.60, 1.80 and 1.55 pF on the schematic. Open.
 - **The extraction gives the two sides different junctions on xa and xb.** Each finger gets its own share of drain and source area, and the rest of a net's diffusion, 87 µm² and 612 µm of edge on xa and on xb, goes to one device. On side a that device is an M1 dummy, whose well is xa, so the junction is shorted; on side b it is an M2 dummy in well b, so xb carries about 0.1 pF of junction that xa lacks. The totals per net are equal on both sides, but the extracted converter shows H2 of -77 dBc (tt) against -108 dBc on the schematic. Open; it does not bind, since H3 sets sfdr.
 - **Half the fold cascode's fingers had open gates at L = 0.25 µm.** At that length the kit's generator contacts the fingers' gates at the top and the bottom of the diffusion in turn, so the one gate row on top joined five of the ten fingers of each cascode. LVS found 16 lvt nfets in the layout against 6 in the schematic, and five floating gates a side. Fix: a second gate row on the bottom contacts, on the same cg trunk. The booster loads' vssa bar, which ran at the height of that row, moves below the cascodes.
