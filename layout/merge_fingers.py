@@ -71,7 +71,8 @@ def merge(text, cell, ports):
             raise ValueError(f"device without {', '.join(missing)}: {line}")
         if len({drain, gate, source, body}) == 1:
             continue
-        key = (model, parameters["l"], gate, body, frozenset((drain, source)))
+        # fingers of another width stay apart, so each device keeps one finger width
+        key = (model, parameters["l"], parameters["w"], parameters.get("nf", 1), gate, body, frozenset((drain, source)))
         if key not in groups:
             groups[key] = {"name": words[0], "drain": drain, "source": source, "nf": 0, **{k: 0.0 for k in SUMMED}}
             order.append(key)
@@ -90,7 +91,7 @@ def merge(text, cell, ports):
         if isinstance(item, str):
             output.append(item)
             continue
-        model, length, gate, body, _ = item
+        model, length, _, _, gate, body, _ = item
         device = groups[item]
         output.append(
             f"{device['name']} {device['drain']} {gate} {device['source']} {body} {model}"

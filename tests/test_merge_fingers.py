@@ -47,8 +47,9 @@ def test_other_gates_lengths_and_models_stay_apart():
         "X1 out vdda vdda vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=10 l=0.5",
         "X2 out inp vdda vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=10 l=1",
         "X3 out inp vdda vdda sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=10 l=0.5",
+        "X4 out inp vdda vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.5",
     )
-    assert sorted(devices_of(merge_fingers.merge(text, "aq_vi", PORTS))) == ["X0", "X1", "X2", "X3"]
+    assert sorted(devices_of(merge_fingers.merge(text, "aq_vi", PORTS))) == ["X0", "X1", "X2", "X3", "X4"]
 
 
 def test_a_dummy_on_one_net_is_left_out_and_capacitors_pass():
