@@ -59,6 +59,7 @@ Trim, calibration load and comparator
 - **The leg case first read a tie as a leak.** The case deck runs the whole circuit twice, with equal legs and with the body of legp 1% long. Its first figure, the change of the offset's magnitude after calibration, read 12.3 nA (tt), 9.1 nA (ss_cold) and 67.9 nA (ff_hot) against 50 nA (`signoff sim signoff/ashquad.toml case_rcal_leg` at each corner, 2026-12-25). In every corner the search ended at code 31 instead of 32. A circuit without mismatch makes the first decision a tie, and at ff_hot the chopped leg difference there is 3.08 µV with equal legs and 2.93 µV with the long one, 0.1 nA of offset, so any change flips it. The two ends then differ by a whole step, +18 nA and -86 nA at ff_hot, because the offset moves by about -34 nA between the calibration and the running sine. Fix: the figure is now the change of the chopped difference at the first decision over Rp + Rn, which is what the search trims to. It reads 0.05 nA (tt), 0.29 nA (ss_cold) and 0.04 nA (ff_hot) against 50 nA, in the same deck rerun at each corner. Since the figure is read at the first decision, the deck now ends at 11 µs and no longer prints the offset after calibration.
 - **The MSB case reads twice the per-output figure.** With both units of the true ladder's bit-7 leg 1% long, the differential offset after calibration changes by 111.6 nA (tt), 116.1 nA (ss_cold) and 118.4 nA (ff_hot), once the one-code move of the near tie is taken out (`signoff sim signoff/ashquad.toml case_msb_leg` at each corner, 2026-12-25). The true ladder's output at 128 falls by a quarter of 1% of 0.25 V, 0.62 mV, which the batteries store at release. That is 62 nA on each output and 125 nA between them, less the coupling ratio. The review's 62 nA is the per-output figure. The CI run of the drawn converter read 121.5 nA (tt), 114.8 nA (ss_cold) and 129.8 nA (ff_hot), over the case's band of 100 to 125 nA at ff_hot, because the deck's mean left out the start of its window (see Benches). With the mean on the even grid the case reads 116.0 nA (tt), 116.4 nA (ss_cold) and 117.9 nA (ff_hot), each with the search one code lower in the long run (`signoff sim signoff/ashquad.toml case_msb_leg` at each corner, 2026-12-25).
 - **Decision noise above its budget line.** The .noise estimate of converter and comparator noise at a decision (`signoff sim signoff/ashquad.toml noise` at each corner, 2026-12-25) gives 34.9 nA (tt), 28.4 nA (ss_cold) and 47.6 nA (ff_hot) of offset at 3σ, against the plan's 25 nA. At ff_hot the converter's fold sinks make 47% of the noise power at the preamplifier output, and its output mirrors and top sources most of the rest. The calibration load and the comparator add about 2%. The estimate weights the spectrum by the difference of the two samples that a decision compares, 531 ns apart, which gave 47.6 nA where two uncorrelated samples had given 46.6 nA. On the noise bench alone at ff_hot, 8 pF legs gave 38.9 nA, a 0.5 pF band limit in the comparator 40.7 nA, both together 35.2 nA and 16 pF legs 30.8 nA. The current-equivalent noise falls only with the legs' time constant, and the 750 ns autozero and 500 ns crossed windows bound it, since 16 pF would give about 300 ns at ss_cold, where the 54 mV swap step of the second bit would still leave about 4 mV in the sample that the third bit stores. None was taken into the design. Open; a quieter fold sink or a longer search step is the fix. With the measured ff_hot figure in place of its line, the random terms add to 76 nA at 3σ and the whole offset budget to 144 nA against 0.2 µA. The release noise, 19.5 nA (tt), 14.4 nA (ss_cold) and 24.9 nA (ff_hot), meets its 40 nA line.
+- **An ss_cold sample ends the search at code 0.** With the merged converter the whole-circuit bench draws new mismatch, and its ss_cold sample 5 starts the search with the legs 70.9 mV apart, about +3.2 µA of offset before trim, beyond the trim's 3 µA. Every decision clears its bit and 0.720 µA is left (extracted, CI run of commit 806cb65). The cause is the spread before trim, σ of about 1 µA at ss_cold against the plan's 0.75 µA. Open (offset_after and offset_spread in signoff/pending).
 
 Logic and co-simulation
 -----------------------
@@ -78,6 +79,7 @@ Benches
 - **Rows with samples and no corners were sampled at tt only.** signoff samples a row at the typical corner unless the row names its corners, so the CI run of the drawn converter judged headroom, offset_equilibrium and the gate, leg and fundamental rows on six samples at tt and on the nominal runs elsewhere, and the pending line of offset_equilibrium had nothing to hold. Fix: each sampled row of our own names tt, ss_cold and ff_hot.
 - **CI took 69 minutes against 30.** The whole-circuit runs spent most of their steps on code edges. With reltol at 1e-4 the charge floor of the truncation error, reltol times chgtol, was 1e-18 C, ten times below ngspice's default, so each code edge of the running phase took about 80 steps of 7 ps, and steps were held to 1 ns between edges. Fix: chgtol 1e-13, which restores the default floor of 1e-17 C, steps of at most 4 ns in the whole-circuit decks, and the leg case ends just after its first decision. On one tt run each (`signoff sim signoff/ashquad.toml BENCH --corner tt`, 2026-12-25) the whole-circuit bench went from 428 s to 167 s of CPU and the sfdr bench from 221 s to 140 s. The figures moved by at most 0.2 nA of offset_after, 0.01 dB of H3 and sfdr, 0.01 mV of headroom, 0.1 nA of offset_equilibrium and 0.02 nA of the leg case, and ripple, offset_before and supply_fall did not move in their printed digits. The MSB case moved from 121.5 nA to 116.0 nA, see the next entry.
 - **meas avg leaves out the start of its window.** ngspice's average begins at the first solver point after its from time. The MSB case took its offset that way over 21 to 23 µs, where the differential output is about 17 µA, so with steps of up to 1 ns it could read up to 8.5 nA off, and with steps of 4 ns it read 83.6 nA against 52.5 nA for the same run on an even grid (tt). Fix: the case takes the mean over the 2048 points of an even grid from 21 µs, as the whole-circuit bench does. The equal run then reads 52.58 nA, the whole-circuit bench's own figure, and the case 116.0 nA at tt.
+- **CI still took 49 minutes, and this machine needed more than twice the CPU for the same runs.** Magic writes each finger of the drawn converter as its own device, so the benches simulated aq_vi as 424 transistors where the schematic has 36. The sfdr, headroom and supply-fall decks gave no maximum step, so ngspice held every step to their 1 ns print step, and the whole-circuit, sfdr and supply-fall decks ran two to four periods of the sine where one whole period serves. On the 8 cores of this machine (2.0 GHz) the whole-circuit runs of the same commit took about 750 s of CPU each, against 167 s at tt on the machine of the earlier runs. Fix: `make layout` extracts the converter and writes it with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic; maximum steps of 4 ns (sfdr, headroom, supply_fall) and 10 ns (whole-circuit bench, both cases, offset); one period from 20 µs in the whole-circuit bench and the MSB case, from 2 µs in sfdr and from 3 µs in supply_fall; qfg_drift measures its test charge from 3.1 µs and ends at 4.1 µs. On one tt run each (`signoff sim`, eight runs side by side) the whole-circuit bench went from 465 s of CPU (merged, 23 µs) to 246 s, sfdr from 421 s to 137 s, supply_fall from 370 s to 171 s, headroom from 212 s to 143 s, qfg_drift from 377 s to 238 s and offset from 38 s to 27 s, while a 4 µs piece of the whole-circuit run went from 38.6 s to 26.5 s by the merge alone. The figures moved by at most 0.2 nA of offset_after, 0.05 mV of the leg levels, 0.01 dB of sfdr and supply_fall, 0.08 mV of headroom and 0.5% of qfg_drift's sensitivity; offset_before did not move in its printed digits. The comparator bench keeps its 0.1 ns step, because at 0.5 ns its delay read 2.6 ns against 3.0 ns. The merged devices take the kit's multi-finger form, as the schematic does, and the kit scales its corner shift of the threshold by a device's whole width, so at ss_cold and ff_hot a merged device carries 0.2 to 0.35% more or less current than its fingers at equal bias (one device of 150/1 µm against ten of 15/1 µm). gm_r read the same in four digits at all three corners with the fingers copied by m instead. The CI run of that commit took 39 minutes (pending, ci_time).
 
 Layout
 ------
@@ -94,6 +96,7 @@ Figures in this section are from the extracted converter (capacitance only) unle
 - **The extraction gives the two sides different junctions on xa and xb.** Each finger gets its own share of drain and source area, and the rest of a net's diffusion, 87 µm² and 612 µm of edge on xa and on xb, goes to one device. On side a that device is an M1 dummy, whose well is xa, so the junction is shorted; on side b it is an M2 dummy in well b, so xb carries about 0.1 pF of junction that xa lacks. The totals per net are equal on both sides, but the extracted converter shows H2 of -77 dBc (tt) against -108 dBc on the schematic. Open; it does not bind, since H3 sets sfdr.
 - **Half the fold cascode's fingers had open gates at L = 0.25 µm.** At that length the kit's generator contacts the fingers' gates at the top and the bottom of the diffusion in turn, so the one gate row on top joined five of the ten fingers of each cascode. LVS found 16 lvt nfets in the layout against 6 in the schematic, and five floating gates a side. Fix: a second gate row on the bottom contacts, on the same cg trunk. The booster loads' vssa bar, which ran at the height of that row, moves below the cascodes.
 - **The tail capacitors' bottom plates floated.** The vdda trunk that carries on down to them began at the row's centre, 2.5 µm below the end of the trunk it extends, which stops at the tail's vdda strap. LVS found port vdda without its two MIM bottom plates. Fix: the extension begins at the strap's row.
+- **The planted layout slip no longer reaches the whole circuit.** With the project's own extraction (the merged fingers) signoff first checks that netlist against the schematic, and under the slip that wires each battery to its own side it reports "nets wired differently: ga, gb" and gives no value in function_typical, which counts as an error and not as a caught fault. A strip length typed wrong (Rdeg at 24.6 µm) fails the same check, since the check compares resistor sizes too. Open, as a tool row in signoff/pending. The slip is still caught by lvs:aq_vi in the converter's own configuration.
 
 Benches on the extracted converter
 ----------------------------------
