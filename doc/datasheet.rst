@@ -80,5 +80,5 @@ The QFG bias VB is vrefh plus four times a PTAT current through two resistor str
 Known limits
 ------------
 
-- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles at an equilibrium a few mV above VB, which the qfg_drift bench finds; at ff_hot one sample of six leaves 0.23 µA against 0.2 µA; at ss_cold the two gates' equilibria are not resolved (see the pending list), and the servo on the gates' differential level is not built.
-- The offset before trim has a spread of 0.91 µA (1σ, 30 samples) at tt and 1.04 µA at ss_cold against the 0.75 µA that keeps 4σ inside the ±3 µA trim range.
+- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles at an equilibrium a few mV above VB, which the qfg_drift bench finds. At ss_cold two samples of six leave 0.40 and 0.21 µA against 0.2 µA, where the gates' equilibria are not resolved (see the pending list), and the servo on the gates' differential level is not built.
+- The offset before trim has a spread of 1.08 µA (1σ, 30 samples) at tt and 1.21 µA at ss_cold against the 0.75 µA that keeps 4σ inside the ±3 µA trim range. One of the eighteen samples of the whole-circuit bench (ss_cold sample 5) starts beyond the range, so its search ends at code 0 with 0.72 µA left.

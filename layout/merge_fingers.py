@@ -42,6 +42,7 @@ def merge(text, cell, ports):
     lines = logical_lines(text)
     groups = {}
     order = []
+    wiring = []
     inside = False
     found = False
     for line in lines:
@@ -56,6 +57,21 @@ def merge(text, cell, ports):
                 continue
         if words and words[0].lower() == ".ends":
             inside = False
+            # Magic lists the wiring capacitors in another order on every run, and changes a few in
+            # their sixth digit, which moves the results by a few parts in a thousand. They are
+            # written sorted by their nets and rounded to four digits, so every run sees one netlist.
+            wiring = sorted((sorted(words[1:3]), float(f"{number(words[3]):.4g}"), " ".join(words[4:])) for words in wiring)
+            order.extend(f"C{index} {nets[0]} {nets[1]} {value:.4g} {comment}".rstrip()
+                         for index, (nets, value, comment) in enumerate(wiring))
+        if inside and words and words[0][0] in "Cc":
+            # Magic marks a capacitor to a floating net with a trailing comment, which is kept
+            content, _, comment = line.partition(" $")
+            words = content.split() + (["$" + comment] if comment else [])
+            if len(content.split()) != 4:
+                raise ValueError(f"unparsed capacitor line: {line}")
+            number(words[3])
+            wiring.append(words)
+            continue
         if not (inside and words and words[0][0] in "Xx" and len(words) > 5 and "fet" in words[5]):
             order.append(line)
             continue

@@ -60,7 +60,7 @@ def test_a_dummy_on_one_net_is_left_out_and_capacitors_pass():
     )
     merged = merge_fingers.merge(text, "aq_vi", PORTS)
     assert list(devices_of(merged)) == ["X1"]
-    assert "C0 out vdda 1.5f" in merged
+    assert "C0 out vdda 1.5e-15" in merged
 
 
 def test_the_ports_take_the_schematic_order():
@@ -84,3 +84,23 @@ def test_units_are_read():
 def test_a_garbled_netlist_fails(text):
     with pytest.raises(ValueError):
         merge_fingers.merge(text, "aq_vi", PORTS)
+
+
+def test_wiring_comes_out_in_one_order_whatever_the_extraction_order():
+    first = netlist("C0 out vdda 1.5f", "C1 inp out 0.2f", "C2 vdda inp 3f")
+    second = netlist("C0 vdda inp 3.00002f", "C1 out vdda 1.5f", "C2 inp out 0.2f")
+    merged = merge_fingers.merge(first, "aq_vi", PORTS)
+    assert merged == merge_fingers.merge(second, "aq_vi", PORTS)
+    assert "C0 inp out 2e-16" in merged and "C1 inp vdda 3e-15" in merged and "C2 out vdda 1.5e-15" in merged
+
+
+def test_a_garbled_capacitor_fails():
+    with pytest.raises(ValueError):
+        merge_fingers.merge(netlist("C0 out vdda"), "aq_vi", PORTS)
+    with pytest.raises(ValueError):
+        merge_fingers.merge(netlist("C0 out vdda lots"), "aq_vi", PORTS)
+
+
+def test_the_floating_mark_is_kept():
+    merged = merge_fingers.merge(netlist("C0 out vdda 1.5f $ **FLOATING"), "aq_vi", PORTS)
+    assert "C0 out vdda 1.5e-15 $ **FLOATING" in merged
