@@ -17,69 +17,65 @@ Ashquad is a self-calibrating 8-bit excitation DAC for an inductive position sen
 
 ## Results
 
-The converter aq_vi is drawn (layout/aq_vi.tcl) and every bench simulates it from its extracted layout, capacitance only, while the other blocks run from their schematics. The rows below were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone of commit 1be84af on 2026-12-25, which ended SIGNOFF FAIL on three items that the next commit mends. Rows with samples give the range over the fixed-seed mismatch samples, and at tt the range includes the nominal run. In that run the rows with samples other than offset_after were sampled at tt only, and only the nominal run was judged at ss_cold and ff_hot. The next commit gives those rows all three corners. Their samples at ss_cold and ff_hot come from `signoff sim signoff/ashquad.toml headroom qfg_drift --corner ss_cold,ff_hot --samples 6` on the final commit, and for the rows of the whole-circuit bench from the same CI run's 18 samples of that bench, which it runs for offset_after, read from each run's log. Every failing item is listed in signoff/pending.
+The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with Magic, capacitance only, and writes that netlist with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic before every bench simulates it. The other blocks run from their schematics. The rows below were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone of commit ccb709f on 2026-12-25, which ended SIGNOFF OPEN: every item that failed is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples, six at each corner (eight for offset_before and ripple). Every figure comes from transistors with the converter extracted, and the two noise rows are estimates from .noise.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| function_typical, fundamental per output (µA) | 23.75 to 26.25, tt | 23.82 | | | met |
-| function (µA) | 20 to 30 | 23.82 | 22.08 | 25.65 | met |
-| function_samples, 6 samples (µA) | 20 to 30, project row | 23.57 to 24.09 | 21.74 to 22.39 | 25.39 to 25.93 | met |
+| function_typical, fundamental per output (µA) | 23.75 to 26.25, tt | 23.84 | | | met |
+| function (µA) | 20 to 30 | 23.84 | 22.09 to 22.10 | 25.66 | met |
+| function_samples (µA) | 20 to 30, project row | 23.44 to 24.53 | 21.76 to 22.95 | 25.22 to 26.30 | met |
 | cal_time, enable to ready (µs) | ≤ 25 | 17.52 | 17.52 | 17.52 | met |
-| supply_current (mA) | ≤ 0.7, tt | 0.321 | | | met |
-| gm_r, Gm × replica R at 1 MHz, extracted | 0.97 to 1.03 | 0.974 | 0.993 | 0.954 | pending |
-| sfdr within 16 MHz (dB), extracted | ≥ 40 | 41.79 | 45.17 | 40.63 | met |
-| sfdr_stretch (dB) | ≥ 50, tt | 41.79 | | | stretch, missed |
-| offset_after, magnitude, 6 samples (µA) | ≤ 0.2 | 0.0007 to 0.060 | 0.006 to 0.047 | 0.012 to 0.067 | met |
-| offset_before, 8 samples (µA) | stated | -1.91 to 0.95 | -2.09 to 1.02 | -1.70 to 0.85 | stated |
-| ripple, 8 samples (nA) | ≤ 20 | 0.49 to 12.5 | 0.44 to 18.3 | 0.39 to 9.15 | met |
-| ripple_stretch (nA) | ≤ 6 | as above | as above | as above | stretch, missed |
-| loop_gain, peak over frequency | ≤ 0.9 | 0.538 | 0.584 | 0.623 | met |
-| headroom, least VDS - Vdsat, 6 samples (V) | ≥ 0.030, project row | 0.052 to 0.058 | 0.038 to 0.050 (sim) | 0.039 to 0.044 (sim) | met |
-| supply_fall (µA) | 20 to 30, project row | 23.83 | 22.37 | 25.58 | met |
-| booster_margin (deg) | ≥ 45, project row | 48.9 | 53.1 | 45.6 | met |
-| bootstrap_loop, peak gain | ≤ 0.5, project row | 0.054 | 0.069 | 0.046 | met |
-| offset_equilibrium, 6 samples (µA) | ≤ 0.2, project row | 0.014 to 0.077 | 0.025 to 0.613 (sim) | 0.034 to 0.232 (sim) | pending |
-| qfg_gate_vb, first decision (mV) | ≤ 12, project row | 1.40 to 1.56 | 9.68 to 10.50 | 0.031 to 0.081 | met |
-| qfg_gate_pair, first decision (mV) | ≤ 0.3, project row | 0 to 0.009 | 0 to 0.156 | 0 to 0.0004 | met; the CI run read 0.0087 as a missing prefix, see below |
-| leg_high, leg_low (V) | ≤ 1.27, ≥ 0.55, project rows | 0.656 to 0.707 | 0.731 to 0.789 | 0.598 to 0.644 | met |
-| calibration_noise, .noise estimate (nA) | ≤ 25, plan's budget | 34.8 | 28.2 | 47.7 | pending |
-| release_noise, .noise estimate (nA) | ≤ 40, plan's budget | 19.7 | 14.6 | 25.3 | met |
-| leg_mismatch_case (nA) | ≤ 50, case | 0.049 | 0.295 | 0.033 | met |
-| msb_mismatch_case (nA) | 100 to 125, case | 121.5 | 114.8 | 129.8 | listed miss |
+| supply_current (mA) | ≤ 0.7, tt | 0.353 | | | met |
+| gm_r, Gm × replica R at 1 MHz | 0.97 to 1.03 | 0.972 | 0.986 | 0.957 | pending |
+| sfdr within 16 MHz (dB) | ≥ 40 | 41.93 | 45.17 | 40.72 | met |
+| sfdr_stretch (dB) | ≥ 50, tt | 41.93 | | | stretch, missed |
+| offset_after, magnitude (µA) | ≤ 0.2 | 0.003 to 0.081 | 0.016 to 0.720 | 0.004 to 0.144 | pending, ss_cold sample 5 |
+| offset_before (µA) | stated | -1.63 to 1.11 | -1.88 to 1.26 | -1.39 to 0.95 | stated |
+| ripple (nA) | ≤ 20 | 1.85 to 4.60 | 3.47 to 10.46 | 1.47 to 3.35 | met |
+| ripple_stretch (nA) | ≤ 6 | as above | as above | as above | stretch, missed at ss_cold |
+| loop_gain, peak over frequency | ≤ 0.9 | 0.515 | 0.589 | 0.570 | met |
+| headroom, least VDS - Vdsat (mV) | ≥ 30, project row | 52.8 to 60.4 | 45.2 to 57.5 | 41.3 to 50.1 | met |
+| supply_fall (µA) | 20 to 30, project row | 23.85 | 22.39 | 25.60 | met |
+| booster_margin (deg) | ≥ 45, project row | 53.6 | 51.9 | 54.1 | met |
+| bootstrap_loop, peak gain | ≤ 0.5, project row | 0.055 | 0.068 | 0.046 | met |
+| offset_equilibrium (µA) | ≤ 0.2, project row | 0.008 to 0.062 | 0.002 to 0.404 | 0.008 to 0.143 | pending, ss_cold |
+| qfg_gate_vb, first decision (mV) | ≤ 12, project row | 0.29 to 0.33 | 1.42 to 1.58 | 0.015 to 0.024 | met |
+| qfg_gate_pair, first decision (mV) | ≤ 0.3, project row | 0 to 0.0012 | 0.0012 to 0.022 | 0 to 0.0002 | met |
+| leg_high, leg_low (V) | ≤ 1.27, ≥ 0.55, project rows | 0.657 to 0.727 | 0.733 to 0.820 | 0.599 to 0.657 | met |
+| calibration_noise, .noise estimate (nA) | ≤ 25, plan's budget | 32.8 | 26.5 | 45.2 | pending |
+| release_noise, .noise estimate (nA) | ≤ 40, plan's budget | 19.7 | 14.6 | 25.1 | met |
+| leg_mismatch_case (nA) | ≤ 50, case | 0.068 | 0.157 | 0.003 | met |
+| msb_mismatch_case (nA) | 100 to 125, case | 116.6 | 116.4 | 127.3 | listed miss |
 | comp_overload, comp_recovery | 1 | 1 | 1 | 1 | met |
 | model_agreement, logic and flow rows | | | | | not built, pending |
 
-The drawn converter passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in `signoff run signoff/aq_vi.toml`, which ends SIGNOFF OPEN on input_cap in the same CI run. The planted layout slip (tests/faults/layout_batteries_uncrossed.patch, the batteries wired uncrossed) fails lvs:aq_vi there, and function_typical in the whole circuit.
+The drawn converter passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in `signoff run signoff/aq_vi.toml`, which ends SIGNOFF OPEN on input_cap in the same CI run. The planted layout slip (tests/faults/layout_batteries_uncrossed.patch, the batteries wired uncrossed) fails lvs:aq_vi there. In the whole circuit the same slip now stops at signoff's check of the project's extraction and gives no value in function_typical, which signoff does not count as caught; it stands in signoff/pending as a tool row.
 
 | aq_vi row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| input_cap, extracted (pF) | 1.0 to 1.7 | 1.705 | 1.902 | 1.651 | pending |
-| area, drawn (µm²) | ≤ 150000 | 97121 | | | met |
+| input_cap, extracted (pF) | 1.0 to 1.7 | 1.704 | 1.900 | 1.649 | pending |
+| area, drawn (µm²) | ≤ 150000 | 122986 | | | met |
 
 ![Layout of the converter aq_vi](doc/aq_vi_layout.png)
 
-Figures outside CI, all from the schematic:
+Figures outside CI, converter extracted:
 
-- `make offset-spread` gives σ of offset_before over 30 samples of 0.94 µA at tt, 1.09 µA at ss_cold and 0.80 µA at ff_hot, against the plan's 0.75 µA (pending, offset_spread).
-- `make crossings` (headroom with six samples and the gm bench, converter extracted, run once on commit 0519c34) gives the table below. gm_r misses at the two crossings where Rdeg is low, as at ff_hot, and the fold sink's share is just over the plan's 0.2% at ff with 1.62 V (pending, crossings).
+- The offset bench with 30 samples at each corner, as `make offset-spread` runs it, gives σ of offset_before of 1.08 µA at tt, 1.21 µA at ss_cold and 0.94 µA at ff_hot on commit f954fbf, against the plan's 0.75 µA (pending, offset_spread). With the finger-by-finger extraction of commit ca44ac4 the same seeds, drawing on other devices, gave 0.91, 1.04 and 0.78 µA. That spread is why one of the eighteen whole-circuit samples, ss_cold sample 5, starts its search with about +3.2 µA, beyond the trim's 3 µA, and ends at code 0 with 0.720 µA left.
+- `make crossings` (headroom with six samples and the gm bench) was run on commit ccb709f and gives the table below. gm_r misses at the two crossings where Rdeg is low, as at ff_hot, and the fold sink's share is just over the plan's 0.2% at ff with 1.62 V (pending, crossings). The first run, on commit 0519c34 with the earlier gm replica, gave gm_r within 0.01 of these and headroom down to 40.1 mV.
 
 | Crossing | headroom, least of six samples (mV) | gm_r | sink share (%) |
 |---|---|---|---|
-| ss, -40 °C, 1.98 V | 59.4 | 0.988 | 0.126 |
-| ss, 125 °C, 1.62 V | 61.9 | 0.982 | 0.179 |
-| ff, 125 °C, 1.62 V | 42.6 | 0.950, missed | 0.224 |
-| tt, passives high | 59.2 | 0.978 | 0.147 |
-| tt, passives low | 40.1 | 0.967, missed | 0.187 |
+| ss, -40 °C, 1.98 V | 59.3 | 0.981 | 0.125 |
+| ss, 125 °C, 1.62 V | 60.3 | 0.975 | 0.178 |
+| ff, 125 °C, 1.62 V | 46.4 | 0.954, missed | 0.225 |
+| tt, passives high | 58.3 | 0.977 | 0.147 |
+| tt, passives low | 46.0 | 0.966, missed | 0.187 |
 
-That CI run took 69 minutes of wall time on 8 cores (441 minutes of CPU), against the 30 minutes we aim for (pending, ci_time). The 21 runs of the whole-circuit bench took about 9 minutes of CPU each, and each of the two case decks, which run the whole circuit twice, about 17 minutes. It failed on three items, all mended in the next commit without a rerun of the whole CI:
-
-- qfg_gate_pair read 0.0087 mV at tt, which signoff took for a missing unit prefix; the top bench now lists its two gate figures in as_printed.
-- msb_mismatch_case read 129.8 nA at ff_hot against the case's own band, and is now a listed miss in signoff/pending.
-- The pending line of offset_equilibrium had nothing to hold, because rows with samples and no corners were sampled at tt only. The sampled project rows now name all three corners, and their samples at ss_cold and ff_hot were run with `signoff sim` on the final commit (marked "sim" above).
+The CI run took 34 minutes of wall time on the 8 cores of this machine, 2.0 GHz (232 CPU-minutes), against the 30 minutes we aim for (pending, ci_time). Most of it is the 21 whole-circuit runs (about 4.3 CPU-minutes each), the 18 qfg_drift runs (4.2) and the 18 headroom runs (2). The CI runs of commits 806cb65 and e203b64 took 39 and 32 minutes here (the first shared the machine with other runs); commit 0519c34, before the merged extraction, took 49 minutes on the machine of the earlier runs, where its whole CI run used 297 CPU-minutes, about what the 21 unmerged whole-circuit runs alone take here.
 
 The block benches ladder, trim, calload, cosim and startup were not run by signoff, since no row uses them.
 
-![Output currents through power-up, calibration and the sine, schematic, tt](doc/top_tt.png)
+![Output currents through power-up, calibration and the sine, converter extracted, tt](doc/top_tt.png)
 
 ## Commands
 
