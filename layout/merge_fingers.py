@@ -55,7 +55,7 @@ def merge(text, cell, ports):
                     raise ValueError(f"ports {words[2:]} differ from {ports}")
                 order.append(f".subckt {cell} {' '.join(ports)}")
                 continue
-        if words and words[0].lower() == ".ends":
+        if inside and words and words[0].lower() == ".ends":
             inside = False
             # Magic lists the wiring capacitors in another order on every run, and changes a few in
             # their sixth digit, which moves the results by a few parts in a thousand. They are
@@ -66,11 +66,11 @@ def merge(text, cell, ports):
         if inside and words and words[0][0] in "Cc":
             # Magic marks a capacitor to a floating net with a trailing comment, which is kept
             content, _, comment = line.partition(" $")
-            words = content.split() + (["$" + comment] if comment else [])
-            if len(content.split()) != 4:
+            words = content.split()
+            if len(words) != 4:
                 raise ValueError(f"unparsed capacitor line: {line}")
             number(words[3])
-            wiring.append(words)
+            wiring.append(words + (["$" + comment] if comment else []))
             continue
         if not (inside and words and words[0][0] in "Xx" and len(words) > 5 and "fet" in words[5]):
             order.append(line)

@@ -104,3 +104,10 @@ def test_a_garbled_capacitor_fails():
 def test_the_floating_mark_is_kept():
     merged = merge_fingers.merge(netlist("C0 out vdda 1.5f $ **FLOATING"), "aq_vi", PORTS)
     assert "C0 out vdda 1.5e-15 $ **FLOATING" in merged
+
+
+def test_a_subcircuit_after_the_cell_passes_unchanged():
+    text = netlist("C0 out vdda 1.5f") + ".subckt other a b\nC9 a b 2f\n.ends\n"
+    merged = merge_fingers.merge(text, "aq_vi", PORTS)
+    assert "C0 out vdda 1.5e-15" in merged
+    assert ".subckt other a b\nC9 a b 2f\n.ends" in merged
