@@ -39,13 +39,21 @@ unit:
 rtl-test:
 	$(MAKE) -C rtl lint test
 
+# The two sign-off runs go side by side; the whole circuit's output follows the drawn converter's.
 signoff: cosim
-	signoff run signoff/aq_vi.toml | tee build/signoff_aq_vi.log
-	signoff run $(CONFIG) | tee build/signoff.log
-	@echo "Pending rows:"
-	@cat signoff/pending
+	signoff run $(CONFIG) > build/signoff.log 2>&1 & models=$$!; \
+	status=0; \
+	signoff run signoff/aq_vi.toml | tee build/signoff_aq_vi.log || status=1; \
+	wait $$models || status=1; \
+	cat build/signoff.log; \
+	echo "Pending rows:"; \
+	cat signoff/pending; \
+	exit $$status
 
-test: all unit rtl-test layout signoff
+# The build steps run side by side before the sign-off.
+test:
+	$(MAKE) -j4 all unit rtl-test layout
+	$(MAKE) signoff
 
 # WHOLE CIRCUIT AT TYPICAL
 sim: cosim

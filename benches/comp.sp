@@ -125,8 +125,10 @@ alterparam azhi = 1
 set level1 = 0.55
 set level3 = 1.27
 
-* Every decision after the first must toggle the output. The delay is taken on the
-* third and fourth decisions.
+* Every decision after the first must toggle the output. The decisions and swings are read
+* with steps of at most 1 ns. The supply current and the delay, on the third and fourth
+* decisions, come from a second run over the first four cycles with 0.1 ns steps, since at
+* 0.5 ns the delay read 2.6 ns against 3.0 ns.
 set pos_ok = 1
 set neg_ok = 1
 set recover_ok = 1
@@ -140,14 +142,9 @@ set swing = 0
 foreach level $level1 $vleg $level3
   alterparam vcm = $level
   reset
-  tran 0.1n 18u
+  tran 0.1n 18u 0 1n
   let vmid = vecmax(v(vdda))/2
   let vckmid = vecmax(v(vccd))/2
-  let isup = i(vdut) + i(vbm)
-  meas tran iavg avg isup from=0 to=18u > /dev/null
-  if iavg > $idd
-    set idd = "$&iavg"
-  end
   meas tran vtail find v(xdut.tail) at=0.7u > /dev/null
   if vtail < $tailmin
     set tailmin = "$&vtail"
@@ -195,7 +192,21 @@ foreach level $level1 $vleg $level3
   if (decision[8] < 0.5) | (decision[9] > 0.5) | (decision[10] > 0.5) | (decision[11] < 0.5)
     set opposite_ok = 0
   end
+  * Supply current and delay over the first four cycles
+  set toggled = 0
   if (decision[1] < 0.5) & (decision[2] > 0.5) & (decision[3] < 0.5)
+    set toggled = 1
+  end
+  reset
+  tran 0.1n 6u
+  let vmid = vecmax(v(vdda))/2
+  let vckmid = vecmax(v(vccd))/2
+  let isup = i(vdut) + i(vbm)
+  meas tran iavg avg isup from=0 to=6u > /dev/null
+  if iavg > $idd
+    set idd = "$&iavg"
+  end
+  if $toggled = 1
     meas tran tck3 when v(comp_clk)=$&vckmid rise=3 > /dev/null
     meas tran tout3 when v(comp_out)=$&vmid rise=1 from=$&tck3 > /dev/null
     meas tran tck4 when v(comp_clk)=$&vckmid rise=4 > /dev/null

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import equilibrium, spectrum  # noqa: E402
 
 FREQUENCY = 1e6
-BEFORE, AFTER = 2e-6, 3.1e-6  # one whole period before and after the test charge
+BEFORE, AFTER = 1.5e-6, 2.6e-6  # one whole period before and after the test charge
 NODES = {"$NODE_A": "pba", "$NODE_B": "pbb"}  # each pseudo-resistor's bias node inside aq_vi
 TEST_SHIFT = 0.5e-3  # least gate movement that the test charge must make
 

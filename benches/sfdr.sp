@@ -8,8 +8,8 @@ Vvdda vdda 0 {vdd}
 
 .include include/converter.inc
 
-* one whole period from 2 us; without a maximum step ngspice would hold every step to 1 ns
-.tran 1n 3u 0 4n
+* one whole period from 1.5 us; without a maximum step ngspice would hold every step to 1 ns
+.tran 1n 2.5u 0 4n
 .control
 run
 wrdata sfdr_wave.txt i(vmeasp) i(vmeasn) v(xanalog.inp) v(xanalog.inn)

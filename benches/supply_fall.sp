@@ -6,12 +6,12 @@ Ashquad sine after a supply fall from 1.98 V, at calibration, to 1.62 V
 .include ../analog/ashquad_analog.spice
 * SUPPLY FALL
 * the QFG short opens at 1.98 V, then the supply falls to the bottom of its range before the sine is measured
-Vvdda vdda 0 pwl(0 1.98 1.5u 1.98 2.5u 1.62)
+Vvdda vdda 0 pwl(0 1.98 0.6u 1.98 1.6u 1.62)
 
 .include include/converter.inc
 
-* one whole period from 3 us
-.tran 1n 4u 0 4n
+* one whole period from 2 us
+.tran 1n 3u 0 4n
 .control
 run
 wrdata supply_wave.txt i(vmeasp) i(vmeasn)

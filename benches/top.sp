@@ -2,8 +2,8 @@ Ashquad whole circuit with its calibration logic: power-up, calibration and a fu
 .include include/whole_circuit.inc
 
 * ANALYSIS
-* one whole period of the sine from 20 us, a microsecond after ready; steps of at most 10 ns between edges
-.tran 1n 21u 0 10n
+* one whole period of the sine from 19.5 us, half a microsecond after ready; steps of at most 10 ns between edges
+.tran 1n 20.5u 0 10n
 .save v(enable) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vmeasp) i(vmeasn) i(vvdda)
 .save v(comp_clk) v(qfg_short) v(cal_load) v(xanalog.xvi.ga) v(xanalog.xvi.gb) v(xanalog.vb) v(xanalog.legp) v(xanalog.legn)
 .save v(comp_az) v(cal_swap) v(comp_out) v(xanalog.xvi.a) v(xanalog.xvi.b) v(xanalog.outp_i) v(xanalog.outn_i)
@@ -24,7 +24,7 @@ print cal_time_us
 let trim_code = 0
 let weight = 32
 foreach bit trim5 trim4 trim3 trim2 trim1 trim0
-  meas tran level find v($bit) at=20.5u
+  meas tran level find v($bit) at=20u
   if level > 0.8
     let trim_code = trim_code + weight
   end

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import spectrum  # noqa: E402
 
 FREQUENCY = 1e6
-START = 20e-6
+START = 19.5e-6
 PERIODS = 1
 
 time, (positive, negative, supply) = spectrum.read_columns(Path(os.environ["SIGNOFF_DIR"]) / "top_wave.txt", 3)

@@ -1,8 +1,9 @@
 * CONTROLS
-* running state, trim at 100000; the QFG short opens at 0.9 us with both ladders at 128
+* running state, trim at 100000; the QFG short opens at 0.4 us with both ladders at 128, and the
+* measured period starts 1.1 us after that, since the sfdr read 6 dB low 0.6 us after it
 xlow logic_low low vccd logic_drive
 xhigh logic_high high vccd logic_drive
-Vshort short_source 0 pwl(0 {vccd} 0.9u {vccd} 0.9002u 0)
+Vshort short_source 0 pwl(0 {vccd} 0.4u {vccd} 0.4002u 0)
 Rshort short_source short_in 1k
 xshort short_in qfg_short vccd logic_drive
 

@@ -3,7 +3,7 @@ Ashquad case: one MSB leg of the true ladder 1% long, change of the offset after
 
 * ANALYSIS
 * output step 1/1024 us, the whole-circuit bench's grid; steps of at most 10 ns between edges
-.tran 0.9765625n 21u 0 10n
+.tran 0.9765625n 20.5u 0 10n
 .save v(enable) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vmeasp) i(vmeasn)
 .control
 set num_threads=1
@@ -29,20 +29,20 @@ foreach stretch 1 1.01
   let trim_code = 0
   let weight = 32
   foreach bit trim5 trim4 trim3 trim2 trim1 trim0
-    meas tran level find v($bit) at=20.5u > /dev/null
+    meas tran level find v($bit) at=20u > /dev/null
     if level > 0.8
       let trim_code = trim_code + weight
     end
     let weight = weight / 2
   end
   set code_now = "$&trim_code"
-  * The mean is taken over the 1024 points of an even grid from 20 us, the whole-circuit
+  * The mean is taken over the 1024 points of an even grid from 19.5 us, the whole-circuit
   * bench's period. meas avg starts at the first solver point after its from time and leaves out the
   * interval before it, up to 4 ns of a 17 uA difference here, which read as 32 nA.
   * linearize makes a new plot, so the code is kept in a shell variable first.
   linearize i(vmeasp) i(vmeasn)
   let difference = i(vmeasp) - i(vmeasn)
-  let inside = (time ge 19.9995u) * (time lt 20.9995u)
+  let inside = (time ge 19.4995u) * (time lt 20.4995u)
   let offset_mean = mean(difference * inside) / mean(inside)
   if $stretch < 1.005
     set offset_equal = "$&offset_mean"
