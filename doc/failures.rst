@@ -79,7 +79,17 @@ Benches
 - **Rows with samples and no corners were sampled at tt only.** signoff samples a row at the typical corner unless the row names its corners, so the CI run of the drawn converter judged headroom, offset_equilibrium and the gate, leg and fundamental rows on six samples at tt and on the nominal runs elsewhere, and the pending line of offset_equilibrium had nothing to hold. Fix: each sampled row of our own names tt, ss_cold and ff_hot.
 - **CI took 69 minutes against 30.** The whole-circuit runs spent most of their steps on code edges. With reltol at 1e-4 the charge floor of the truncation error, reltol times chgtol, was 1e-18 C, ten times below ngspice's default, so each code edge of the running phase took about 80 steps of 7 ps, and steps were held to 1 ns between edges. Fix: chgtol 1e-13, which restores the default floor of 1e-17 C, steps of at most 4 ns in the whole-circuit decks, and the leg case ends just after its first decision. On one tt run each (`signoff sim signoff/ashquad.toml BENCH --corner tt`, 2026-12-25) the whole-circuit bench went from 428 s to 167 s of CPU and the sfdr bench from 221 s to 140 s. The figures moved by at most 0.2 nA of offset_after, 0.01 dB of H3 and sfdr, 0.01 mV of headroom, 0.1 nA of offset_equilibrium and 0.02 nA of the leg case, and ripple, offset_before and supply_fall did not move in their printed digits. The MSB case moved from 121.5 nA to 116.0 nA, see the next entry.
 - **meas avg leaves out the start of its window.** ngspice's average begins at the first solver point after its from time. The MSB case took its offset that way over 21 to 23 µs, where the differential output is about 17 µA, so with steps of up to 1 ns it could read up to 8.5 nA off, and with steps of 4 ns it read 83.6 nA against 52.5 nA for the same run on an even grid (tt). Fix: the case takes the mean over the 2048 points of an even grid from 21 µs, as the whole-circuit bench does. The equal run then reads 52.58 nA, the whole-circuit bench's own figure, and the case 116.0 nA at tt.
-- **CI still took 49 minutes, and this machine needed more than twice the CPU for the same runs.** Magic writes each finger of the drawn converter as its own device, so the benches simulated aq_vi as 424 transistors where the schematic has 36. The sfdr, headroom and supply-fall decks gave no maximum step, so ngspice held every step to their 1 ns print step, and the whole-circuit, sfdr and supply-fall decks ran two to four periods of the sine where one whole period serves. This machine (8 cores of 2.0 GHz) is also slower: in a CI run of commit 202ca18 the whole-circuit runs took about 750 s of CPU each, so the 21 of them alone would take about the 297 CPU-minutes that the whole CI run of commit 0519c34 used on the machine of the earlier runs. Fix: `make layout` extracts the converter and writes it with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic; maximum steps of 4 ns (sfdr, headroom, supply_fall) and 10 ns (whole-circuit bench, both cases, offset); one period from 20 µs in the whole-circuit bench and the MSB case, from 2 µs in sfdr and from 3 µs in supply_fall; qfg_drift measures its test charge from 3.1 µs and ends at 4.1 µs. On one tt run each (`signoff sim`, eight runs side by side) the whole-circuit bench went from 465 s of CPU (merged, 23 µs) to 246 s, sfdr from 421 s to 137 s, supply_fall from 370 s to 171 s, headroom from 212 s to 143 s, qfg_drift from 377 s to 238 s and offset from 38 s to 27 s, while a 4 µs piece of the whole-circuit run went from 38.6 s to 26.5 s by the merge alone. The figures moved by at most 0.2 nA of offset_after, 0.05 mV of the leg levels, 0.01 dB of sfdr and supply_fall, 0.08 mV of headroom and 0.5% of qfg_drift's sensitivity; offset_before did not move in its printed digits. The comparator bench keeps its 0.1 ns step, because at 0.5 ns its delay read 2.6 ns against 3.0 ns. The merged devices take the kit's multi-finger form, as the schematic does, and the kit scales its corner shift of the threshold by a device's whole width, so at ss_cold and ff_hot a merged device carries 0.2 to 0.35% more or less current than its fingers at equal bias (one device of 150/1 µm against ten of 15/1 µm). gm_r read the same in four digits at all three corners with the fingers copied by m instead. The CI runs that followed took 32 to 39 minutes here, 34 minutes on commit ccb709f (pending, ci_time).
+- **CI still took 49 minutes, and this machine needed more than twice the CPU for the same runs.** Magic writes each finger of the drawn converter as its own device, so the benches simulated aq_vi as 424 transistors where the schematic has 36. The sfdr, headroom and supply-fall decks gave no maximum step, so ngspice held every step to their 1 ns print step, and the whole-circuit, sfdr and supply-fall decks ran two to four periods of the sine where one whole period serves. This machine (8 cores of 2.0 GHz) is also slower: in a CI run of commit 202ca18 the whole-circuit runs took about 750 s of CPU each, so the 21 of them alone would take about the 297 CPU-minutes that the whole CI run of commit 0519c34 used on the machine of the earlier runs. Fix: `make layout` extracts the converter and writes it with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic; maximum steps of 4 ns (sfdr, headroom, supply_fall) and 10 ns (whole-circuit bench, both cases, offset); one period from 20 µs in the whole-circuit bench and the MSB case, from 2 µs in sfdr and from 3 µs in supply_fall; qfg_drift measures its test charge from 3.1 µs and ends at 4.1 µs. On one tt run each (`signoff sim`, eight runs side by side) the whole-circuit bench went from 465 s of CPU (merged, 23 µs) to 246 s, sfdr from 421 s to 137 s, supply_fall from 370 s to 171 s, headroom from 212 s to 143 s, qfg_drift from 377 s to 238 s and offset from 38 s to 27 s, while a 4 µs piece of the whole-circuit run went from 38.6 s to 26.5 s by the merge alone. The figures moved by at most 0.2 nA of offset_after, 0.05 mV of the leg levels, 0.01 dB of sfdr and supply_fall, 0.08 mV of headroom and 0.5% of qfg_drift's sensitivity; offset_before did not move in its printed digits. The comparator bench keeps its 0.1 ns step, because at 0.5 ns its delay read 2.6 ns against 3.0 ns. The merged devices take the kit's multi-finger form, as the schematic does, and the kit scales its corner shift of the threshold by a device's whole width, so at ss_cold and ff_hot a merged device carries 0.2 to 0.35% more or less current than its fingers at equal bias (one device of 150/1 µm against ten of 15/1 µm). gm_r read the same in four digits at all three corners with the fingers copied by m instead. The CI runs that followed took 32 to 39 minutes here, 34 minutes on commit ccb709f, see the next entry.
+- **CI still took 34 minutes.** In the CI run of commit 4b33ca2 the whole-circuit runs took 86 CPU-minutes, qfg_drift 70, headroom 37 and the comparator bench 12, with the eight cores slowing each other's runs by about two thirds, and the build, the drawn converter's sign-off and the rest ran one after the other. Profiling one whole-circuit run at tt showed 14 s of netlist expansion, 42 s for the search and 50 s for the 1.8 µs after 19.2 µs, where each code edge takes about 75 solver points. A tighter trtol left the points as they were, and KLU saved 5%. Fix, taken bench by bench:
+
+  - The decks of the converter (sfdr, headroom, supply_fall) open the QFG short at 0.4 µs and measure from 1.1 µs after it, sfdr and headroom from 1.5 µs, supply_fall from 2 µs after a fall from 0.6 to 1.6 µs. Measured 0.6 µs after the opening, sfdr read 35.96 dB at tt, and 1.1 µs after it 41.93 dB as before. Headroom moved by 0.15 mV and supply_fall not at all.
+  - The whole-circuit bench and the MSB case take their period from 19.5 µs, half a microsecond after ready. On the saved waves of the CI run of commit 4b33ca2 the offsets moved by at most 10 nA (ff_hot, where the gates' equilibrium keeps drifting) and the fundamentals by 0.03 µA.
+  - qfg_drift sweeps in steps of 3 mV, which read within 3 nA of offset of steps of 2 mV, and its transient starts with the short closed, opens it at 0.4 µs and measures from 1.5 µs. The ss_cold sensitivities rose by 1.4% and sample 4 read 0.417 µA against 0.404 µA (`signoff sim` at tt with three samples and at ss_cold with five).
+  - The comparator bench reads its decisions and swings with steps of at most 1 ns and its delay and supply current in a second run over four cycles with 0.1 ns steps. At tt the delay, 3.018 ns, and every decision stayed, and the supply current moved from 15.492 to 15.499 µA.
+  - Headroom solves at ngspice's default reltol of 1e-3, since its margins are read in millivolts. A tt run took 60 s against 84 s and moved by 0.25 mV.
+  - `make test` builds, tests and draws side by side, runs the two sign-off runs side by side, and the longest project rows come first so that short runs fill the cores at the end.
+
+  The CI run of commit 2c66281 took 24 minutes and 178 CPU-minutes (`.ci/run` in a clean clone with an empty HOME).
 - **Two CI runs of one netlist gave different figures.** Between the CI runs of commits 806cb65 and e203b64, which simulate the same circuit, the MSB case at ff_hot moved from 127.0 to 128.1 nA, the leg case at tt from 0.069 to 0.068 nA and offset_equilibrium at ss_cold sample 4 from 0.404 to 0.402 µA. Magic writes the wiring capacitors in another order on each run, with a few values changed in their sixth digit, and ngspice's solution follows the order of its elements at that level. The mismatch draws did not change, since the devices keep their order. Fix: layout/merge_fingers.py writes the capacitors sorted by their nets and rounded to four digits, and three extractions in a row gave the same netlist.
 
 Layout

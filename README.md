@@ -17,35 +17,35 @@ Ashquad is a self-calibrating 8-bit excitation DAC for an inductive position sen
 
 ## Results
 
-The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with Magic, capacitance only, and writes that netlist with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic before every bench simulates it. The other blocks run from their schematics. The rows below were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone of commit ccb709f on 2026-12-25, which ended SIGNOFF OPEN: every item that failed is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples, six at each corner (eight for offset_before and ripple). Every figure comes from transistors with the converter extracted, and the two noise rows are estimates from .noise.
+The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with Magic, capacitance only, and writes that netlist with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic before every bench simulates it. The other blocks run from their schematics. The rows below were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone of commit 2c66281 on 2026-12-25, which ended SIGNOFF OPEN: every item that failed is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples, six at each corner (eight for offset_before and ripple). Every figure comes from transistors with the converter extracted, and the two noise rows are estimates from .noise.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | function_typical, fundamental per output (µA) | 23.75 to 26.25, tt | 23.84 | | | met |
-| function (µA) | 20 to 30 | 23.84 | 22.09 to 22.10 | 25.66 | met |
-| function_samples (µA) | 20 to 30, project row | 23.44 to 24.53 | 21.76 to 22.95 | 25.22 to 26.30 | met |
+| function (µA) | 20 to 30 | 23.84 | 22.07 to 22.11 | 25.66 | met |
+| function_samples (µA) | 20 to 30, project row | 23.44 to 24.53 | 21.78 to 22.91 | 25.21 to 26.30 | met |
 | cal_time, enable to ready (µs) | ≤ 25 | 17.52 | 17.52 | 17.52 | met |
-| supply_current (mA) | ≤ 0.7, tt | 0.353 | | | met |
+| supply_current (mA) | ≤ 0.7, tt | 0.354 | | | met |
 | gm_r, Gm × replica R at 1 MHz | 0.97 to 1.03 | 0.972 | 0.986 | 0.957 | pending |
-| sfdr within 16 MHz (dB) | ≥ 40 | 41.93 | 45.17 | 40.72 | met |
+| sfdr within 16 MHz (dB) | ≥ 40 | 41.93 | 45.18 | 40.78 | met |
 | sfdr_stretch (dB) | ≥ 50, tt | 41.93 | | | stretch, missed |
-| offset_after, magnitude (µA) | ≤ 0.2 | 0.003 to 0.081 | 0.016 to 0.720 | 0.004 to 0.144 | pending, ss_cold sample 5 |
+| offset_after, magnitude (µA) | ≤ 0.2 | 0.004 to 0.082 | 0.018 to 0.726 | 0.002 to 0.133 | pending, ss_cold sample 5 |
 | offset_before (µA) | stated | -1.63 to 1.11 | -1.88 to 1.26 | -1.39 to 0.95 | stated |
 | ripple (nA) | ≤ 20 | 1.85 to 4.60 | 3.47 to 10.46 | 1.47 to 3.35 | met |
 | ripple_stretch (nA) | ≤ 6 | as above | as above | as above | stretch, missed at ss_cold |
 | loop_gain, peak over frequency | ≤ 0.9 | 0.515 | 0.589 | 0.570 | met |
-| headroom, least VDS - Vdsat (mV) | ≥ 30, project row | 52.8 to 60.4 | 45.2 to 57.5 | 41.3 to 50.1 | met |
+| headroom, least VDS - Vdsat (mV) | ≥ 30, project row | 52.8 to 60.3 | 45.1 to 57.3 | 41.3 to 50.2 | met |
 | supply_fall (µA) | 20 to 30, project row | 23.85 | 22.39 | 25.60 | met |
 | booster_margin (deg) | ≥ 45, project row | 53.6 | 51.9 | 54.1 | met |
 | bootstrap_loop, peak gain | ≤ 0.5, project row | 0.055 | 0.068 | 0.046 | met |
-| offset_equilibrium (µA) | ≤ 0.2, project row | 0.008 to 0.062 | 0.002 to 0.404 | 0.008 to 0.143 | pending, ss_cold |
+| offset_equilibrium (µA) | ≤ 0.2, project row | 0.009 to 0.062 | 0.005 to 0.417 | 0.015 to 0.149 | pending, ss_cold |
 | qfg_gate_vb, first decision (mV) | ≤ 12, project row | 0.29 to 0.33 | 1.42 to 1.58 | 0.015 to 0.024 | met |
 | qfg_gate_pair, first decision (mV) | ≤ 0.3, project row | 0 to 0.0012 | 0.0012 to 0.022 | 0 to 0.0002 | met |
 | leg_high, leg_low (V) | ≤ 1.27, ≥ 0.55, project rows | 0.657 to 0.727 | 0.733 to 0.820 | 0.599 to 0.657 | met |
 | calibration_noise, .noise estimate (nA) | ≤ 25, plan's budget | 32.8 | 26.5 | 45.2 | pending |
 | release_noise, .noise estimate (nA) | ≤ 40, plan's budget | 19.7 | 14.6 | 25.1 | met |
 | leg_mismatch_case (nA) | ≤ 50, case | 0.068 | 0.157 | 0.003 | met |
-| msb_mismatch_case (nA) | 100 to 125, case | 116.6 | 116.4 | 127.3 | listed miss |
+| msb_mismatch_case (nA) | 100 to 125, case | 116.2 | 116.9 | 127.4 | listed miss |
 | comp_overload, comp_recovery | 1 | 1 | 1 | 1 | met |
 | model_agreement, logic and flow rows | | | | | not built, pending |
 
@@ -71,7 +71,7 @@ Figures outside CI, converter extracted:
 | tt, passives high | 58.3 | 0.977 | 0.147 |
 | tt, passives low | 46.0 | 0.966, missed | 0.187 |
 
-The CI run took 34 minutes of wall time on the 8 cores of this machine, 2.0 GHz (232 CPU-minutes), against the 30 minutes we aim for (pending, ci_time). Most of it is the 21 whole-circuit runs (about 4.3 CPU-minutes each), the 18 qfg_drift runs (4.2) and the 18 headroom runs (2). The CI runs of commits 806cb65 and e203b64 took 39 and 32 minutes here (the first shared the machine with other runs); commit 0519c34, before the merged extraction, took 49 minutes on the machine of the earlier runs, where its whole CI run used 297 CPU-minutes, about what the 21 unmerged whole-circuit runs alone take here.
+The CI run took 24 minutes of wall time on the 8 cores of this machine, 2.0 GHz (178 CPU-minutes). Most of it is the 21 whole-circuit runs (about 3 CPU-minutes each), the 18 qfg_drift runs (3.2) and the three runs of the MSB case (5). The CI run of commit 4b33ca2, before the shorter windows described in doc/failures.rst, took 36 minutes here.
 
 The block benches ladder, trim, calload, cosim and startup were not run by signoff, since no row uses them.
 
@@ -81,7 +81,7 @@ The block benches ladder, trim, calload, cosim and startup were not run by signo
 
 - `make sim` runs the whole circuit (logic in d_cosim, every analog block as transistors, the converter from its extracted layout) at the typical corner and prints its figures.
 - `make layout` draws the converter with layout/aq_vi.tcl in Magic from the kit's device generators, writes build/layout/aq_vi.gds, extracts it and writes build/layout/aq_vi.spice, the netlist that every bench simulates.
-- `make test` builds the co-simulation library, checks that the generated bench files are current, runs the unit tests of the measurement code and the RTL tests, draws the converter, and then runs `signoff run` on `signoff/aq_vi.toml` (DRC, LVS and extraction of the drawn converter) and on `signoff/ashquad.toml` (every row). CI calls it through `.ci/run`.
+- `make test` builds the co-simulation library, checks that the generated bench files are current, runs the unit tests of the measurement code and the RTL tests and draws the converter, side by side, and then runs `signoff run` on `signoff/aq_vi.toml` (DRC, LVS and extraction of the drawn converter) and on `signoff/ashquad.toml` (every row) at the same time, printing the converter's report first. CI calls it through `.ci/run`.
 - `make headroom` prints the headroom of every saturated device at the three corners with six samples, `make offset-spread` runs the offset bench with 30 samples at each corner, and `make crossings` runs the headroom and gm benches at the crossings of the specification's ranges that no named corner reaches (signoff/crossings.toml adds the tt corners with passives high and low). None of them runs in CI.
 
 `signoff` is the project's sign-off and a needed tool. Its last line decides, and only SIGNOFF PASS is signed off.
