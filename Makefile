@@ -5,7 +5,7 @@ CONFIG := signoff/ashquad.toml
 CROSSINGS := signoff/crossings.toml
 PYTHON ?= python3
 
-.PHONY: all cosim data layout test unit rtl-test signoff sim headroom offset-spread crossings clean
+.PHONY: all cosim data layout test unit rtl-test signoff sim headroom offset-spread crossings model-cases records linearity long-spectrum cal-sweep clean
 
 all: cosim data
 
@@ -80,6 +80,43 @@ crossings: cosim
 	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 --out build/records/crossing_$${bench}_ff_low | tee build/records/crossing_$${bench}_ff_low.log || missed=1; \
 	  signoff sim $(CROSSINGS) $$bench --corner tt_passives_high,tt_passives_low --out build/records/crossing_$${bench}_tt_passives | tee build/records/crossing_$${bench}_tt_passives.log || missed=1; \
 	done; \
+	exit $$missed
+
+# REVIEW CASES ON THE MODEL
+# The model bench at each corner, then the model's calibration with one Rcal leg and one MSB leg 1% long
+# against the transistor cases at the same corner. Every corner runs, and the target fails at the end if any missed.
+# A run's own verdict is not counted, since the MSB case misses its band at ff_hot as a listed miss; a run that
+# gave no figure fails the comparison.
+MODEL_RECORDS ?= build/records
+MODEL_CORNERS ?= tt ss_cold ff_hot
+
+model-cases: cosim
+	mkdir -p $(MODEL_RECORDS)
+	missed=0; \
+	for corner in $(MODEL_CORNERS); do \
+	  for bench in model case_rcal_leg case_msb_leg; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --out $(MODEL_RECORDS)/model_cases_$${bench}_$$corner > $(MODEL_RECORDS)/model_cases_$${bench}_$$corner.log || true; \
+	  done; \
+	  $(PYTHON) benches/model.py cases $(MODEL_RECORDS)/model_cases_model_$$corner/spec/model/$$corner \
+	    $(MODEL_RECORDS)/model_cases_case_rcal_leg_$$corner/spec/case_rcal_leg/$$corner/run.log \
+	    $(MODEL_RECORDS)/model_cases_case_msb_leg_$$corner/spec/case_msb_leg/$$corner/run.log \
+	    | tee $(MODEL_RECORDS)/model_cases_$$corner.log || missed=1; \
+	done; \
+	exit $$missed
+
+# LONG RECORDS ON THE MODEL
+# Each prints its figures and fails on a miss or a broken run; records runs all three and fails at the end if any missed.
+# MODEL_ARGS passes the model's parameters as plusargs, for example those that the model bench writes for a corner.
+RECORDS ?= build/records
+MODEL_ARGS ?=
+
+linearity long-spectrum cal-sweep:
+	mkdir -p $(RECORDS)
+	$(PYTHON) benches/records/$(subst -,_,$@).py $(RECORDS)/$(subst -,_,$@) $(MODEL_ARGS) | tee $(RECORDS)/$(subst -,_,$@).log
+
+records:
+	missed=0; \
+	for record in linearity long-spectrum cal-sweep; do $(MAKE) --no-print-directory $$record || missed=1; done; \
 	exit $$missed
 
 clean:

@@ -45,6 +45,7 @@ Xreplica_b2 replica_mid 0 0 sky130_fd_pr__res_high_po w=1 l=29.6
 
 
 .control
+set num_threads=1
 op
 let r_replica = 0.1 / abs(i(vreplica))
 
@@ -75,4 +76,9 @@ let sink_current = (op1.sink_gds + j(2 * pi * 1e6 * op1.sink_cdd)) * (v(xvi.fa) 
 let sink_share_pct = 100 * mag(sink_current / (vdiff / op1.r_replica))
 let sink_inphase_pct = 100 * real(sink_current / (vdiff / op1.r_replica))
 print sink_share_pct sink_inphase_pct
+
+* SWEEP FOR THE DATASHEET
+ac dec 10 10k 100meg
+let gm_r_sweep = mag((i(vmeasp) - i(vmeasn)) / 2 / (v(inp) - v(inn))) * op1.r_replica
+wrdata gm_sweep.txt gm_r_sweep
 .endc

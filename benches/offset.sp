@@ -22,6 +22,7 @@ Ccomp_out comp_out 0 5f
 
 .tran 2n 2.5u 0 10n
 .control
+set num_threads=1
 run
 let difference = i(vmeasp) - i(vmeasn)
 meas tran offset_mean avg difference from=1.5u to=2.5u

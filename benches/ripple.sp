@@ -26,6 +26,7 @@ Rhold_a xanalog.xvi.ga xanalog.vb 1g
 Rhold_b xanalog.xvi.gb xanalog.vb 1g
 
 .control
+set num_threads=1
 ac lin 1 1meg 1meg
 let ripple_na = mag(i(vmeasp) - i(vmeasn)) * 1e9
 let common_na = mag(i(vmeasp) + i(vmeasn)) * 0.5e9

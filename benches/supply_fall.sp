@@ -13,6 +13,7 @@ Vvdda vdda 0 pwl(0 1.98 0.6u 1.98 1.6u 1.62)
 * one whole period from 2 us
 .tran 1n 3u 0 4n
 .control
+set num_threads=1
 run
 wrdata supply_wave.txt i(vmeasp) i(vmeasn)
 .endc

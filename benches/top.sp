@@ -12,6 +12,7 @@ Ashquad whole circuit with its calibration logic: power-up, calibration and a fu
 set num_threads=1
 run
 wrdata top_wave.txt i(vmeasp) i(vmeasn) i(vvdda)
+wrdata trim_wave.txt v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 wrdata calibration_wave.txt v(cal_load) v(comp_az) v(cal_swap) v(comp_clk) v(comp_out) v(xanalog.xvi.ga) v(xanalog.xvi.gb) v(xanalog.vb) v(xanalog.xvi.a) v(xanalog.xvi.b) v(xanalog.legp) v(xanalog.legn) v(xanalog.outp_i) v(xanalog.outn_i) v(xanalog.xcomp.xp) v(xanalog.xcomp.xn) v(xanalog.xcomp.dp) v(xanalog.xcomp.dn)
 rusage totcputime
 

@@ -1,4 +1,4 @@
-// Reset test of aq_cal that counts unknown output bits while rst_n is low.
+// Reset test of aq_cal that counts unknown output bits in reset and after its release.
 
 `timescale 1ns / 1ps
 
@@ -54,6 +54,24 @@ module aq_cal_reset_tb;
         code = 8'd0;
         comp_out = 1'b0;
         #20 count_unknown("reset, inputs known");
+
+        // Released, enable low
+        #10 rst_n = 1'b1;
+        repeat (4) begin
+            #15.625 clk = 1'b1;
+            #15.625 clk = 1'b0;
+            count_unknown("released, idle");
+        end
+
+        // Whole calibration and run with known inputs
+        enable = 1'b1;
+        for (int cycle = 0; cycle < 600; cycle++) begin
+            comp_out = cycle[3] ^ cycle[6];
+            code = cycle[7:0];
+            #15.625 clk = 1'b1;
+            #15.625 clk = 1'b0;
+            count_unknown($sformatf("released, cycle %0d after enable", cycle));
+        end
 
         unknown_bits = worst;
         $display("reset_unknown_bits = %0d", unknown_bits);
