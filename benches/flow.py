@@ -79,11 +79,11 @@ def make(work, *arguments, log):
 
 
 def main():
-    # ORFS works in the run folder, never in the checkout.
+    # ORFS works in the run folder, under build/ or outside the checkout, never among the sources.
     folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
     work = Path(folder).resolve()
-    if not folder or ROOT in [work, *work.parents]:
-        raise SystemExit("give the flow a run folder outside the checkout (SIGNOFF_DIR or the first argument)")
+    if not folder or (ROOT in [work, *work.parents] and ROOT / "build" not in work.parents):
+        raise SystemExit("give the flow a run folder under build/ or outside the checkout (SIGNOFF_DIR or the first argument)")
     # A folder with an earlier run would let make skip steps whose inputs it does not track, such as the SDC.
     if (work / "results").exists():
         raise SystemExit(f"{work} holds an earlier run")

@@ -44,7 +44,7 @@ def saturated(block):
 
 def main():
     stimulus = (ROOT / "benches" / "sfdr.sp").read_text().split("\n")
-    body = [line for line in stimulus[1:] if not line.startswith((".tran", ".control", "run", "wrdata", ".endc"))]
+    body = [line for line in stimulus[1:] if not line.startswith((".tran", ".control", "set num_threads", "run", "wrdata", ".endc"))]
     names = [f"headroom_{label(block, device[0])}_v" for block in BLOCKS for device in saturated(block)]
     # Nested min() calls make ngspice's parser crawl, so the least margin is kept by comparisons.
     least = [f"let least_margin_v = {names[0]}"]

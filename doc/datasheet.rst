@@ -1,12 +1,32 @@
-Ashquad datasheet notes
-=======================
+Ashquad datasheet
+=================
 
-Ashquad delivers a differential 1 MHz sine current of ±25 µA peak on each output, in antiphase, from an 8-bit code stream at 32 MS/s. The converter aq_vi is drawn (layout/aq_vi.tcl) and simulated from its extracted layout, capacitance only; the other blocks are simulated from their schematics. The runs that made each figure are named in the README's results table.
+Ashquad is a self-calibrating 8-bit excitation DAC for an inductive position sensor on SKY130. It turns the sensor's 32 MS/s code stream into a differential 1 MHz sine of ±25 µA peak on each output, in antiphase. Two R-2R ladders of res_high_po turn the true and inverted codes into voltages 0.25 V apart at full scale, a quasi-floating-gate cross-quad converts their difference into current through 10 kΩ, and cascoded PMOS mirrors drive the pins. At enable the logic aq_cal nulls the output offset with a comparator on a chopped on-chip load and a 6-bit trim DAC.
 
-Operation
----------
+The converter aq_vi is drawn (layout/aq_vi.tcl) and simulated from its extracted layout, capacitance only. The other analog blocks are simulated from their schematics, and the logic through Verilator in the whole-circuit bench. Each figure below names the run that made it and says whether it comes from transistors with the converter extracted, from the model, or from the routed logic.
 
-After power-up the logic holds the settle state while enable is low. When enable rises it sets both ladders to 128, shorts the quasi-floating gates to VB, and routes the outputs onto the calibration legs. It then runs a six-step chopped binary search on the trim DAC, removes the half step, opens the QFG short with both ladders still at 128, returns the outputs to the pins and raises ready. Enable to ready is 560 code clocks (17.5 µs). From then on the true ladder follows the code and the inverted ladder its bitwise inverse.
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - vdda, vccd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 125 °C
+   * - Code stream
+     - 32 MS/s, 200 ps edges, from sky130_fd_sc_hd drivers
+   * - Load on each output
+     - 1 kΩ to 0.9 V and 1 pF
+   * - Bias
+     - 10 µA into ibias
+   * - References
+     - vrefh 0.31 V and vrefl 0.06 V, each through 20 Ω
+
+Corners in CI are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C, resistors and capacitors high) and ff_hot (1.98 V, 125 °C, low), with six fixed-seed mismatch samples at each corner where a row asks for them.
 
 Ports
 -----
@@ -47,7 +67,7 @@ Ports
      - current
      - DC ± 25 µA peak into 1 kΩ to 0.9 V and 1 pF
 
-By design the DC output current is the plan's 41.5 µA times the 26 to 25 output mirrors (see Transconductance), plus the 1.5 µA that the trim DAC adds on each side at its mid code, about 44.7 µA.
+The DC current of each output is 40.2 µA at tt, 40.9 µA at ss_cold and 40.2 µA at ff_hot (model bench, common_a, converter extracted); the whole-circuit bench reads 40.19 and 40.13 µA on outp and outn at tt.
 
 Inner interfaces
 ----------------
@@ -58,9 +78,9 @@ Inner interfaces
    * - Signal
      - Meaning
    * - trim[5:0]
-     - a set bit k steers 2^k units of 47.6 nA to outp_i, a clear bit to outn_i, so the differential trim is (2k - 63) × 47.6 nA
+     - a set bit k steers 2^k units to outp_i, a clear bit to outn_i, so the differential trim is (2k - 63) units; the unit is 49.1 nA at tt, 45.3 nA at ss_cold and 52.1 nA at ff_hot (model bench)
    * - trim_half
-     - 1 adds one 47.6 nA unit to outn_i during the search, 0 turns it off
+     - 1 adds one unit to outn_i during the search, 0 turns it off
    * - comp_out
      - 1 when outp_i carries more current than outn_i; the logic clears the bit under test on 1
    * - qfg_short
@@ -77,8 +97,242 @@ The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through 
 
 The QFG bias VB is vrefh plus four times a PTAT current through two resistor strips in parallel, which vrefh takes, a shift of about 0.30, 0.36 and 0.43 V at ss_cold, tt and ff_hot that follows neither vdda nor the resistor corner. Its source resistance is low enough that VB and the batteries it charges settle within the settle phase at ss_cold. It does not follow vdda, so the sine survives a supply fall from 1.98 V at calibration to 1.62 V (supply_fall bench).
 
+Calibration sequence
+--------------------
+
+The logic runs from the 32 MHz code clock (31.25 ns). Deasserting enable returns every control to the settle state at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - State
+   * - settle
+     - 256
+     - cp = cn = 128, qfg_short = 1, cal_load = 1, cal_swap = 0, trim = 100000, trim_half = 1; VB and the batteries settle
+   * - search, each of 6 bits
+     - 48
+     - the bit is set; comp_az for 24 cycles with the outputs straight on the legs; one idle cycle; cal_swap for 21 cycles with the legs crossed, comp_clk for 4 cycles after 16; the bit is kept or cleared
+   * - release
+     - 16
+     - trim_half = 0, then qfg_short = 0 after 8 cycles with both ladders still at 128
+   * - run
+     -
+     - cal_load = 0, cp follows the code and cn its inverse, ready = 1
+
+Enable to ready is 560 cycles, 17.5 µs, against the specification's 25 µs. The figure calibration_tt.png shows a whole-circuit run at tt, with the trim code as the search sets and clears its bits.
+
+Results
+-------
+
+RESULTS_TEXT
+
+RESULTS_TABLE
+
+Figures
+-------
+
+.. image:: spectrum.png
+.. image:: gm_r.png
+.. image:: calibration_tt.png
+.. image:: offset.png
+.. image:: aq_vi_layout.png
+
+FIGURES_TEXT
+
+Real-number model
+-----------------
+
+model/ashquad_model.sv carries the analog part from the ladder codes to the pin currents and the comparator's decisions, for the chip's simulations and for records too long for transistors. Each ladder gives vrefl + (vrefh - vrefl) code/256 and reaches the converter through one pole, ladder_pole_hz, which carries the ladders' whole loss at 1 MHz. A true-ladder MSB leg (1 + e) times too long weights the MSB against the rest of the ladder as 1 to 1 + e. With v the differential input at the converter, u the part of v above the level that the batteries stored when the QFG short opened, and w the part of u above the bootstrap's corner, the converter's differential current is
+
+   i = gm_short v + (gm_dc - gm_short) u + (gm_s - gm_dc) w,   then   gm_s (x + c x^3) with x = i / gm_s,
+
+where the stored level follows v through the pseudo-resistors' corner highpass_hz, w is u less its low-pass at bootstrap_hz, and c is cubic_per_v2. Each output carries common_a, half of i + offset_a, and the trim: a set bit steers its units of trim_unit_a to outp, a clear bit to outn, and trim_half steers trim_half_a to outn, so outp - outn gains (2k - 63) trim_unit_a - h trim_half_a. With cal_load high the outputs feed legs of rcal_ohm and 4 pF, straight or crossed with cal_swap. The comparator stores legn - legp when comp_az falls and, on the rising comp_clk, decides high when the legs' difference less the stored one, plus comp_offset_v and a seeded normal draw of comp_noise_v rms, is positive. So comp_out is high when outp carries more current, as in the transistor circuit, and holds until the next decision.
+
+The model bench takes each parameter from block runs at the corner, with the converter extracted. The converter and the trim DAC run together: an operating point, AC from 0.01 Hz to 10 MHz with the gates held by 1 and by 10 GOhm (the two give the pseudo-resistors' own corner) and by the closed short, the trim at codes 0, 63 and 32, and one period of a full-scale 1 MHz sine through the ladders. A small-signal Gm would sit above the full-scale fundamental by about three times the third harmonic's share, so gm_s and the cubic term come from that sine run and together give its measured full-scale Gm; the AC Gm at 1 MHz lies within 0.3% of gm_s. The comparator runs alone: decisions at ±10 mV, nine halvings of the trip point and a .noise estimate. The model then runs in Icarus on the full-scale stream beside the transistor path (ladders, converter and loads, as in the sfdr bench), and the two fundamentals are compared. The bench takes 80 to 95 s of CPU a corner.
+
+The figures below come from `signoff sim` of the model bench on 2026-12-25, converter extracted, nominal devices. comp_offset_v lies within the trip point's resolution of 39 µV, since the nominal comparator is symmetric. comp_step_share is the comparator's offset and 3σ of its noise, referred to the output through both legs, over one trim step of two units; the specification wants it below one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vrefh_v, vrefl_v (V)
+     - 0.3099, 0.0601
+     - 0.3100, 0.0601
+     - 0.3099, 0.0601
+   * - ladder_pole_hz (MHz)
+     - 10.97
+     - 7.15
+     - 27.5
+   * - gm_s (µS)
+     - 195.0
+     - 180.4
+     - 210.2
+   * - gm_dc_s (µS)
+     - 195.0
+     - 180.6
+     - 210.7
+   * - gm_short_s (µS)
+     - -2.59
+     - -2.52
+     - -2.53
+   * - cubic_per_v2 (1/V²)
+     - -0.266
+     - -0.101
+     - -0.382
+   * - highpass_hz (Hz)
+     - 0.69
+     - 0.018
+     - 649
+   * - bootstrap_hz (kHz)
+     - 58.8
+     - 48.9
+     - 80.1
+   * - offset_a (nA)
+     - -0.04
+     - -0.05
+     - -2.2
+   * - common_a (µA)
+     - 40.18
+     - 40.85
+     - 40.17
+   * - trim_unit_a, trim_half_a (nA)
+     - 49.11, 49.12
+     - 45.29, 45.29
+     - 52.11, 52.12
+   * - rcal_ohm (kOhm)
+     - 17.01
+     - 19.26
+     - 14.58
+   * - comp_offset_v (µV)
+     - 20
+     - -20
+     - -20
+   * - comp_noise_v (µV rms, .noise estimate)
+     - 54.8
+     - 39.8
+     - 89.0
+   * - comp_step_share
+     - 0.055
+     - 0.040
+     - 0.094
+   * - fundamental, model against transistors (µA)
+     - 23.826, 23.841
+     - 22.088, 22.091
+     - 25.628, 25.657
+   * - fund_error_pct (%)
+     - 0.063
+     - 0.012
+     - 0.113
+   * - H3, model against transistors (dBc)
+     - -46.0, -41.9
+     - -52.5, -46.2
+     - -43.3, -40.8
+
+The model's H3 is the converter's own; the ladders' code-edge overshoot and INL, which the model leaves out, make the rest of the transistors' H3.
+
+`make model-cases` runs the two review cases on the model at each corner beside the transistor decks. In the model the chopped load cancels a 1% long Rcal leg to well under a picoampere, against 0.003 to 0.157 nA in the transistors. The MSB case is the step that the batteries store at release, 0.62 mV, times gm_s - gm_short, less the compression that the full-scale sine gives a DC shift (1 + 1.5 c A²).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (nA)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - MSB leg 1% long, model
+     - 118.4
+     - 111.4
+     - 125.7
+   * - MSB leg 1% long, transistors
+     - 116.2
+     - 116.9
+     - 127.4
+   * - Rcal leg 1% long, model
+     - 0.0002
+     - 0.0003
+     - 0.011
+   * - Rcal leg 1% long, transistors
+     - 0.068
+     - 0.156
+     - 0.003
+Calibration logic
+-----------------
+
+We check aq_cal in Icarus against the real-number model (the logic bench). The model's comparator decides on the chopped legs with 0.372 mV rms of noise from a fixed seed, the calibration_noise estimate at tt for converter and comparator together. The bench calibrates 251 offsets across the ±3.1 µA span and beyond it. It checks each final code, ready after 560 cycles, six decisions, the order of the controls, and the offset that the model leaves in run. It also drops enable and asserts reset in every phase, and the reset test counts unknown outputs in and after reset. Both read 0 (265 cases). The largest excess over half a step is 16.9 nA, from noise. With the decision's sense inverted (the planted logic fault), all 265 cases fail.
+
+aq_cal goes through the stock OpenROAD flow (OpenROAD-flow-scripts) on sky130_fd_sc_hd at 32 MHz, by benches/flow.py with the configuration in flow/, which signoff runs as the bench flow. The flow repairs the slow and fast corners together, ss_n40C_1v60 and ff_n40C_1v95, the slowest and fastest of the kit's Liberty over the logic's supply range, with a hold margin of 0.1 ns and 5% early and late derates on cells and nets. The bench then extracts the routed design with the kit's max RC rules for the slow corner and its min RC rules for the fast one, and times each corner alone in OpenSTA with the derates applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Constraint
+   * - clk
+     - 31.25 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold, driven by buf_2
+   * - code[7:0], enable, rst_n
+     - arrive 0.5 to 12.5 ns after the clock, driven by buf_2; rst_n is released on the clock outside the block
+   * - comp_out
+     - asynchronous, at most 2 ns from the pin to the first synchroniser register, no hold check, driven by inv_1
+   * - every output
+     - required 15.6 ns after the clock and held 0 ns, 20 fF load
+
+The routed block holds 360 cells (47 registers, 5 clock buffers, 47 buffers from timing repair) with 3014 µm² of cells on a die of 8092 µm², and one flow run takes about 3 minutes of one core. Its slacks are in the results table. The worst setup path at both corners is comp_out to the first synchroniser register against its 2 ns bound, and clocked paths keep 12.75 ns or more at the slow corner. The worst hold path is between the two synchroniser registers.
+
+Long records on the model
+-------------------------
+
+`make records` runs these on the model. The figures below were made on 2026-12-25 with the parameters that the model bench fitted at each corner in its runs of that day, passed as plusargs (model). INL and DNL are judged against the record's own marks of 1 and 0.5 LSB, which are not rows of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - INL, endpoint (LSB)
+     - ≤ 1, own mark
+     - 0.82
+     - 0.31
+     - 1.19, missed
+   * - DNL (LSB)
+     - ≤ 0.5, own mark
+     - 0.033
+     - 0.013
+     - 0.048
+   * - SFDR within 16 MHz, 256 periods (dB)
+     - ≥ 40
+     - 46.02
+     - 52.45
+     - 43.26
+   * - Worst offset left within the span, 721 offsets (nA)
+     - ≤ 200
+     - 75.7
+     - 66.1
+     - 90.9
+   * - Offsets beyond the span ending at code 0 or 63
+     - all
+     - 218 of 218
+     - 258 of 258
+     - 188 of 188
+
+The model's INL at ff_hot comes from its cubic term, an H3 of -43.3 dBc. The model leaves out the ladders' code-edge overshoot, so its SFDR lies above the transistors'.
+
 Known limits
 ------------
 
-- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles at an equilibrium a few mV above VB, which the qfg_drift bench finds. At ss_cold two samples of six leave 0.40 and 0.21 µA against 0.2 µA, where the gates' equilibria are not resolved (see the pending list), and the servo on the gates' differential level is not built.
-- The offset before trim has a spread of 1.08 µA (1σ, 30 samples) at tt and 1.21 µA at ss_cold against the 0.75 µA that keeps 4σ inside the ±3 µA trim range. One of the eighteen samples of the whole-circuit bench (ss_cold sample 5) starts beyond the range, so its search ends at code 0 with 0.72 µA left.
+- gm_r is 0.957 at ff_hot against 0.97, where M1's output conductance and the battery coupling loss do not track the resistor corner.
+- The offset before trim has a spread of 1.08 µA (1σ, 30 samples) at tt and 1.21 µA at ss_cold against the 0.75 µA that keeps 4σ inside the trim range, and the trim spans only ±2.85 µA at ss_cold. One of the eighteen samples of the whole-circuit bench (ss_cold sample 5) starts beyond the range, so its search ends at code 0 with 0.73 µA left.
+- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles at an equilibrium a few mV above VB, which the qfg_drift bench finds. At ss_cold two samples of six leave 0.42 and 0.21 µA against 0.2 µA, where the gates' equilibria are not resolved, and the servo on the gates' differential level is not built.
+- The noise on the legs at a decision is 45 nA at 3σ at ff_hot against the plan's 25 nA (.noise estimate).
+- Each converter input carries 1.90 pF at ss_cold against 1.7 pF.
+- The flow times rst_n as released on the clock outside the block, since aq_cal has no reset synchroniser of its own.
+
+All of these stand in signoff/pending, with the attempts made so far.

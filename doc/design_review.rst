@@ -56,14 +56,14 @@ First review
      - No trim code is zero, so a keep-or-clear search can end a whole step away.
      - serious
      - trim_half steers one more unit during the search only.
-     - RTL bench in tests/rtl with offsets swept across the range; top bench
-     - yes
+     - the logic bench around aq_cal and the real-number model, with offsets swept across one step and across and beyond the span in both directions (logic_bench); top bench (offset_after)
+     - yes (logic_bench 0 failures over 265 cases, model; offset_after, pending at ss_cold sample 5)
    * - 8
      - The ladders' MSB mismatch is stored when the QFG short opens at code 128.
      - moderate
      - Ladder units are drawn at w = 2 µm.
      - top bench with mismatch; a case with one MSB leg 1% long (tests/cases)
-     - yes (offset_after; msb_mismatch_case, about 62 nA on each output, 112 to 118 nA differential); the model's figure waits for the model
+     - yes (offset_after; msb_mismatch_case, about 62 nA on each output and 116 to 127 nA differential on transistors, 111 to 126 nA on the model by `make model-cases`)
    * - 9
      - The QFG level drifts under full-scale signal through the pseudo-resistors.
      - serious

@@ -90,7 +90,26 @@ Benches
   - `make test` builds, tests and draws side by side, runs the two sign-off runs side by side, and the longest project rows come first so that short runs fill the cores at the end.
 
   The CI run of commit 2c66281 took 24 minutes and 178 CPU-minutes (`.ci/run` in a clean clone with an empty HOME).
+- **Two benches gave no value in the CI run of commit a281cd8.** The headroom generator copies the sfdr deck's circuit and dropped only its analysis lines, so the `set num_threads=1` newly added to the sfdr deck's control block landed in the circuit, where ngspice read it as an unknown device, and all 18 headroom runs stopped. The flow bench refused its run folder, since it kept ORFS out of the whole checkout and signoff's run folders lie under build/. Fix: the generator drops that line too and writes its own in the control block, and the flow bench accepts any folder under build/ or outside the checkout. Both benches then ran at tt through `signoff sim` (headroom 52.8 and 58.9 mV in two samples, every flow row met).
 - **Two CI runs of one netlist gave different figures.** Between the CI runs of commits 806cb65 and e203b64, which simulate the same circuit, the MSB case at ff_hot moved from 127.0 to 128.1 nA, the leg case at tt from 0.069 to 0.068 nA and offset_equilibrium at ss_cold sample 4 from 0.404 to 0.402 µA. Magic writes the wiring capacitors in another order on each run, with a few values changed in their sixth digit, and ngspice's solution follows the order of its elements at that level. The mismatch draws did not change, since the devices keep their order. Fix: layout/merge_fingers.py writes the capacitors sorted by their nets and rounded to four digits, and three extractions in a row gave the same netlist.
+
+Real-number model
+-----------------
+
+Figures in this section are from the model bench with the converter extracted, nominal devices, unless they say otherwise.
+
+- **A `>` in an ngspice `let` line is a redirection.** The comparator deck of the model bench first wrote `let decided = out > vmid`, which ngspice ran as `let decided = out` with its output sent to a file named vmid, so the decision sense read as reversed at tt and the bench stopped. Fix: `gt` in `let` lines, while `if` lines keep `>`.
+- **A planted comparator slip stopped the model bench instead of failing a row.** The bench first checked the decision sense at ±3 mV. With the storage capacitors typed 1.1 × 1.1 µm the comparator decided low at both, which stopped the run, and signoff counts a crash as no catch. Fix: decisions at ±10 mV place the trip point, a trip point beyond them is taken at 10 mV (comp_offset_resolved = 0 marks it), and only a reversed sense stops the run. That slip then read comp_step_share 1.80 at tt but 0.83 at ss_cold and 0.36 at ff_hot, where its trip point stayed within 2.6 mV, so the planted slip is a latch input device typed 1.2 µm wide for 12 µm, whose offset lies beyond 10 mV at every corner (comp_step_share 3.04, 2.90 and 3.38 against 0.055, 0.040 and 0.094).
+- **Gm's low-frequency shelf read 0.5% low at ff_hot.** The shelf was first read from the AC sweep at the geometric middle of the gates' corner and the bootstrap's, 7.3 kHz at ff_hot, where the corner of the bench's 1 GOhm hold with the leaky gates (660 Hz) still took 0.4%. Fix: the model's own form of Gm over frequency is solved for the shelf at that point. The shelf then lies 0.5% above Gm at 1 MHz at ff_hot and 0.2% at tt and ss_cold, and the model's MSB case at ff_hot went from 125.3 to 125.7 nA.
+- **The MSB case takes a moved code out at the plan's 95.2 nA.** tests/cases/msb_leg_long.sp subtracts 95.2 nA for each code that the long leg moves, while the trim block gives two units of 98.2, 90.6 and 104.2 nA at tt, ss_cold and ff_hot. At tt and ss_cold the transistors' code moves from 32 to 31, so their case figure carries 3.0 and 4.6 nA of that difference, which is most of the model's 2.3 and -5.5 nA against them there. The model takes out its own two units. Open (msb_case_step in signoff/pending).
+- **The trim span is short at ss_cold.** The model bench measures a trim unit of 49.1, 45.3 and 52.1 nA at tt, ss_cold and ff_hot at the pins, so 63 units span ±2.85 µA at ss_cold against the specification's ±3 µA. Open (trim_span in signoff/pending).
+- **The logic bench took 183 s.** The model first updated 1024 times per µs. Fix: one update per clock cycle, which is exact because the model's states move only between input changes. The run takes 9 s with the same figures (Icarus, model).
+- **The ramp record read the high-pass as INL at ff_hot.** With highpass_hz at 649 Hz each code left part of its level for the next, giving 2.23 LSB of INL and 0.20 LSB of DNL at code 1 (model, ff_hot parameters). Fix: the opposite code comes first for as long. It now reads 1.19 LSB and 0.048 LSB, which is the model's cubic term alone, and stays over the record's own 1 LSB mark (linearity_record in signoff/pending).
+
+Calibration logic flow
+----------------------
+
+- **The comparator input left a port unclocked.** With only a 2 ns maximum delay and a hold false path on comp_out, OpenSTA's check_setup reported the port without an input delay and the first synchroniser register's D pin as an unconstrained endpoint, although the bound timed the path (1.29 ns of slack at the slow corner). Fix: comp_out gets an input delay of 0 on clk for the timer alone, the bound and the false path replace both of its checks, and the flow bench fails on any warning in its timing sessions.
 
 Layout
 ------
