@@ -126,9 +126,279 @@ Enable to ready is 560 cycles, 17.5 µs, against the specification's 25 µs. The
 Results
 -------
 
-RESULTS_TEXT
+The table holds every row of the sign-off configuration at every corner, as `signoff run signoff/ashquad.toml` measured it through `.ci/run` in a clean clone of commit 5285d94 on 2026-12-25, which ended SIGNOFF OPEN. Rows with samples give the range over the fixed-seed mismatch samples. "extracted" means transistors with the converter from its extracted layout and the other blocks from their schematics; "model and extracted" compares the model, fitted to block runs, with the transistor path; the logic rows come from the RTL against the model and the flow rows from the routed layout of aq_cal. calibration_noise and release_noise are estimates from .noise. The rows marked pending stand in signoff/pending with their best figures and attempts.
 
-RESULTS_TABLE
+The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in the same CI run. Its input capacitance is 1.704 pF at tt, 1.900 pF at ss_cold and 1.649 pF at ff_hot against 1.0 to 1.7 pF (extracted, pending), and it covers 122986 µm² against 150000 µm².
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - State
+   * - function_typical
+     - ≥ 23.75 and ≤ 26.25 µA
+     - 23.84
+     - 
+     - 
+     - extracted
+     - met
+   * - function
+     - ≥ 20 and ≤ 30 µA
+     - 23.84
+     - 22.07 to 22.11
+     - 25.66
+     - extracted
+     - met
+   * - sfdr
+     - ≥ 40 dB
+     - 41.93
+     - 45.18
+     - 40.78
+     - extracted
+     - met
+   * - gm_r
+     - ≥ 0.97 and ≤ 1.03
+     - 0.9721
+     - 0.9861
+     - 0.957
+     - extracted
+     - pending
+   * - offset_after, 6 samples
+     - ≤ 0.2 µA
+     - 0.004168 to 0.08196
+     - 0.01752 to 0.7258
+     - 0.002089 to 0.1333
+     - extracted
+     - pending
+   * - cal_time
+     - ≤ 25 us
+     - 17.52
+     - 17.52
+     - 17.52
+     - extracted
+     - met
+   * - ripple, 8 samples
+     - ≤ 20 nA
+     - 1.853 to 4.596
+     - 3.471 to 10.46
+     - 1.465 to 3.354
+     - extracted
+     - met
+   * - supply_current
+     - ≤ 0.7 mA
+     - 0.3536
+     - 
+     - 
+     - extracted
+     - met
+   * - model_agreement
+     - ≤ 1 %
+     - 0.06265
+     - 0.01232
+     - 0.1132
+     - model and extracted
+     - met
+   * - loop_gain
+     - ≤ 0.9
+     - 0.5149
+     - 0.5891
+     - 0.5699
+     - extracted
+     - met
+   * - offset_before, 8 samples
+     - stated, µA
+     - -1.628 to 1.107
+     - -1.876 to 1.264
+     - -1.385 to 0.9537
+     - extracted
+     - stated
+   * - sfdr_stretch
+     - ≥ 50 dB
+     - 41.93
+     - 
+     - 
+     - extracted
+     - stretch
+   * - ripple_stretch, 8 samples
+     - ≤ 6 nA
+     - 1.853 to 4.596
+     - 3.471 to 10.46
+     - 1.465 to 3.354
+     - extracted
+     - stretch
+   * - logic_bench
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - RTL and model
+     - met
+   * - logic_reset
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - RTL and model
+     - met
+   * - flow_violations
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - routed layout
+     - met
+   * - slack_slow_setup
+     - ≥ 0 ns
+     - 1.286
+     - 
+     - 
+     - routed layout
+     - met
+   * - slack_slow_hold
+     - ≥ 0 ns
+     - 0.6545
+     - 
+     - 
+     - routed layout
+     - met
+   * - slack_fast_setup
+     - ≥ 0 ns
+     - 1.814
+     - 
+     - 
+     - routed layout
+     - met
+   * - slack_fast_hold
+     - ≥ 0 ns
+     - 0.158
+     - 
+     - 
+     - routed layout
+     - met
+   * - msb_mismatch_case
+     - ≥ 100 and ≤ 125 nA
+     - 116.2
+     - 116.9
+     - 127.4
+     - extracted
+     - pending
+   * - offset_equilibrium, 6 samples
+     - ≤ 0.2 µA
+     - 0.008974 to 0.06243
+     - 0.00522 to 0.4174
+     - 0.0145 to 0.1485
+     - extracted
+     - pending
+   * - headroom, 6 samples
+     - ≥ 0.03 V
+     - 0.05276 to 0.06029
+     - 0.04509 to 0.05732
+     - 0.04126 to 0.05015
+     - extracted
+     - met
+   * - supply_fall
+     - ≥ 20 and ≤ 30 µA
+     - 23.85
+     - 22.39
+     - 25.6
+     - extracted
+     - met
+   * - comp_step_share
+     - ≤ 1
+     - 0.055
+     - 0.0398
+     - 0.0943
+     - model and extracted
+     - met
+   * - comp_overload
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+     - extracted
+     - met
+   * - comp_recovery
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+     - extracted
+     - met
+   * - leg_mismatch_case
+     - ≤ 50 nA
+     - 0.0678
+     - 0.1565
+     - 0.003354
+     - extracted
+     - met
+   * - calibration_noise
+     - ≤ 25 nA
+     - 32.83
+     - 26.48
+     - 45.21
+     - extracted
+     - pending
+   * - release_noise
+     - ≤ 40 nA
+     - 19.65
+     - 14.57
+     - 25.1
+     - extracted
+     - met
+   * - booster_margin
+     - ≥ 45 deg
+     - 53.6
+     - 51.89
+     - 54.08
+     - extracted
+     - met
+   * - bootstrap_loop
+     - ≤ 0.5
+     - 0.0547
+     - 0.06761
+     - 0.04639
+     - extracted
+     - met
+   * - function_samples, 6 samples
+     - ≥ 20 and ≤ 30 µA
+     - 23.44 to 24.53
+     - 21.78 to 22.91
+     - 25.21 to 26.3
+     - extracted
+     - met
+   * - qfg_gate_vb, 6 samples
+     - ≤ 12 mV
+     - 0.2936 to 0.329
+     - 1.419 to 1.581
+     - 0.0148 to 0.0244
+     - extracted
+     - met
+   * - qfg_gate_pair, 6 samples
+     - ≤ 0.3 mV
+     - 0 to 0.0012
+     - 0.0012 to 0.0217
+     - 0 to 0.0002
+     - extracted
+     - met
+   * - leg_high, 6 samples
+     - ≤ 1.27 V
+     - 0.6925 to 0.7272
+     - 0.7703 to 0.8199
+     - 0.6321 to 0.6568
+     - extracted
+     - met
+   * - leg_low, 6 samples
+     - ≥ 0.55 V
+     - 0.6568 to 0.6743
+     - 0.7333 to 0.7556
+     - 0.5986 to 0.6108
+     - extracted
+     - met
 
 Figures
 -------
@@ -139,7 +409,7 @@ Figures
 .. image:: offset.png
 .. image:: aq_vi_layout.png
 
-FIGURES_TEXT
+The figures come from the same CI run (doc/plots.py), apart from the layout picture (doc/layout_png.py). The spectrum shows each harmonic of the differential output within 16 MHz against the -40 dBc line. Gm·R stays within 0.97 to 1.03 from 10 kHz to a few MHz at tt and ss_cold and sits at 0.957 at ff_hot; above 10 MHz it rises toward the cross-coupled loop's peak near 60 MHz, whose loop gain stays below 0.59 (loop_gain). The calibration trace shows power-up, the settle phase, the six search steps and the sine after ready at tt. The offset figure shows the signed offset before trim of eight samples and the magnitude after calibration of six samples at each corner, with the trim's ±3 µA and the 0.2 µA limit; the one point over the limit is ss_cold sample 5.
 
 Real-number model
 -----------------
@@ -261,6 +531,7 @@ The model's H3 is the converter's own; the ladders' code-edge overshoot and INL,
      - 0.068
      - 0.156
      - 0.003
+
 Calibration logic
 -----------------
 

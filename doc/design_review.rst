@@ -23,7 +23,7 @@ First review
      - top bench, offset_after over six seeds at three corners; a case with one leg 1% long (tests/cases)
      - yes (offset_after; leg_mismatch_case)
    * - 2
-     - With the kit's |Vtp| of 0.69 V at ss_cold the stack needs 1.71 V against 1.62 V.
+     - With the kit's \|Vtp\| of 0.69 V at ss_cold the stack needs 1.71 V against 1.62 V.
      - serious
      - M1 and M2 are pfet_01v8_lvt at L = 1 µm, so their VSG at ss_cold is about 0.7 V. The references sit at 0.06 and 0.31 V, and VB sits above vrefh by a shift that grows with temperature (twice a PTAT current through a resistor), not below vdda and not following res_high_po, which keeps M2 in saturation and leaves the top source its room.
      - headroom bench at ss_cold and ff_hot; sfdr at both corners

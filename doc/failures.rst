@@ -7,7 +7,7 @@ Converter and bias
 ------------------
 
 - **Cross-quad latched with the ladder in front.** Driven through 20 kΩ, the M1 gates followed their sources at high frequency, the effective gm of M1 fell and the cross-coupling loop gain passed one. The inputs jumped between two states within a period. Fix: a 1 pF MIM from each converter input to vssa, which costs about 0.8% of amplitude at 1 MHz and also smooths code edges.
-- **pfet_01v8_lvt at L = 0.35 µm has a negative |Vtp| at ff_hot.** At 50 µA the VSG was -0.05 to +0.04 V, so the source of M1 sat below its gate and no fold node fitted under it. Fix: L = 1 µm, which gives about 0.2 V at ff_hot and 0.7 V at ss_cold.
+- **pfet_01v8_lvt at L = 0.35 µm has a negative \|Vtp\| at ff_hot.** At 50 µA the VSG was -0.05 to +0.04 V, so the source of M1 sat below its gate and no fold node fitted under it. Fix: L = 1 µm, which gives about 0.2 V at ff_hot and 0.7 V at ss_cold.
 - **Output mirrors of pfet_01v8 left no room for the fold cascode.** Their VSG of 1.2 V at 40 µA put the mirror input near 0.6 V at tt and below the fold node at ss_cold. Fix: pfet_01v8_lvt mirrors, main devices at L = 2 µm for a larger VSG at ff_hot, cascodes at 160/0.5 µm.
 - **Gm·R read 0.88 with 1:1 mirrors.** M1 and M2 at L = 0.75 µm have gds/gm of about 3%, and the two followers in each branch lose that share twice over (M2's drain swings against its gate). Fix: L = 1 µm and output mirrors of 9 to 8 fingers. gm_r is 1.007 at tt but 0.946 at ss_cold and 0.960 at ff_hot, because the loss does not track the corners. A lasting fix (bootstrapping the drain of M1 from its source, or a longer L with a larger Cbat) is open.
 - **H3 of the converter is near -37 dBc at tt.** The same output conductance, whose value moves with VSD over the swing, makes the residue compressive. sfdr is 36.8 dB at tt against 40 dB. Open, with the fix above.
@@ -15,7 +15,7 @@ Converter and bias
 - **res_high_po was sized as 2 kΩ per square.** The kit's res_high_po is about 320 Ω per square. Fix: Rdeg halves of w = 2 µm, l = 29.6 µm (10.0 kΩ at tt), the VB shift resistor at l = 180 µm.
 - **M2 ran in triode with VB only 50 mV above vrefh.** The VSD of M2 is VG2 minus the input, so VB must clear vrefh by the half swing, the VSG spread and a saturation voltage. Fix: 5 µA through a shift resistor of w = 1 µm, l = 210 µm. A longer resistor (l = 240 µm) pushed the top sources into triode at ss_cold and gm_r to 1.15 there, a shorter one (l = 180 µm) left M2 short of room. At l = 210 µm the top sources keep 2 mV at ss_cold and gm_r reads 1.052.
 - **The floating gates' DC level in benches without calibration.** In an operating point the pseudo-resistors are so weak at -40 °C that ngspice's gmin and junction leakage set the gates, 231 mV below VB at ss_cold (9 mV at tt). The first sfdr and gm runs at ss_cold were therefore wrong (19 dB and a false triode of M2). Fix: transient benches open the QFG short at code 128 as the calibration does, and AC benches hold each gate at VB through 1 GΩ, which is negligible at 1 MHz.
-- **Mirror cascode bias was moved the wrong way.** A smaller W/L for the bias diode lowers vcp, which starves the input-side cascode. Fix: a 1.5/1 µm lvt diode at 5 µA. The input cascode still has -0.18 V of margin at ff_hot, where |Vtp| is too small to hold two saturation voltages.
+- **Mirror cascode bias was moved the wrong way.** A smaller W/L for the bias diode lowers vcp, which starves the input-side cascode. Fix: a 1.5/1 µm lvt diode at 5 µA. The input cascode still has -0.18 V of margin at ff_hot, where \|Vtp\| is too small to hold two saturation voltages.
 - **Gm·R fell short at ff_hot and the merged cut read 0.969 at tt.** With M1 = M2 = 150/1 the merged converter read 0.969, 0.990 and 0.951 at tt, ss_cold and ff_hot (gm bench, schematic). A linear model of the cross-quad with each corner's operating point put the losses at 3.6% from M2's output conductance at every corner, 1.9%, 1.7% and 3.4% from M1's (its VSD is only 0.35 V at ff_hot), 1.1%, 0.7% and 1.5% from 1 - α, and a gain of 2.0% at ss_cold from the top sources' output conductance near triode. The 26:25 mirrors correct M2's share and the bootstrap branch, which track. We tried three things. A shorter VB shift resistor (l = 85 to 96) gave the top sources room at ss_cold and cut that corner by 1%, but took M2 to 28 mV and cost 0.9 dB of sfdr at tt. A longer M1 (225/1.5, 300/2, 450/3) raised ff_hot to 0.960, 0.966 and 0.976, but 300/2 and 450/3 put 2.2 and 3.5 pF on each input against the input capacitance row of 1.7 pF, and a smaller input filter to make room took the cross loop gain to 1.13 at ff_hot. A 105 µm battery gave 0.45% more at ff_hot for 39% more battery area. We keep M1 at 225/1.5 with a 21 µm input filter and R2 at l = 100 (0.974, 0.988 and 0.960). ff_hot stays open.
 - **Fold sinks at L = 4 starved the fold.** With the bias master at L = 2, sinks of 390/4 carried about half their current, so the fold ran below IB, and M1 read -1.15 V of margin at ff_hot. Sinks of 780/2 carried twice theirs. Fix: the sinks keep the master's L; a larger sink at the same L and W/L (780/4 against a 40/2 master) also broke the ratio.
 - **A larger fold sink took the booster's phase margin.** Sinks of twice the area put more drain capacitance on the fold node, and the booster's margin fell from 52 to 34 degrees at tt. Booster loads of 4/4 put the load mirror's pole inside the loop (22 degrees at ff_hot). Fix: sinks stay 390/2 and the loads 2/2; the pair goes to 8/2, and the margin is 51 degrees or more at every corner.

@@ -7,6 +7,7 @@ from pathlib import Path
 import matplotlib
 
 matplotlib.use("Agg")
+matplotlib.rcParams["axes.titlesize"] = 9
 import matplotlib.pyplot as plot  # noqa: E402
 import numpy as np  # noqa: E402
 
