@@ -100,7 +100,7 @@ The QFG bias VB is vrefh plus four times a PTAT current through two resistor str
 Calibration sequence
 --------------------
 
-The logic runs from the 32 MHz code clock (31.25 ns). Deasserting enable returns every control to the settle state at once.
+The logic runs from the 32 MHz code clock (31.25 ns). Deasserting enable returns every control to the settle state at once. rst_n clears every register at once, and its release reaches the logic two cycles later through a reset synchroniser, so a release at any time is safe.
 
 .. list-table::
    :header-rows: 1
@@ -535,7 +535,7 @@ The model's H3 is the converter's own; the ladders' code-edge overshoot and INL,
 Calibration logic
 -----------------
 
-We check aq_cal in Icarus against the real-number model (the logic bench). The model's comparator decides on the chopped legs with 0.372 mV rms of noise from a fixed seed, the calibration_noise estimate at tt for converter and comparator together. The bench calibrates 251 offsets across the ±3.1 µA span and beyond it. It checks each final code, ready after 560 cycles, six decisions, the order of the controls, and the offset that the model leaves in run. It also drops enable and asserts reset in every phase, and the reset test counts unknown outputs in and after reset. Both read 0 (265 cases). The largest excess over half a step is 16.9 nA, from noise. With the decision's sense inverted (the planted logic fault), all 265 cases fail.
+We check aq_cal in Icarus against the real-number model (the logic bench). The model's comparator decides on the chopped legs with 0.372 mV rms of noise from a fixed seed, the calibration_noise estimate at tt for converter and comparator together. The bench calibrates 251 offsets across the ±3.1 µA span and beyond it. It checks each final code, ready after 560 cycles, six decisions, the order of the controls, and the offset that the model leaves in run. It also drops enable and asserts reset in every phase (with enable held high, ready follows the release of reset by 562 cycles, two of them in the reset synchroniser), and the reset test counts unknown outputs in and after reset. Both read 0 (265 cases). The largest excess over half a step is 16.9 nA, from noise. With the decision's sense inverted (the planted logic fault), all 265 cases fail.
 
 aq_cal goes through the stock OpenROAD flow (OpenROAD-flow-scripts) on sky130_fd_sc_hd at 32 MHz, by benches/flow.py with the configuration in flow/, which signoff runs as the bench flow. The flow repairs the slow and fast corners together, ss_n40C_1v60 and ff_n40C_1v95, the slowest and fastest of the kit's Liberty over the logic's supply range, with a hold margin of 0.1 ns and 5% early and late derates on cells and nets. The bench then extracts the routed design with the kit's max RC rules for the slow corner and its min RC rules for the fast one, and times each corner alone in OpenSTA with the derates applied.
 
@@ -546,14 +546,16 @@ aq_cal goes through the stock OpenROAD flow (OpenROAD-flow-scripts) on sky130_fd
      - Constraint
    * - clk
      - 31.25 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold, driven by buf_2
-   * - code[7:0], enable, rst_n
-     - arrive 0.5 to 12.5 ns after the clock, driven by buf_2; rst_n is released on the clock outside the block
+   * - code[7:0], enable
+     - arrive 0.5 to 12.5 ns after the clock, driven by buf_2
+   * - rst_n
+     - asynchronous, no timed path; it clears every register at once and is released through aq_cal's two-register reset synchroniser
    * - comp_out
      - asynchronous, at most 2 ns from the pin to the first synchroniser register, no hold check, driven by inv_1
    * - every output
      - required 15.6 ns after the clock and held 0 ns, 20 fF load
 
-The routed block holds 360 cells (47 registers, 5 clock buffers, 47 buffers from timing repair) with 3014 µm² of cells on a die of 8092 µm², and one flow run takes about 3 minutes of one core. Its slacks are in the results table. The worst setup path at both corners is comp_out to the first synchroniser register against its 2 ns bound, and clocked paths keep 12.75 ns or more at the slow corner. The worst hold path is between the two synchroniser registers.
+The routed block holds 49 registers, two of them the reset synchroniser, in 2960 µm² of cells on a die of 89 × 89 µm, and one flow run takes about 3.5 minutes of one core (flow bench at tt, 2026-12-25). Its slacks are in the results table. The worst setup path at both corners is comp_out to the first synchroniser register against its 2 ns bound, which leaves the same 1.29 ns at the slow corner as before the reset synchroniser was added; we did not read out the worst hold paths.
 
 Long records on the model
 -------------------------
@@ -604,6 +606,5 @@ Known limits
 - The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles at an equilibrium a few mV above VB, which the qfg_drift bench finds. At ss_cold two samples of six leave 0.42 and 0.21 µA against 0.2 µA, where the gates' equilibria are not resolved, and the servo on the gates' differential level is not built.
 - The noise on the legs at a decision is 45 nA at 3σ at ff_hot against the plan's 25 nA (.noise estimate).
 - Each converter input carries 1.90 pF at ss_cold against 1.7 pF.
-- The flow times rst_n as released on the clock outside the block, since aq_cal has no reset synchroniser of its own.
 
 All of these stand in signoff/pending, with the attempts made so far.

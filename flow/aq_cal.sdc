@@ -19,8 +19,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # SYNCHRONOUS INPUTS
-# The code stream, enable and the release of rst_n come from registers on this clock outside the block.
-set synchronous_inputs [get_ports {rst_n enable code[*]}]
+# The code stream and enable come from registers on this clock outside the block.
+set synchronous_inputs [get_ports {enable code[*]}]
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 12.5 $synchronous_inputs
 set_input_delay {*}$outside -min 0.5 $synchronous_inputs
@@ -29,6 +29,12 @@ set_input_delay {*}$outside -min 0.5 $synchronous_inputs
 # The ladders and the analog switches settle in the second half of the period.
 set_output_delay {*}$outside -max 15.6 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# ASYNCHRONOUS RESET
+# rst_n clears the registers at once and reaches the others only through aq_cal's own reset synchroniser,
+# so it has no timed path; its clock serves only to leave no port unclocked.
+set_input_delay 0.0 -clock clk [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
 
 # ASYNCHRONOUS COMPARATOR OUTPUT
 # comp_out changes at any time and goes through the two-register synchroniser, so only its wire to the first stage is bounded.

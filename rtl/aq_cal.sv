@@ -98,9 +98,24 @@ module aq_cal (
         end
     end
 
-    // STATE REGISTERS
+    // RESET SYNCHRONISER
+    // rst_n clears every register at once but is released on the clock, two
+    // registers later, so a release at any time keeps the registers' recovery.
+    logic reset_meta, reset_n;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
+    // STATE REGISTERS
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             phase     <= IDLE;
             tick      <= 8'd0;
             bit_index <= 3'd5;
@@ -112,8 +127,8 @@ module aq_cal (
     end
 
     // Comparator synchroniser
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             comp_meta <= 1'b0;
             comp_sync <= 1'b0;
         end else begin
@@ -125,8 +140,8 @@ module aq_cal (
     // TRIM REGISTER
     // The decision at tick 46 uses comp_out as sampled at tick 44, three
     // cycles after comp_clk rose and while it is still high.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             trim <= TRIM_START;
         end else if (phase_next == IDLE || phase_next == SETTLE) begin
             trim <= TRIM_START;
@@ -140,8 +155,8 @@ module aq_cal (
     // OUTPUT REGISTERS
     // Every control is decoded from the next state and registered, so the
     // analog switches and the latch clock never see decoding glitches.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             cp        <= MIDSCALE;
             cn        <= MIDSCALE;
             trim_half <= 1'b1;

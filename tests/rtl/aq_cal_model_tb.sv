@@ -6,6 +6,7 @@ module aq_cal_model_tb;
 
     localparam real PERIOD_NS      = 31.25;
     localparam int  READY_CYCLES   = 560;
+    localparam int  RESET_CYCLES   = 2;       // reset synchroniser, from the release of rst_n
     localparam int  SETTLE_CYCLES  = 256;
     localparam int  STEP_CYCLES    = 48;
     localparam int  TIMEOUT        = 1000;
@@ -296,7 +297,7 @@ module aq_cal_model_tb;
         first_edge = edge_count;
         decisions = 0;
         wait_ready(first_edge, latency);
-        if (latency != READY_CYCLES)
+        if (latency != READY_CYCLES + RESET_CYCLES)
             fail($sformatf("%s: ready after %0d cycles on release", label, latency));
         if (decisions != 6)
             fail($sformatf("%s: %0d comparator decisions after release", label, decisions));
