@@ -110,6 +110,7 @@ Calibration logic flow
 ----------------------
 
 - **The comparator input left a port unclocked.** With only a 2 ns maximum delay and a hold false path on comp_out, OpenSTA's check_setup reported the port without an input delay and the first synchroniser register's D pin as an unconstrained endpoint, although the bound timed the path (1.29 ns of slack at the slow corner). Fix: comp_out gets an input delay of 0 on clk for the timer alone, the bound and the false path replace both of its checks, and the flow bench fails on any warning in its timing sessions.
+- **rst_n was timed as a clocked input.** aq_cal had no reset synchroniser, so the flow's constraints had to assume that rst_n is released on the clock outside the block, while the whole-circuit bench releases it at 1.2 µs with no tie to the clock. Fix: a two-register reset synchroniser in aq_cal, which rst_n clears at once and which releases the other registers on the clock; the constraints now give rst_n no timed path. The flow bench at tt then read every row met (hold slack 0.33 ns slow and 0.10 ns fast), the logic bench 0 failures with ready 562 cycles after a reset released with enable high, and the whole-circuit bench at tt the same figures as before.
 
 Layout
 ------
