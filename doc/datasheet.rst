@@ -126,7 +126,7 @@ Enable to ready is 560 cycles, 17.5 µs, against the specification's 25 µs. The
 Results
 -------
 
-The table holds every row of the sign-off configuration at every corner, as `signoff run signoff/ashquad.toml` measured it through `.ci/run` in a clean clone of commit 5285d94 on 2026-12-25, which ended SIGNOFF OPEN. Rows with samples give the range over the fixed-seed mismatch samples. "extracted" means transistors with the converter from its extracted layout and the other blocks from their schematics; "model and extracted" compares the model, fitted to block runs, with the transistor path; the logic rows come from the RTL against the model and the flow rows from the routed layout of aq_cal. calibration_noise and release_noise are estimates from .noise. The rows marked pending stand in signoff/pending with their best figures and attempts.
+The table holds every row of the sign-off configuration at every corner, as `signoff run signoff/ashquad.toml` measured it through `.ci/run` in a clean clone of commit 022bd3b on 2026-12-25, which ended SIGNOFF OPEN. Rows with samples give the range over the fixed-seed mismatch samples. "extracted" means transistors with the converter from its extracted layout and the other blocks from their schematics; "model and extracted" compares the model, fitted to block runs, with the transistor path; the logic rows come from the RTL against the model and the flow rows from the routed layout of aq_cal. calibration_noise and release_noise are estimates from .noise. The rows marked pending stand in signoff/pending with their best figures and attempts.
 
 The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in the same CI run. Its input capacitance is 1.704 pF at tt, 1.900 pF at ss_cold and 1.649 pF at ff_hot against 1.0 to 1.7 pF (extracted, pending), and it covers 122986 µm² against 150000 µm².
 
@@ -261,21 +261,21 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - met
    * - slack_slow_hold
      - ≥ 0 ns
-     - 0.6545
+     - 0.3254
      - 
      - 
      - routed layout
      - met
    * - slack_fast_setup
      - ≥ 0 ns
-     - 1.814
+     - 1.813
      - 
      - 
      - routed layout
      - met
    * - slack_fast_hold
      - ≥ 0 ns
-     - 0.158
+     - 0.1047
      - 
      - 
      - routed layout
@@ -409,7 +409,7 @@ Figures
 .. image:: offset.png
 .. image:: aq_vi_layout.png
 
-The figures come from the same CI run (doc/plots.py), apart from the layout picture (doc/layout_png.py). The spectrum shows each harmonic of the differential output within 16 MHz against the -40 dBc line. Gm·R stays within 0.97 to 1.03 from 10 kHz to a few MHz at tt and ss_cold and sits at 0.957 at ff_hot; above 10 MHz it rises toward the cross-coupled loop's peak near 60 MHz, whose loop gain stays below 0.59 (loop_gain). The calibration trace shows power-up, the settle phase, the six search steps and the sine after ready at tt. The offset figure shows the signed offset before trim of eight samples and the magnitude after calibration of six samples at each corner, with the trim's ±3 µA and the 0.2 µA limit; the one point over the limit is ss_cold sample 5.
+The figures come from the CI run of commit 5285d94 (doc/plots.py), whose analog figures equal those of the table, apart from the layout picture (doc/layout_png.py). The spectrum shows each harmonic of the differential output within 16 MHz against the -40 dBc line. Gm·R stays within 0.97 to 1.03 from 10 kHz to a few MHz at tt and ss_cold and sits at 0.957 at ff_hot; above 10 MHz it rises toward the cross-coupled loop's peak near 60 MHz, whose loop gain stays below 0.59 (loop_gain). The calibration trace shows power-up, the settle phase, the six search steps and the sine after ready at tt. The offset figure shows the signed offset before trim of eight samples and the magnitude after calibration of six samples at each corner, with the trim's ±3 µA and the 0.2 µA limit; the one point over the limit is ss_cold sample 5.
 
 Real-number model
 -----------------

@@ -17,7 +17,7 @@ Ashquad is a self-calibrating 8-bit excitation DAC for an inductive position sen
 
 ## Results
 
-The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with Magic, capacitance only, and writes that netlist with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic before every bench simulates it. The other blocks run from their schematics. The rows below were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone of commit 5285d94 on 2026-12-25, which ended SIGNOFF OPEN: every item that failed is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples, six at each corner (eight for offset_before and ripple). Every figure comes from transistors with the converter extracted, except where a row says model, RTL or routed layout, and the two noise rows are estimates from .noise.
+The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with Magic, capacitance only, and writes that netlist with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic before every bench simulates it. The other blocks run from their schematics. The rows below were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone of commit 022bd3b on 2026-12-25, which ended SIGNOFF OPEN: every item that failed is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples, six at each corner (eight for offset_before and ripple). Every figure comes from transistors with the converter extracted, except where a row says model, RTL or routed layout, and the two noise rows are estimates from .noise.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -52,8 +52,8 @@ The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with 
 | logic_bench, failures of the bench around the model (RTL and model) | 0 | 0 | | | met |
 | logic_reset, unknown output bits after reset (RTL) | 0 | 0 | | | met |
 | flow_violations, routed aq_cal | 0 | 0 | | | met |
-| setup and hold slack at the slow corner, routed (ns) | ≥ 0 | 1.286, 0.655 | | | met |
-| setup and hold slack at the fast corner, routed (ns) | ≥ 0 | 1.814, 0.158 | | | met |
+| setup and hold slack at the slow corner, routed (ns) | ≥ 0 | 1.286, 0.325 | | | met |
+| setup and hold slack at the fast corner, routed (ns) | ≥ 0 | 1.813, 0.105 | | | met |
 
 The drawn converter passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in `signoff run signoff/aq_vi.toml`, which ends SIGNOFF OPEN on input_cap in the same CI run. The planted layout slip (tests/faults/layout_batteries_uncrossed.patch, the batteries wired uncrossed) fails lvs:aq_vi there. In the whole circuit the same slip now stops at signoff's check of the project's extraction and gives no value in function_typical, which signoff does not count as caught; it stands in signoff/pending as a tool row. The other three planted faults are caught in the same run: two bits of the true code crossed at the true ladder (sfdr), one input device of the comparator's latch typed a decade narrow (comp_step_share, a figure of the model bench), and the search's decision sense inverted in aq_cal (logic_bench).
 
@@ -77,7 +77,7 @@ Figures outside CI, converter extracted:
 | tt, passives high | 58.3 | 0.977 | 0.147 |
 | tt, passives low | 46.0 | 0.966, missed | 0.187 |
 
-The CI run took 27 minutes of wall time on the 8 cores of this machine, 2.0 GHz. Most of it is the 21 whole-circuit runs (about 3 CPU-minutes each), the 18 qfg_drift runs (3.2) and the three runs of the MSB case (5), and the planted faults add about 3 minutes at the end. The CI run of commit 4b33ca2, before the shorter windows described in doc/failures.rst, took 36 minutes here, and that of commit 2c66281, without the model, logic and flow benches, 24 minutes.
+The CI run took 27 minutes of wall time on the 8 cores of this machine, 2.0 GHz (193 CPU-minutes). Most of it is the 21 whole-circuit runs (about 3 CPU-minutes each), the 18 qfg_drift runs (3.2) and the three runs of the MSB case (5), and the planted faults add about 3 minutes at the end. The CI run of commit 4b33ca2, before the shorter windows described in doc/failures.rst, took 36 minutes here, and that of commit 2c66281, without the model, logic and flow benches, 24 minutes.
 
 The block benches ladder, trim, calload, cosim and startup were not run by signoff, since no row uses them.
 
