@@ -4,6 +4,7 @@ SHELL := bash
 CONFIG := signoff/ashquad.toml
 CROSSINGS := signoff/crossings.toml
 PYTHON ?= python3
+RECORDS ?= build/records
 
 .PHONY: all cosim data layout test unit rtl-test signoff sim headroom offset-spread crossings model-cases records linearity long-spectrum cal-sweep clean
 
@@ -61,24 +62,24 @@ sim: cosim
 
 # RECORDS OUTSIDE CI
 headroom:
-	mkdir -p build/records
-	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$corner --samples 6 -j 2 --out build/records/headroom_$$corner | tee build/records/headroom_$$corner.log; done
+	mkdir -p $(RECORDS)
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$corner --samples 6 -j 2 --out $(RECORDS)/headroom_$$corner | tee $(RECORDS)/headroom_$$corner.log; done
 
 # Spread before trim, 30 fixed-seed samples at each corner
 offset-spread:
-	mkdir -p build/records
-	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 2 --out build/records/offset_$$corner | tee build/records/offset_$$corner.log; done
+	mkdir -p $(RECORDS)
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 2 --out $(RECORDS)/offset_$$corner | tee $(RECORDS)/offset_$$corner.log; done
 
 # Crossings of the ranges that no named corner reaches; the tt corners with passives high and low are in $(CROSSINGS)
 # Every crossing runs, and the target fails at the end if any of them missed.
 crossings: cosim
-	mkdir -p build/records
+	mkdir -p $(RECORDS)
 	missed=0; \
 	for bench in headroom gm; do \
-	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.98 --out build/records/crossing_$${bench}_ss_cold_high | tee build/records/crossing_$${bench}_ss_cold_high.log || missed=1; \
-	  signoff sim $(CONFIG) $$bench --corner ss_cold --at temp=125 --out build/records/crossing_$${bench}_ss_hot | tee build/records/crossing_$${bench}_ss_hot.log || missed=1; \
-	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 --out build/records/crossing_$${bench}_ff_low | tee build/records/crossing_$${bench}_ff_low.log || missed=1; \
-	  signoff sim $(CROSSINGS) $$bench --corner tt_passives_high,tt_passives_low --out build/records/crossing_$${bench}_tt_passives | tee build/records/crossing_$${bench}_tt_passives.log || missed=1; \
+	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.98 --out $(RECORDS)/crossing_$${bench}_ss_cold_high | tee $(RECORDS)/crossing_$${bench}_ss_cold_high.log || missed=1; \
+	  signoff sim $(CONFIG) $$bench --corner ss_cold --at temp=125 --out $(RECORDS)/crossing_$${bench}_ss_hot | tee $(RECORDS)/crossing_$${bench}_ss_hot.log || missed=1; \
+	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 --out $(RECORDS)/crossing_$${bench}_ff_low | tee $(RECORDS)/crossing_$${bench}_ff_low.log || missed=1; \
+	  signoff sim $(CROSSINGS) $$bench --corner tt_passives_high,tt_passives_low --out $(RECORDS)/crossing_$${bench}_tt_passives | tee $(RECORDS)/crossing_$${bench}_tt_passives.log || missed=1; \
 	done; \
 	exit $$missed
 
@@ -87,27 +88,25 @@ crossings: cosim
 # against the transistor cases at the same corner. Every corner runs, and the target fails at the end if any missed.
 # A run's own verdict is not counted, since the MSB case misses its band at ff_hot as a listed miss; a run that
 # gave no figure fails the comparison.
-MODEL_RECORDS ?= build/records
 MODEL_CORNERS ?= tt ss_cold ff_hot
 
 model-cases: cosim
-	mkdir -p $(MODEL_RECORDS)
+	mkdir -p $(RECORDS)
 	missed=0; \
 	for corner in $(MODEL_CORNERS); do \
 	  for bench in model case_rcal_leg case_msb_leg; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --out $(MODEL_RECORDS)/model_cases_$${bench}_$$corner > $(MODEL_RECORDS)/model_cases_$${bench}_$$corner.log || true; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --out $(RECORDS)/model_cases_$${bench}_$$corner > $(RECORDS)/model_cases_$${bench}_$$corner.log || true; \
 	  done; \
-	  $(PYTHON) benches/model.py cases $(MODEL_RECORDS)/model_cases_model_$$corner/spec/model/$$corner \
-	    $(MODEL_RECORDS)/model_cases_case_rcal_leg_$$corner/spec/case_rcal_leg/$$corner/run.log \
-	    $(MODEL_RECORDS)/model_cases_case_msb_leg_$$corner/spec/case_msb_leg/$$corner/run.log \
-	    | tee $(MODEL_RECORDS)/model_cases_$$corner.log || missed=1; \
+	  $(PYTHON) benches/model.py cases $(RECORDS)/model_cases_model_$$corner/spec/model/$$corner \
+	    $(RECORDS)/model_cases_case_rcal_leg_$$corner/spec/case_rcal_leg/$$corner/run.log \
+	    $(RECORDS)/model_cases_case_msb_leg_$$corner/spec/case_msb_leg/$$corner/run.log \
+	    | tee $(RECORDS)/model_cases_$$corner.log || missed=1; \
 	done; \
 	exit $$missed
 
 # LONG RECORDS ON THE MODEL
 # Each prints its figures and fails on a miss or a broken run; records runs all three and fails at the end if any missed.
 # MODEL_ARGS passes the model's parameters as plusargs, for example those that the model bench writes for a corner.
-RECORDS ?= build/records
 MODEL_ARGS ?=
 
 linearity long-spectrum cal-sweep:

@@ -11,14 +11,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+from decks import simulate  # noqa: E402
 from measure import model_fit, spectrum  # noqa: E402
 
 FREQUENCY = 1e6
 WINDOW = 1.5e-6  # one whole period, 1.1 us after the QFG short opens, as in the sfdr bench
 POINTS = 1024
 STREAM = ROOT / "benches" / "data" / "stream.txt"
-MODEL = [ROOT / "model" / "stream_tb.sv", ROOT / "model" / "ashquad_model.sv"]
-CASES = [ROOT / "tests" / "cases" / "model_calibration_tb.sv", ROOT / "model" / "ashquad_model.sv", ROOT / "rtl" / "aq_cal.sv"]
+MODEL = [ROOT / "model" / "stream_tb.sv", ROOT / "model" / "code_stream.sv", ROOT / "model" / "ashquad_model.sv"]
+CASES = [ROOT / "tests" / "cases" / "model_calibration_tb.sv", ROOT / "model" / "code_stream.sv", ROOT / "model" / "ashquad_model.sv", ROOT / "rtl" / "aq_cal.sv"]
 STRETCH = 0.01  # each review case stretches one resistor's body by 1%
 # The transistor cases read 0.003 to 0.157 nA for the leg case over the corners, and 117.9 to 129.8 nA for the
 # MSB case at ff_hot over the window settings recorded, 5% either side of its middle.
@@ -26,31 +27,6 @@ LEG_TOLERANCE_NA = 1.0
 MSB_TOLERANCE = 0.05
 HOLD_RATIO = 10  # the converter bench's two gate holds, 1 and 10 GOhm
 LOWEST_CORNER = 1e-3  # Hz; a pseudo-resistor corner below the hold's resolution is written as this
-
-
-def expand(text):
-    """The deck with the bench includes written in, since ngspice does not read $ROOT inside an included file."""
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith(".include $ROOT/benches/include/"):
-            lines.append(expand((ROOT / line.split("$ROOT/", 1)[1]).read_text()))
-        else:
-            lines.append(line)
-    return "\n".join(lines).replace("$ROOT", str(ROOT))
-
-
-def simulate(folder, name, values):
-    """Runs one of the model's decks in the run folder and returns what ngspice printed."""
-    deck = expand((ROOT / "benches" / f"{name}.sp").read_text())
-    for key, value in {"$HEADER": os.environ["SIGNOFF_HEADER"], "$NETLIST": os.environ["SIGNOFF_NETLIST"], **values}.items():
-        deck = deck.replace(key, value)
-    (folder / f"{name}_run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}_run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}_run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in done.stdout.lower():
-        sys.stderr.write(done.stdout[-3000:] + done.stderr[-2000:])
-        raise SystemExit(f"the {name} run failed")
-    return done.stdout
 
 
 def stream_amplitude(vrefh, vrefl):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Each QFG gate's DC equilibrium under the full-scale sine, and the offset that the two equilibria leave."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,35 +8,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+from decks import simulate  # noqa: E402
 from measure import equilibrium, spectrum  # noqa: E402
 
 FREQUENCY = 1e6
 BEFORE, AFTER = 1.5e-6, 2.6e-6  # one whole period before and after the test charge
 NODES = {"$NODE_A": "pba", "$NODE_B": "pbb"}  # each pseudo-resistor's bias node inside aq_vi
 TEST_SHIFT = 0.5e-3  # least gate movement that the test charge must make
-
-
-def expand(text):
-    """The deck with the bench includes written in, since ngspice does not read $ROOT inside an included file."""
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith(".include $ROOT/benches/include/"):
-            lines.append(expand((ROOT / line.split("$ROOT/", 1)[1]).read_text()))
-        else:
-            lines.append(line)
-    return "\n".join(lines).replace("$ROOT", str(ROOT))
-
-
-def run(folder):
-    deck = expand((ROOT / "benches" / "qfg_drift.sp").read_text())
-    for key, value in {"$HEADER": os.environ["SIGNOFF_HEADER"], "$NETLIST": os.environ["SIGNOFF_NETLIST"], **NODES}.items():
-        deck = deck.replace(key, value)
-    (folder / "qfg_drift_run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "qfg_drift_run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "qfg_drift_run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in done.stdout.lower():
-        sys.stderr.write(done.stdout[-3000:] + done.stderr[-2000:])
-        raise SystemExit("the qfg_drift run failed")
 
 
 def window(time, signal, start):
@@ -89,7 +66,7 @@ def measure(folder):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    run(folder)
+    simulate(folder, "qfg_drift", NODES)
     measure(folder)
 
 

@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model as bench  # noqa: E402
 from measure import spectrum  # noqa: E402
 
-STREAM_TB = [ROOT / "model" / "stream_tb.sv", ROOT / "model" / "ashquad_model.sv"]
-CASE_TB = [ROOT / "tests" / "cases" / "model_calibration_tb.sv", ROOT / "model" / "ashquad_model.sv", ROOT / "rtl" / "aq_cal.sv"]
+STREAM_TB = [ROOT / "model" / "stream_tb.sv", ROOT / "model" / "code_stream.sv", ROOT / "model" / "ashquad_model.sv"]
+CASE_TB = [ROOT / "tests" / "cases" / "model_calibration_tb.sv", ROOT / "model" / "code_stream.sv", ROOT / "model" / "ashquad_model.sv", ROOT / "rtl" / "aq_cal.sv"]
 # the full-scale stream's differential fundamental at the ladders with 0.31 and 0.06 V references
 AMPLITUDE = 2 * 127.465257 / 256 * 0.25 * math.sin(math.pi / 32) / (math.pi / 32)
 LINEAR = ["+gm_s=2e-4", "+gm_dc_s=2e-4", "+gm_short_s=0", "+cubic_per_v2=0", "+ladder_pole_hz=1e12", "+offset_a=0",

@@ -8,7 +8,7 @@ module model_calibration_tb;
     localparam int  POINTS    = 1024;
 
     logic       clk = 1'b0, rst_n = 1'b0, enable = 1'b0;
-    logic [7:0] code = 8'd0;
+    logic [7:0] code;
     logic       comp_out;
     logic [7:0] cp, cn;
     logic [5:0] trim;
@@ -31,34 +31,7 @@ module model_calibration_tb;
         #300 enable = 1'b1;
     end
 
-    initial begin : stream
-        string stream_file, line;
-        int handle;
-        int bits [8];
-        real time_ns;
-        stream_file = "benches/data/stream.txt";
-        void'($value$plusargs("stream=%s", stream_file));
-        handle = $fopen(stream_file, "r");
-        if (handle == 0) begin
-            $display("case_error = cannot open %s", stream_file);
-            $fatal(1);
-        end
-        while (!$feof(handle)) begin
-            if ($fgets(line, handle) == 0)
-                break;
-            if (line.len() == 0 || line[0] == "*" || line[0] == "\n")
-                continue;
-            if ($sscanf(line, "%fn %ds %ds %ds %ds %ds %ds %ds %ds", time_ns,
-                        bits[7], bits[6], bits[5], bits[4], bits[3], bits[2], bits[1], bits[0]) != 9) begin
-                $display("case_error = unreadable line: %s", line);
-                $fatal(1);
-            end
-            #(time_ns - $realtime);
-            for (int index = 0; index < 8; index++)
-                code[index] = bits[index][0];
-        end
-        $fclose(handle);
-    end
+    code_stream stream (.code);
 
     // FIRST DECISION
     // the legs' difference when autozero ends, and when the latch clock rises with the legs crossed
