@@ -2,7 +2,7 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
 CONFIG := signoff/ashquad.toml
-CROSSINGS := signoff/crossings.toml
+CROSSINGS := benches/records/crossings.toml
 PYTHON ?= python3
 RECORDS ?= build/records
 

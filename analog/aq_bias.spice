@@ -1,4 +1,4 @@
-.subckt aq_bias ibias vrefh vb vbp vbn vcn vcp ibias_trim ibias_comp vdda vssa
+.subckt aq_bias ibias vrefh vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda vssa
 
 * NMOS MASTER
 * 10 uA from the bench; the fold sinks are 9x this device
@@ -30,9 +30,14 @@ XR2a vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=100
 XR2b vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=100
 
 * FOLD LEVEL
-* the same PTAT current into a like resistor; the fold level rises with temperature as the sinks' saturation voltage does, and stays low at ss_cold where the boosters and the mirror input need the room
-XMpf vcn nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
-XR3 vcn vssa vssa sky130_fd_pr__res_high_po w=1 l=64
+* A replica of M1 with its gate at vrefl sits where node X does at the trough of the sine. A diode of M1's fingers at
+* 2.5 times less current density hangs below it, so vcn = vrefl + VSG(M1) - VSG(diode) and M1 keeps a drain room that
+* follows its own VSG. The ratio splits ff_hot's room evenly between M1 and the fold sink.
+XMft xr vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202 ; 5 uA, four top source fingers
+XMf1 vssa vrefl xr xr sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16 ; two M1 fingers at 2.5 uA, near M1's density at the trough
+XMfd vcn vcn xr xr sky130_fd_pr__pfet_01v8_lvt w=75 l=1.5 nf=5 ad=21.75 as=21.75 pd=152.9 ps=152.9 ; five M1 fingers at 2.5 uA
+XMfs vcn vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; half a master finger, 2.5 uA
+XCf vcn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF holds vcn still against the boosters' reference gates
 
 * MIRROR CASCODE BIAS
 * a lvt diode of low W/L; with regular mirror devices their VSG leaves both the mirror and its cascode room at every corner
@@ -46,6 +51,7 @@ XMpcomp ibias_comp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as
 * WIRE LOADS
 Cwirevb vb vssa 20f ; estimated wire load
 Cwirevcn vcn vssa 20f ; estimated wire load
+Cwirexr xr vssa 10f ; estimated wire load
 Cwirens2 ns2 vssa 10f ; estimated wire load
 Cwirevcp vcp vssa 20f ; estimated wire load
 .ends aq_bias

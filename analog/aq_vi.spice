@@ -83,15 +83,17 @@ XMbob cgb db vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 * OUTPUT MIRRORS
 * regular main devices, whose VSG holds both saturation voltages at ff_hot; the regulated fold sits low enough to leave the fold cascode its drain room under them at ss_cold
 * L = 1 puts the mirror pole near 50 MHz; at 100/2, which would halve the mirrors' share of the offset before trim, the pole's movement with the 40 +- 25 uA current took sfdr at ff_hot from 41.9 to 38.9 dB
-* 26 output fingers to 25 make up M2's share, 2 gds/gm over a drain swing of about the differential input, 3.5% at every corner, and the bootstrap branch's R/(2 Rb), 0.2%; both track the corners
+* 30 output fingers to 28 make up the losses that the transconductance keeps at every corner: M2's 2 gds/gm over a drain
+* swing of about the differential input, M1's output conductance, 1 - alpha, the bootstrap branch's R/(2 Rb) and the
+* full-scale compression of the fundamental; the ratio puts Gm R near 1.00 at tt, inside 0.98 to 1.02 from ss_cold to ff_hot
 * side a carries 90 uA - I(M1a), which falls with inp, so it drives outn_i
-XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=14.5 as=14.5 pd=150 ps=150
+XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8 w=56 l=1 nf=28 ad=16.24 as=16.24 pd=168 ps=168
 XMcina ma vcp pa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmouta qa ma vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15 as=15 pd=156 ps=156
+XMmouta qa ma vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=17.4 as=17.4 pd=180 ps=180
 XMcouta outn_i vcp qa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMminb pb mb vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=14.5 as=14.5 pd=150 ps=150
+XMminb pb mb vdda vdda sky130_fd_pr__pfet_01v8 w=56 l=1 nf=28 ad=16.24 as=16.24 pd=168 ps=168
 XMcinb mb vcp pb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15 as=15 pd=156 ps=156
+XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=17.4 as=17.4 pd=180 ps=180
 XMcoutb outp_i vcp qb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
 
 .ends aq_vi

@@ -166,13 +166,13 @@ set G 1.6   ;# gap between instances
 set CH 4.0  ;# gap between rows that carries cross wires
 
 # R1 OUTPUT MIRRORS
-# each side two devices, input (Mmin, 25 fingers) and output (Mmout, 26 fingers) interdigitated in both
-# strips: even = vdda, odd = drains, each drain strip two fingers except the end strip of the lower device
-# upper (26 fingers): out in in out out in in out out in in out out; lower (25): in out out in in out out in in out out in in
+# each side two devices, input (Mmin, 28 fingers) and output (Mmout, 30 fingers) interdigitated in both rows of 29
+# strips: even = vdda, odd = drains, each drain strip two fingers except strip 29, the end strip of each row
+# the drain strips are chosen so that each device's fingers centre on the middle of the pair of rows
 set mmw 2; set mml 1   ;# w and l of one finger
-set mm1 26; set mm2 25
-set mmout1 {1 7 9 15 17 23 25}; set mmin1 {3 5 11 13 19 21}
-set mmin2 {1 7 9 15 17 23 25}; set mmout2 {3 5 11 13 19 21}
+set mm1 29; set mm2 29
+set mmout1 {1 3 7 11 17 23 27 29}; set mmin1 {5 9 13 15 19 21 25}
+set mmout2 {1 3 9 15 21 23 27 29}; set mmin2 {5 7 11 13 17 19 25}
 set y1 0.0
 set ybot [row [list [list MMa1 $P $mmw $mml $mm1 l] [list MMb1 $P $mmw $mml $mm1 l]] [expr {2 * $G}] $y1]
 set ybot [row [list [list MMa2 $P $mmw $mml $mm2 l] [list MMb2 $P $mmw $mml $mm2 l]] [expr {2 * $G}] [expr {$ybot - $G}]]
