@@ -100,7 +100,7 @@ The QFG bias VB is vrefh plus four times a PTAT current through two resistor str
 Calibration sequence
 --------------------
 
-The logic runs from the 32 MHz code clock (31.25 ns). Deasserting enable returns every control to the settle state at once. rst_n clears every register at once, and its release reaches the logic two cycles later through a reset synchroniser, so a release at any time is safe.
+The logic runs from the 32 MHz code clock (31.25 ns). enable may change at any phase of the clock: it passes a two-register synchroniser, which the synchronised reset clears, and only the synchronised enable drives the state machine. A change of enable is taken by the first rising edge after it; one that falls close to a rising edge may be taken by that edge or the next (the synchroniser's one cycle of uncertainty). It reaches the state machine two cycles after the edge that takes it. Deasserting enable so returns every control to the settle state two cycles after the edge that takes the fall. rst_n clears every register at once, and its release reaches the logic two cycles later through a reset synchroniser, so a release at any time is safe.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The logic runs from the 32 MHz code clock (31.25 ns). Deasserting enable returns
      -
      - cal_load = 0, cp follows the code and cn its inverse, ready = 1
 
-Enable to ready is 560 cycles, 17.5 µs, against the specification's 25 µs. The figure calibration_tt.png shows a whole-circuit run at tt, with the trim code as the search sets and clears its bits.
+Enable to ready is 562 cycles, 17.56 µs, from the rising edge that takes enable: two in the enable synchroniser and the 560 of the sequence above. From the change at the pin that is 562 to 563 cycles, 17.56 to 17.59 µs, against the specification's 25 µs; the whole-circuit bench at tt, which raises enable between edges, reads 17.58 µs (`signoff sim signoff/ashquad.toml top --corner tt --samples 0`, 2026-12-25). The figure calibration_tt.png shows a whole-circuit run at tt, with the trim code as the search sets and clears its bits.
 
 Results
 -------
@@ -535,7 +535,7 @@ The model's H3 is the converter's own; the ladders' code-edge overshoot and INL,
 Calibration logic
 -----------------
 
-We check aq_cal in Icarus against the real-number model (the logic bench). The model's comparator decides on the chopped legs with 0.372 mV rms of noise from a fixed seed, the calibration_noise estimate at tt for converter and comparator together. The bench calibrates 251 offsets across the ±3.1 µA span and beyond it. It checks each final code, ready after 560 cycles, six decisions, the order of the controls, and the offset that the model leaves in run. It also drops enable and asserts reset in every phase (with enable held high, ready follows the release of reset by 562 cycles, two of them in the reset synchroniser), and the reset test counts unknown outputs in and after reset. Both read 0 (265 cases). The largest excess over half a step is 16.9 nA, from noise. With the decision's sense inverted (the planted logic fault), all 265 cases fail.
+We check aq_cal in Icarus against the real-number model (the logic bench). The model's comparator decides on the chopped legs with 0.372 mV rms of noise from a fixed seed, the calibration_noise estimate at tt for converter and comparator together. The bench calibrates 251 offsets across the ±3.1 µA span and beyond it. It checks each final code, ready 562 cycles after the edge that takes enable and exactly 560 after the first edge that samples the synchronised enable, six decisions, the order of the controls, and the offset that the model leaves in run. It also drops enable and asserts reset in every phase (with enable held high, ready follows the release of reset by 564 cycles, two of them in the reset synchroniser and two in the enable synchroniser), and the reset test counts unknown outputs in and after reset. Enable is raised and dropped at twelve phases of the clock: at the rising edge itself, 0.1 and 0.4 ns after and before it, at 4, 8, 12, 19.5, 23.5 and 27.5 ns, and at the falling edge, in 60 calibrations on the centres of trim codes, where every decision lies at least a unit from its threshold so that noise cannot move the code, and 12 aborts in settle, search, release and run. In each, the synchronised enable must change on the edge after the one that takes enable, which is the first edge after the change or, for a change within 0.5 ns of a rising edge, that edge or the next; ready must follow it as above, every control must reach settle on the edge after the synchronised enable falls (and, when enable falls in run, not before), and the code must be that of the search without noise. Both read 0 (337 cases). The largest excess over half a step is 16.9 nA, from noise. With the decision's sense inverted (the planted logic fault), all 337 cases fail. The RTL test of `make -C rtl test` runs the same phases around an ideal comparator (72 of its 242 cases).
 
 aq_cal goes through the stock OpenROAD flow (OpenROAD-flow-scripts) on sky130_fd_sc_hd at 32 MHz, by benches/flow.py with the configuration in flow/, which signoff runs as the bench flow. The flow repairs the slow and fast corners together, ss_n40C_1v60 and ff_n40C_1v95, the slowest and fastest of the kit's Liberty over the logic's supply range, with a hold margin of 0.1 ns and 5% early and late derates on cells and nets. The bench then extracts the routed design with the kit's max RC rules for the slow corner and its min RC rules for the fast one, and times each corner alone in OpenSTA with the derates applied.
 
@@ -546,8 +546,10 @@ aq_cal goes through the stock OpenROAD flow (OpenROAD-flow-scripts) on sky130_fd
      - Constraint
    * - clk
      - 31.25 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold, driven by buf_2
-   * - code[7:0], enable
+   * - code[7:0]
      - arrive 0.5 to 12.5 ns after the clock, driven by buf_2
+   * - enable
+     - asynchronous, at most 2 ns from the pin to the first register of aq_cal's two-register enable synchroniser, no hold check, driven by buf_2
    * - rst_n
      - asynchronous, no timed path; it clears every register at once and is released through aq_cal's two-register reset synchroniser
    * - comp_out
@@ -555,7 +557,7 @@ aq_cal goes through the stock OpenROAD flow (OpenROAD-flow-scripts) on sky130_fd
    * - every output
      - required 15.6 ns after the clock and held 0 ns, 20 fF load
 
-The routed block holds 49 registers, two of them the reset synchroniser, in 2960 µm² of cells on a die of 89 × 89 µm, and one flow run takes about 3.5 minutes of one core (flow bench at tt, 2026-12-25). Its slacks are in the results table. The worst setup path at both corners is comp_out to the first synchroniser register against its 2 ns bound, which leaves the same 1.29 ns at the slow corner as before the reset synchroniser was added; we did not read out the worst hold paths.
+The routed block holds 51 registers, two of them the reset synchroniser and two the enable synchroniser, in 3090 µm² of cells on a die of 91 × 91 µm, and one flow run took 108 s of one core (flow bench at tt, 2026-12-25). Its slacks are in the results table. The worst setup paths at both corners are the two bounded wires, enable and comp_out to the first register of their synchronisers, each through one input buffer: 1.28 and 1.29 ns against the 2 ns bound at the slow corner, 1.81 ns each at the fast corner. The worst hold paths are the reset synchroniser's release of the output registers (removal checks), 0.38 ns at the slow corner and 0.12 ns at the fast corner.
 
 Long records on the model
 -------------------------

@@ -19,8 +19,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # SYNCHRONOUS INPUTS
-# The code stream and enable come from registers on this clock outside the block.
-set synchronous_inputs [get_ports {enable code[*]}]
+# The code stream comes from registers on this clock outside the block.
+set synchronous_inputs [get_ports {code[*]}]
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 12.5 $synchronous_inputs
 set_input_delay {*}$outside -min 0.5 $synchronous_inputs
@@ -42,3 +42,12 @@ set_false_path -from [get_ports rst_n]
 set_input_delay 0.0 -clock clk [get_ports comp_out]
 set_max_delay 2.0 -ignore_clock_latency -from [get_ports comp_out]
 set_false_path -hold -from [get_ports comp_out]
+
+# ASYNCHRONOUS ENABLE
+# enable changes at any phase of clk and reaches only the first register of aq_cal's two-register enable synchroniser,
+# so no timed path starts at it but its wire to that register, bounded as comp_out's is so that the pin's change reaches
+# the register within a small part of the cycle and the enable-to-ready count holds at the pin within the synchroniser's
+# one cycle of uncertainty. A hold check means nothing for a change at any time. Its clock serves only to leave no port unclocked.
+set_input_delay 0.0 -clock clk [get_ports enable]
+set_max_delay 2.0 -ignore_clock_latency -from [get_ports enable]
+set_false_path -hold -from [get_ports enable]

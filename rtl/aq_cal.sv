@@ -48,14 +48,16 @@ module aq_cal (
     logic [7:0] tick, tick_next;
     logic [2:0] bit_index, bit_index_next;
     logic       comp_meta, comp_sync;
+    logic       enable_meta, enable_sync;
 
     // NEXT STATE
+    // Driven by the synchronised enable only, never by the port.
     always_comb begin
         phase_next     = phase;
         tick_next      = tick + 8'd1;
         bit_index_next = bit_index;
 
-        if (!enable) begin
+        if (!enable_sync) begin
             phase_next     = IDLE;
             tick_next      = 8'd0;
             bit_index_next = 3'd5;
@@ -123,6 +125,20 @@ module aq_cal (
             phase     <= phase_next;
             tick      <= tick_next;
             bit_index <= bit_index_next;
+        end
+    end
+
+    // ENABLE SYNCHRONISER
+    // enable may change at any phase of clk, so it reaches only enable_meta and the
+    // state machine sees enable_sync, two registers later: a rise or a fall at the
+    // port takes effect two cycles after the first edge that samples it.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            enable_meta <= 1'b0;
+            enable_sync <= 1'b0;
+        end else begin
+            enable_meta <= enable;
+            enable_sync <= enable_meta;
         end
     end
 

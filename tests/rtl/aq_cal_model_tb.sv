@@ -5,7 +5,14 @@
 module aq_cal_model_tb;
 
     localparam real PERIOD_NS      = 31.25;
+    // Ready rises READY_CYCLES after the first edge that samples the synchronised enable, and
+    // the enable synchroniser's SYNC_CYCLES lie between the port and that edge. A change at the
+    // port is taken by the first rising edge after it, except that one within RACE_NS of an edge
+    // may be taken by that edge or the next, the synchroniser's one cycle of uncertainty.
     localparam int  READY_CYCLES   = 560;
+    localparam int  SYNC_CYCLES    = 2;
+    localparam real RACE_NS        = 0.5;
+    localparam int  PHASES         = 12;
     localparam int  RESET_CYCLES   = 2;       // reset synchroniser, from the release of rst_n
     localparam int  SETTLE_CYCLES  = 256;
     localparam int  STEP_CYCLES    = 48;
@@ -152,6 +159,40 @@ module aq_cal_model_tb;
                            comp_az, comp_clk, ready));
     endtask
 
+    // PHASES OF ENABLE
+    // Times after a rising edge at which enable changes: at the edge itself, within 0.5 ns after
+    // and before it, at the falling edge, and between them over the whole period.
+    function automatic real phase_ns(input int index);
+        case (index % PHASES)
+            0:       phase_ns = 0.0;
+            1:       phase_ns = 0.1;
+            2:       phase_ns = 0.4;
+            3:       phase_ns = 4.0;
+            4:       phase_ns = 8.0;
+            5:       phase_ns = 12.0;
+            6:       phase_ns = PERIOD_NS / 2.0;
+            7:       phase_ns = 19.5;
+            8:       phase_ns = 23.5;
+            9:       phase_ns = 27.5;
+            10:      phase_ns = PERIOD_NS - 0.4;
+            default: phase_ns = PERIOD_NS - 0.1;
+        endcase
+    endfunction
+
+    // Sets enable at a phase after the next rising edge and returns the count of the first edge
+    // that may sample it: the next one, or the edge within RACE_NS before the change, which
+    // uncertain then marks. A change at the edge itself races the first register, as in silicon.
+    task automatic set_enable_at(input int phase, input logic level, output int first_edge,
+                                 output bit uncertain);
+        @(posedge clk);
+        if (phase_ns(phase) > 0.0)
+            #(phase_ns(phase));
+        enable = level;
+        // edge_count counts an edge only after its time step, so at the edge itself it is still that edge's count
+        first_edge = (phase_ns(phase) > 0.0 && phase_ns(phase) <= RACE_NS) ? edge_count - 1 : edge_count;
+        uncertain = phase_ns(phase) <= RACE_NS || phase_ns(phase) >= PERIOD_NS - RACE_NS;
+    endtask
+
     // Raises enable between edges and returns the edge count of the next
     // rising edge, the first one that samples it.
     task automatic start_sequence(output int first_edge);
@@ -161,27 +202,107 @@ module aq_cal_model_tb;
         decisions = 0;
     endtask
 
-    task automatic wait_ready(input int first_edge, output int latency);
-        int cycles;
+    task automatic start_sequence_at(input int phase, output int first_edge, output bit uncertain);
+        set_enable_at(phase, 1'b1, first_edge, uncertain);
+        decisions = 0;
+    endtask
+
+    // The edge, counted from the first that may sample enable, on which the synchronised enable
+    // may change: SYNC_CYCLES - 1 when that first edge takes the change, one more when an
+    // uncertain change is taken by the next edge.
+    function automatic bit sync_in_time(input int sync_edge, input bit uncertain);
+        return sync_edge == SYNC_CYCLES - 1 || (uncertain && sync_edge == SYNC_CYCLES);
+    endfunction
+
+    // Returns the cycles from the first edge that may sample the rise of enable, or the release
+    // of rst_n (delay being the cycles of its synchroniser), to the edge that raises ready. The
+    // synchronised enable must rise in time (sync_in_time), and ready exactly READY_CYCLES after
+    // the first edge that samples the synchronised enable.
+    task automatic wait_ready(input int first_edge, output int latency, input bit uncertain = 1'b0,
+                              input int delay = 0);
+        int cycles, sync_edge;
         cycles = 0;
         latency = -1;
+        sync_edge = -1;
         while (cycles < TIMEOUT && latency < 0) begin
             @(negedge clk);
             cycles++;
             if (edge_count - first_edge == 1)
                 check_settle("first cycle after enable");
+            if (sync_edge < 0 && dut.enable_sync === 1'b1)
+                sync_edge = edge_count - first_edge - 1;
             if (ready)
                 latency = edge_count - first_edge - 1;
         end
+        if (!sync_in_time(sync_edge - delay, uncertain))
+            fail($sformatf("synchronised enable rose %0d edges after the first that may sample enable", sync_edge));
+        else if (latency >= 0 && latency != sync_edge + 1 + READY_CYCLES)
+            fail($sformatf("ready %0d cycles after the first edge that samples the synchronised enable",
+                           latency - sync_edge - 1));
+    endtask
+
+    // Enable to ready at the port, from the first edge that may sample enable: the synchroniser's
+    // latency and the sequence's, one cycle more when an uncertain change is taken late.
+    function automatic bit ready_in_time(input int latency, input bit uncertain = 1'b0);
+        return latency == READY_CYCLES + SYNC_CYCLES || (uncertain && latency == READY_CYCLES + SYNC_CYCLES + 1);
+    endfunction
+
+    // After enable falls, the synchronised enable must fall in time (sync_in_time), every control
+    // keeps its state until then (when from_run), and the next edge puts every control in settle.
+    task automatic wait_drop(input int first_edge, input string label, input bit from_run,
+                             input bit uncertain = 1'b0);
+        int cycles, sync_edge;
+        cycles = 0;
+        sync_edge = -1;
+        while (cycles < SYNC_CYCLES + 3 && sync_edge < 0) begin
+            @(negedge clk);
+            cycles++;
+            if (dut.enable_sync === 1'b0)
+                sync_edge = edge_count - first_edge - 1;
+            else if (from_run && ready !== 1'b1)
+                fail($sformatf("%s: ready fell before the synchronised enable", label));
+        end
+        if (!sync_in_time(sync_edge, uncertain))
+            fail($sformatf("%s: synchronised enable fell %0d edges after the first that may sample enable",
+                           label, sync_edge));
+        if (from_run && ready !== 1'b1)
+            fail($sformatf("%s: ready fell on the edge that took the synchronised enable low", label));
+        @(negedge clk);
+        check_settle(label);
     endtask
 
     task automatic stop_sequence();
+        int first_edge;
         code = 8'd128;
         @(negedge clk);
         enable = 1'b0;
+        first_edge = edge_count;
+        wait_drop(first_edge, "disabling", 1'b1);
         repeat (3) @(negedge clk);
         check_settle("disabled");
     endtask
+
+    task automatic stop_sequence_at(input int phase, input string label);
+        int first_edge;
+        bit uncertain;
+        code = 8'd128;
+        set_enable_at(phase, 1'b0, first_edge, uncertain);
+        wait_drop(first_edge, label, 1'b1, uncertain);
+        repeat (3) @(negedge clk);
+        check_settle({label, ", later"});
+    endtask
+
+    // The code that a search without noise ends on
+    function automatic int search_code(input real offset);
+        int k;
+        k = 0;
+        for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+            k = k | (1 << bit_index);
+            if (residual(offset, k, 1'b1) > 0.0)
+                k = k & ~(1 << bit_index);
+        end
+        return k;
+    endfunction
 
     // Codes and controls in run
     task automatic check_codes(input string label);
@@ -244,7 +365,7 @@ module aq_cal_model_tb;
         model.offset_a = offset;
         start_sequence(first_edge);
         wait_ready(first_edge, latency);
-        if (latency != READY_CYCLES)
+        if (!ready_in_time(latency))
             fail($sformatf("%s: ready after %0d cycles", label, latency));
         if (decisions != 6)
             fail($sformatf("%s: %0d comparator decisions", label, decisions));
@@ -265,13 +386,13 @@ module aq_cal_model_tb;
         start_sequence(first_edge);
         while (edge_count - first_edge < abort_cycle) @(negedge clk);
         enable = 1'b0;
-        @(negedge clk);
-        check_settle(label);
+        first_edge = edge_count;
+        wait_drop(first_edge, label, 1'b0);
         repeat (5) @(negedge clk);
         check_settle({label, ", later"});
         start_sequence(first_edge);
         wait_ready(first_edge, latency);
-        if (latency != READY_CYCLES)
+        if (!ready_in_time(latency))
             fail($sformatf("%s: ready after %0d cycles on restart", label, latency));
         if (decisions != 6)
             fail($sformatf("%s: %0d comparator decisions on restart", label, decisions));
@@ -296,13 +417,71 @@ module aq_cal_model_tb;
         rst_n = 1'b1;
         first_edge = edge_count;
         decisions = 0;
-        wait_ready(first_edge, latency);
-        if (latency != READY_CYCLES + RESET_CYCLES)
+        wait_ready(first_edge, latency, 1'b0, RESET_CYCLES);
+        if (latency != READY_CYCLES + RESET_CYCLES + SYNC_CYCLES)
             fail($sformatf("%s: ready after %0d cycles on release", label, latency));
         if (decisions != 6)
             fail($sformatf("%s: %0d comparator decisions after release", label, decisions));
         check_result(label, offset);
         stop_sequence();
+        if (failures == failures_before) passed++; else failed++;
+    endtask
+
+    // Enable raised and dropped at given phases of the clock. The offset lies at the centre of
+    // code k, so every decision is at least a unit from its threshold and noise cannot move the
+    // code: each phase must give the code of the search without noise.
+    task automatic calibrate_phased(input int k, input int raise_phase, input int drop_phase);
+        int  first_edge, latency, failures_before;
+        bit  uncertain;
+        real offset;
+        string label;
+        failures_before = failures;
+        offset = -(2.0 * k - 63.0) * model.trim_unit_a;
+        label = $sformatf("offset %.1f nA, enable raised %.3f ns and dropped %.3f ns after an edge",
+                          offset * 1.0e9, phase_ns(raise_phase), phase_ns(drop_phase));
+        model.offset_a = offset;
+        start_sequence_at(raise_phase, first_edge, uncertain);
+        wait_ready(first_edge, latency, uncertain);
+        if (!ready_in_time(latency, uncertain))
+            fail($sformatf("%s: ready after %0d cycles", label, latency));
+        if (decisions != 6)
+            fail($sformatf("%s: %0d comparator decisions", label, decisions));
+        if (trim !== search_code(offset))
+            fail($sformatf("%s: code %0d against %0d", label, trim, search_code(offset)));
+        check_result(label, offset);
+        check_codes(label);
+        stop_sequence_at(drop_phase, label);
+        if (failures == failures_before) passed++; else failed++;
+    endtask
+
+    // Enable dropped mid-sequence at one phase and raised again at another
+    task automatic abort_phased(input int abort_cycle, input int k, input int drop_phase,
+                                input int raise_phase);
+        int  first_edge, latency, failures_before;
+        bit  uncertain;
+        real offset;
+        string label;
+        failures_before = failures;
+        offset = -(2.0 * k - 63.0) * model.trim_unit_a;
+        label = $sformatf("enable dropped at cycle %0d, %.3f ns after an edge, raised again %.3f ns after one",
+                          abort_cycle, phase_ns(drop_phase), phase_ns(raise_phase));
+        model.offset_a = offset;
+        start_sequence(first_edge);
+        while (edge_count - first_edge < abort_cycle) @(negedge clk);
+        set_enable_at(drop_phase, 1'b0, first_edge, uncertain);
+        wait_drop(first_edge, label, 1'b0, uncertain);
+        repeat (5) @(negedge clk);
+        check_settle({label, ", later"});
+        start_sequence_at(raise_phase, first_edge, uncertain);
+        wait_ready(first_edge, latency, uncertain);
+        if (!ready_in_time(latency, uncertain))
+            fail($sformatf("%s: ready after %0d cycles on restart", label, latency));
+        if (decisions != 6)
+            fail($sformatf("%s: %0d comparator decisions on restart", label, decisions));
+        if (trim !== search_code(offset))
+            fail($sformatf("%s: code %0d against %0d", label, trim, search_code(offset)));
+        check_result(label, offset);
+        stop_sequence_at(drop_phase, {label, ", stopped"});
         if (failures == failures_before) passed++; else failed++;
     endtask
 
@@ -349,6 +528,16 @@ module aq_cal_model_tb;
                      $sformatf("search step %0d", step), -2800.0e-9 + 1000.0e-9 * step);
         reset_at(552, "release", 321.0e-9);
         reset_at(620, "run", -321.0e-9);
+
+        // Enable raised and dropped at every phase, five codes each
+        for (int point = 0; point < 5; point++)
+            for (int phase = 0; phase < PHASES; phase++)
+                calibrate_phased(3 + 14 * point + phase % 3, phase, phase * 5 + point);
+
+        // Enable dropped in settle, a search step, release and run at every phase
+        for (int phase = 0; phase < PHASES; phase++)
+            abort_phased((phase % 4 == 0) ? 20 : (phase % 4 == 1) ? SETTLE_CYCLES + STEP_CYCLES * 3 + 26 :
+                         (phase % 4 == 2) ? 552 : 700, 5 * phase + 2, phase, phase + 6);
 
         $display("comp_noise_mv = %.4f", model.comp_noise_v * 1.0e3);
         $display("worst_excess_na = %.2f", worst_excess * 1.0e9);

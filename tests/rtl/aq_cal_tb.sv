@@ -10,7 +10,15 @@ module aq_cal_tb;
     localparam real SWEEP_START   = -3000.0;
     localparam real SWEEP_STEP    = 37.0;
     localparam int  SWEEP_POINTS  = 163;
+    // Ready rises READY_CYCLES after the first edge that samples the synchronised enable, and
+    // the synchroniser's SYNC_CYCLES lie between the port and that edge. A change at the port is
+    // taken by the first rising edge after it, except that one within RACE_NS of an edge may be
+    // taken by that edge or the next, the synchroniser's one cycle of uncertainty.
     localparam int  READY_CYCLES  = 560;
+    localparam int  SYNC_CYCLES   = 2;
+    localparam real RACE_NS       = 0.5;
+    localparam int  PHASES        = 12;
+    localparam int  NEGEDGE_PHASE = 6;     // the phase at which the older cases change enable
     localparam int  TIMEOUT       = 1000;
 
     logic       clk = 1'b0;
@@ -106,6 +114,40 @@ module aq_cal_tb;
                            comp_az, comp_clk, ready));
     endtask
 
+    // PHASES OF ENABLE
+    // Times after a rising edge at which enable changes: at the edge itself, within 0.5 ns after
+    // and before it, at the falling edge, and between them over the whole period.
+    function automatic real phase_ns(input int index);
+        case (index % PHASES)
+            0:       phase_ns = 0.0;
+            1:       phase_ns = 0.1;
+            2:       phase_ns = 0.4;
+            3:       phase_ns = 4.0;
+            4:       phase_ns = 8.0;
+            5:       phase_ns = 12.0;
+            6:       phase_ns = PERIOD_NS / 2.0;
+            7:       phase_ns = 19.5;
+            8:       phase_ns = 23.5;
+            9:       phase_ns = 27.5;
+            10:      phase_ns = PERIOD_NS - 0.4;
+            default: phase_ns = PERIOD_NS - 0.1;
+        endcase
+    endfunction
+
+    // Sets enable at a phase after the next rising edge and returns the count of the first edge
+    // that may sample it: the next one, or the edge within RACE_NS before the change, which
+    // uncertain then marks. A change at the edge itself races the first register, as in silicon.
+    task automatic set_enable_at(input int phase, input logic level, output int first_edge,
+                                 output bit uncertain);
+        @(posedge clk);
+        if (phase_ns(phase) > 0.0)
+            #(phase_ns(phase));
+        enable = level;
+        // edge_count counts an edge only after its time step, so at the edge itself it is still that edge's count
+        first_edge = (phase_ns(phase) > 0.0 && phase_ns(phase) <= RACE_NS) ? edge_count - 1 : edge_count;
+        uncertain = phase_ns(phase) <= RACE_NS || phase_ns(phase) >= PERIOD_NS - RACE_NS;
+    endtask
+
     // Raises enable between edges and returns the edge count of the next
     // rising edge, the first one that samples it.
     task automatic start_sequence(output int first_edge);
@@ -115,26 +157,104 @@ module aq_cal_tb;
         decisions = 0;
     endtask
 
-    task automatic wait_ready(input int first_edge, output int latency);
-        int cycles;
+    task automatic start_sequence_at(input int phase, output int first_edge, output bit uncertain);
+        set_enable_at(phase, 1'b1, first_edge, uncertain);
+        decisions = 0;
+    endtask
+
+    // The edge, counted from the first that may sample enable, on which the synchronised enable
+    // may change: SYNC_CYCLES - 1 when that first edge takes the change, one more when an
+    // uncertain change is taken by the next edge.
+    function automatic bit sync_in_time(input int sync_edge, input bit uncertain);
+        return sync_edge == SYNC_CYCLES - 1 || (uncertain && sync_edge == SYNC_CYCLES);
+    endfunction
+
+    // Returns the cycles from the first edge that may sample the rise of enable to the edge
+    // that raises ready. The synchronised enable must rise in time (sync_in_time), and ready
+    // exactly READY_CYCLES after the first edge that samples the synchronised enable.
+    task automatic wait_ready(input int first_edge, output int latency, input bit uncertain = 1'b0);
+        int cycles, sync_edge;
         cycles = 0;
         latency = -1;
+        sync_edge = -1;
         while (cycles < TIMEOUT && latency < 0) begin
             @(negedge clk);
             cycles++;
             if (edge_count - first_edge == 1)
                 check_settle("first cycle after enable");
+            if (sync_edge < 0 && dut.enable_sync === 1'b1)
+                sync_edge = edge_count - first_edge - 1;
             if (ready)
                 latency = edge_count - first_edge - 1;
         end
+        if (!sync_in_time(sync_edge, uncertain))
+            fail($sformatf("synchronised enable rose %0d edges after the first that may sample enable", sync_edge));
+        else if (latency >= 0 && latency != sync_edge + 1 + READY_CYCLES)
+            fail($sformatf("ready %0d cycles after the first edge that samples the synchronised enable",
+                           latency - sync_edge - 1));
+    endtask
+
+    // Enable to ready at the port, from the first edge that may sample enable: the synchroniser's
+    // latency and the sequence's, one cycle more when an uncertain change is taken late.
+    function automatic bit ready_in_time(input int latency, input bit uncertain = 1'b0);
+        return latency == READY_CYCLES + SYNC_CYCLES || (uncertain && latency == READY_CYCLES + SYNC_CYCLES + 1);
+    endfunction
+
+    // After enable falls, the synchronised enable must fall on the successor of the first edge
+    // that may sample it or one edge later, every control keeps its state until then (when
+    // from_run), and the next edge puts every control in settle.
+    task automatic wait_drop(input int first_edge, input string label, input bit from_run,
+                             input bit uncertain = 1'b0);
+        int cycles, sync_edge;
+        cycles = 0;
+        sync_edge = -1;
+        while (cycles < SYNC_CYCLES + 3 && sync_edge < 0) begin
+            @(negedge clk);
+            cycles++;
+            if (dut.enable_sync === 1'b0)
+                sync_edge = edge_count - first_edge - 1;
+            else if (from_run && ready !== 1'b1)
+                fail($sformatf("%s: ready fell before the synchronised enable", label));
+        end
+        if (!sync_in_time(sync_edge, uncertain))
+            fail($sformatf("%s: synchronised enable fell %0d edges after the first that may sample enable",
+                           label, sync_edge));
+        if (from_run && ready !== 1'b1)
+            fail($sformatf("%s: ready fell on the edge that took the synchronised enable low", label));
+        @(negedge clk);
+        check_settle(label);
     endtask
 
     task automatic stop_sequence();
+        int first_edge;
         @(negedge clk);
         enable = 1'b0;
+        first_edge = edge_count;
+        wait_drop(first_edge, "disabling", 1'b1);
         repeat (3) @(negedge clk);
         check_settle("disabled");
     endtask
+
+    task automatic stop_sequence_at(input int phase, input string label);
+        int first_edge;
+        bit uncertain;
+        set_enable_at(phase, 1'b0, first_edge, uncertain);
+        wait_drop(first_edge, label, 1'b1, uncertain);
+        repeat (3) @(negedge clk);
+        check_settle({label, ", later"});
+    endtask
+
+    // The code that a search with the ideal comparator ends on
+    function automatic logic [5:0] search_code(input real offset);
+        logic [5:0] k;
+        k = 6'd0;
+        for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+            k[bit_index] = 1'b1;
+            if (residual(offset, k, 1'b1) > 0.0)
+                k[bit_index] = 1'b0;
+        end
+        return k;
+    endfunction
 
     task automatic check_run(input string label);
         logic [7:0] sent;
@@ -156,7 +276,7 @@ module aq_cal_tb;
         offset_na = offset;
         start_sequence(first_edge);
         wait_ready(first_edge, latency);
-        if (latency != READY_CYCLES)
+        if (!ready_in_time(latency))
             fail($sformatf("offset %.1f nA: ready after %0d cycles", offset, latency));
         if (decisions != 6)
             fail($sformatf("offset %.1f nA: %0d comparator decisions", offset, decisions));
@@ -177,18 +297,75 @@ module aq_cal_tb;
         start_sequence(first_edge);
         while (edge_count - first_edge < abort_cycle) @(negedge clk);
         enable = 1'b0;
-        @(negedge clk);
-        check_settle($sformatf("abort at cycle %0d", abort_cycle));
+        first_edge = edge_count;
+        wait_drop(first_edge, $sformatf("abort at cycle %0d", abort_cycle), 1'b0);
         repeat (5) @(negedge clk);
         check_settle($sformatf("abort at cycle %0d, later", abort_cycle));
         start_sequence(first_edge);
         wait_ready(first_edge, latency);
-        if (latency != READY_CYCLES)
+        if (!ready_in_time(latency))
             fail($sformatf("restart after abort at %0d: ready after %0d cycles", abort_cycle, latency));
         final_na = residual(offset, trim, 1'b0);
         if (final_na > UNIT_NA + TOLERANCE_NA || final_na < -UNIT_NA - TOLERANCE_NA)
             fail($sformatf("restart after abort at %0d: %.1f nA left", abort_cycle, final_na));
         stop_sequence();
+        if (failures == failures_before) passed++; else failed++;
+    endtask
+
+    // Enable raised and dropped at given phases of the clock: ready in time, and the code of
+    // the search that the ideal comparator gives, which the cases at the falling edge also give.
+    task automatic run_phased(input real offset, input int raise_phase, input int drop_phase);
+        int  first_edge, latency, failures_before;
+        bit  uncertain;
+        real final_na;
+        string label;
+        failures_before = failures;
+        label = $sformatf("offset %.1f nA, enable raised %.3f ns and dropped %.3f ns after an edge",
+                          offset, phase_ns(raise_phase), phase_ns(drop_phase));
+        offset_na = offset;
+        start_sequence_at(raise_phase, first_edge, uncertain);
+        wait_ready(first_edge, latency, uncertain);
+        if (!ready_in_time(latency, uncertain))
+            fail($sformatf("%s: ready after %0d cycles", label, latency));
+        if (decisions != 6)
+            fail($sformatf("%s: %0d comparator decisions", label, decisions));
+        if (trim !== search_code(offset))
+            fail($sformatf("%s: code %0d against %0d", label, trim, search_code(offset)));
+        final_na = residual(offset, trim, 1'b0);
+        if (final_na > UNIT_NA + TOLERANCE_NA || final_na < -UNIT_NA - TOLERANCE_NA)
+            fail($sformatf("%s: trim %b leaves %.1f nA", label, trim, final_na));
+        check_run(label);
+        stop_sequence_at(drop_phase, label);
+        if (failures == failures_before) passed++; else failed++;
+    endtask
+
+    // Enable dropped mid-sequence at one phase and raised again at another
+    task automatic run_abort_phased(input int abort_cycle, input real offset, input int drop_phase,
+                                    input int raise_phase);
+        int first_edge, latency, failures_before;
+        bit uncertain;
+        real final_na;
+        string label;
+        failures_before = failures;
+        label = $sformatf("abort at cycle %0d, %.3f ns after an edge, raised again %.3f ns after one",
+                          abort_cycle, phase_ns(drop_phase), phase_ns(raise_phase));
+        offset_na = offset;
+        start_sequence(first_edge);
+        while (edge_count - first_edge < abort_cycle) @(negedge clk);
+        set_enable_at(drop_phase, 1'b0, first_edge, uncertain);
+        wait_drop(first_edge, label, 1'b0, uncertain);
+        repeat (5) @(negedge clk);
+        check_settle({label, ", later"});
+        start_sequence_at(raise_phase, first_edge, uncertain);
+        wait_ready(first_edge, latency, uncertain);
+        if (!ready_in_time(latency, uncertain))
+            fail($sformatf("%s: ready after %0d cycles on restart", label, latency));
+        if (trim !== search_code(offset))
+            fail($sformatf("%s: code %0d against %0d", label, trim, search_code(offset)));
+        final_na = residual(offset, trim, 1'b0);
+        if (final_na > UNIT_NA + TOLERANCE_NA || final_na < -UNIT_NA - TOLERANCE_NA)
+            fail($sformatf("%s: %.1f nA left", label, final_na));
+        stop_sequence_at(drop_phase, {label, ", stopped"});
         if (failures == failures_before) passed++; else failed++;
     endtask
 
@@ -216,6 +393,17 @@ module aq_cal_tb;
         run_abort(256 + 48 * 2 + 30, -1234.0);
         run_abort(256 + 48 * 5 + 42, 777.0);
         run_abort(552, -200.0);
+
+        // Enable raised and dropped at every phase, five offsets each
+        for (int point = 0; point < 5; point++)
+            for (int phase = 0; phase < PHASES; phase++)
+                run_phased(-2500.0 + 1234.5 * point + 11.1 * phase, phase, phase * 5 + point);
+
+        // Enable dropped mid-sequence at every phase
+        for (int phase = 0; phase < PHASES; phase++)
+            run_abort_phased((phase % 4 == 0) ? 20 : (phase % 4 == 1) ? 256 + 48 * 2 + 30 :
+                             (phase % 4 == 2) ? 256 + 48 * 5 + 42 : 552,
+                             -1700.0 + 290.0 * phase, phase, phase + 6);
 
         $display("bench_failures = %0d", failures);
         $display("%0d passed, %0d failed", passed, failed);
