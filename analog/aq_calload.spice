@@ -1,35 +1,59 @@
 .subckt aq_calload outp_i outn_i outp outn legp legn cal_load cal_swap vdda vssa
 
 * CONTROL DECODE
-* pin_en = !cal_load, straight_en = cal_load & !cal_swap, cross_en = cal_load & cal_swap.
+* pin_req = !cal_load, straight_en = cal_load & !cal_swap, cross_en = cal_load & cal_swap.
 * Each leg enable falls only once the other has risen, so the converter outputs always
 * see a closed path while the legs are swapped.
-xild_n pin_en cal_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
-xild_p pin_en cal_load vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
-xipn_n pin_en_n pin_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
-xipn_p pin_en_n pin_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
+xild_n pin_req cal_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xild_p pin_req cal_load vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
 xisw_n swap_n cal_swap vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
 xisw_p swap_n cal_swap vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
 
-* straight_en = !(pin_en | (cal_swap & cross_en))
+* straight_en = !(pin_req | (cal_swap & cross_en))
 xst_na straight_en cal_swap nst_m vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; series pair, wider
 xst_nb nst_m cross_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; series pair, wider
-xst_nc straight_en pin_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xst_nc straight_en pin_req vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
 xst_pa pst_m cal_swap vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series with xst_pc
 xst_pb pst_m cross_en vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series with xst_pc
-xst_pc straight_en pin_en pst_m vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series pair, wider
+xst_pc straight_en pin_req pst_m vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series pair, wider
 xist_n straight_en_n straight_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
 xist_p straight_en_n straight_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
 
-* cross_en = !(pin_en | (swap_n & straight_en))
+* cross_en = !(pin_req | (swap_n & straight_en))
 xcr_na cross_en swap_n ncr_m vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; series pair, wider
 xcr_nb ncr_m straight_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; series pair, wider
-xcr_nc cross_en pin_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xcr_nc cross_en pin_req vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
 xcr_pa pcr_m swap_n vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series with xcr_pc
 xcr_pb pcr_m straight_en vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series with xcr_pc
-xcr_pc cross_en pin_en pcr_m vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series pair, wider
+xcr_pc cross_en pin_req pcr_m vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; series pair, wider
 xicr_n cross_en_n cross_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
 xicr_p cross_en_n cross_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
+
+* PIN ENABLE AT READY
+* At ready the converter outputs sit at the legs' 0.6 to 0.8 V and the pins at the return
+* level, 0.9 V. Closing the pin paths at once would fill outp_i and outn_i, about 0.35 pF
+* each, from the pins' 1 pF, which the pins show as -145 uA for a nanosecond. So the
+* pin paths close only once both leg paths are open, and then through slow gate lines,
+* so the converter's own current first lifts its outputs to the pins' level.
+* pin_go = !(cal_load | straight_en | cross_en)
+xpg_na pin_go cal_load vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xpg_nb pin_go straight_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xpg_nc pin_go cross_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
+xpg_pa pg_m1 cal_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 ; three in series, wider
+xpg_pb pg_m2 straight_en pg_m1 vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 ; three in series, wider
+xpg_pc pin_go cross_en pg_m2 vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 ; three in series, wider
+xpgn_n pin_drive_n pin_go vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic, the resistor sets the edge
+xpgn_p pin_drive_n pin_go vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
+xpgp_n pin_drive pin_drive_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic, the resistor sets the edge
+xpgp_p pin_drive pin_drive_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
+
+* Slow gate lines. The pfet gates, about 150 fF, behind 41 kOhm fall with about 6 ns,
+* so the pfets conduct from 3 to 5 ns after cal_load falls. The converter outputs rise
+* at 41.5 uA over 0.35 pF, 0.12 V/ns, and so meet the pins' level first. A pfet whose
+* output runs ahead starts to conduct by itself, which bounds the overshoot.
+xrpg_n pin_drive_n pin_en_n vssa sky130_fd_pr__res_high_po w=0.35 l=40 ; 41 kOhm, pfet gate line
+xrpg_p pin_drive pin_en vssa sky130_fd_pr__res_high_po w=0.35 l=80 ; 82 kOhm, the nfets' threshold lies nearer the top
+xcpg vssa pin_en vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 35 fF MOS capacitor, nfet line near the pfet line's time
 
 * TRANSMISSION GATES
 * Each path carries 41.5 uA at 0.76 to 0.96 V. The low-threshold pfet does most of
@@ -61,17 +85,18 @@ xrcal_p legp vssa vssa sky130_fd_pr__res_high_po w=2 l=103.4 ; 17 kOhm at tt, wi
 xrcal_n legn vssa vssa sky130_fd_pr__res_high_po w=2 l=103.4 ; 17 kOhm at tt, wide for matching
 
 * LEG CAPACITORS
-* Top plate on the leg, bottom plate switched to vssa during calibration only.
+* Top plate on the leg, bottom plate switched to vssa during calibration only. The
+* switches take cal_load itself, so the capacitors let go before any path changes.
 xccal_p legp cbot_p sky130_fd_pr__cap_mim_m3_1 w=45 l=44 ; 4 pF, 2.3 MHz pole with 17 kOhm
 xccal_n legn cbot_n sky130_fd_pr__cap_mim_m3_1 w=45 l=44 ; 4 pF, 2.3 MHz pole with 17 kOhm
-xcsw_p cbot_p load_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 300 Ohm, zero far above 2 MHz
-xcsw_n cbot_n load_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 300 Ohm, zero far above 2 MHz
-xild2_n load_b pin_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic
-xild2_p load_b pin_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
+xcsw_p cbot_p cal_load vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 300 Ohm, zero far above 2 MHz
+xcsw_n cbot_n cal_load vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 300 Ohm, zero far above 2 MHz
 
 * WIRE LOADS
 Cwire_outp_i outp_i vssa 40f ; wire estimate
 Cwire_outn_i outn_i vssa 40f ; wire estimate
 Cwire_legp legp vssa 30f ; wire estimate
 Cwire_legn legn vssa 30f ; wire estimate
+Cwire_pin_en_n pin_en_n vssa 20f ; wire estimate
+Cwire_pin_en pin_en vssa 20f ; wire estimate
 .ends aq_calload
