@@ -6,7 +6,7 @@ CROSSINGS := signoff/crossings.toml
 PYTHON ?= python3
 RECORDS ?= build/records
 
-.PHONY: all cosim data layout test unit rtl-test signoff sim headroom offset-spread crossings model-cases records linearity long-spectrum cal-sweep clean
+.PHONY: all cosim data layout test unit rtl-test signoff sim headroom offset-spread crossings slow-power-up model-cases records linearity long-spectrum cal-sweep clean
 
 all: cosim data
 
@@ -82,6 +82,11 @@ crossings: cosim
 	  signoff sim $(CROSSINGS) $$bench --corner tt_passives_high,tt_passives_low --out $(RECORDS)/crossing_$${bench}_tt_passives | tee $(RECORDS)/crossing_$${bench}_tt_passives.log || missed=1; \
 	done; \
 	exit $$missed
+
+# Whole circuit at tt after a 100 us supply ramp, with enable at 80 us while the supply still rises
+slow-power-up: cosim
+	mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) top_slow_ramp --corner tt --samples 0 --out $(RECORDS)/top_slow_ramp | tee $(RECORDS)/top_slow_ramp.log
 
 # REVIEW CASES ON THE MODEL
 # The model bench at each corner, then the model's calibration with one Rcal leg and one MSB leg 1% long

@@ -8,7 +8,7 @@ SAMPLE_NS = 31.25  # 32 MS/s
 POINTS = 32  # samples in one 1 MHz period
 STEP_NS = 100.0  # major-carry step of the ladder bench
 SINE_NS = 200.0  # start of the sine stream in the ladder bench
-TOP_PERIODS = 24  # power-up, calibration and two measured periods
+TOP_PERIODS = 104  # power-up, calibration and the measured period, of the whole-circuit bench and of the slow power-up record
 PHASE_STEPS = 4096  # search grid over one sample interval
 DATA = os.path.join(os.path.dirname(os.path.abspath(__file__)), "data")
 

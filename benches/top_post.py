@@ -6,7 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import spectrum  # noqa: E402
 
 FREQUENCY = 1e6
-START = 19.5e-6
+# one period from half a microsecond after ready, or from the time given
+START = float(sys.argv[1]) if len(sys.argv) > 1 else 19.5e-6
 PERIODS = 1
 
 time, (positive, negative, supply) = spectrum.read_columns(Path(os.environ["SIGNOFF_DIR"]) / "top_wave.txt", 3)
