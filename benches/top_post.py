@@ -6,7 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import changeover, spectrum  # noqa: E402
 
 FREQUENCY = 1e6
-START = 19.5e-6
+# one period from half a microsecond after ready, or from the time given
+START = float(sys.argv[1]) if len(sys.argv) > 1 else 19.5e-6
 PERIODS = 1
 # The changeover at ready is the signed step i(t) - i(t + 1 us) of largest magnitude within 200 ns of ready's
 # rise, since the code stream repeats every microsecond from then on. A clean changeover reads the start of the
