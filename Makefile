@@ -2,11 +2,11 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
 CONFIG := signoff/ashquad.toml
-CROSSINGS := benches/records/crossings.toml
+OUTSIDE := benches/records/records.toml
 PYTHON ?= python3
 RECORDS ?= build/records
 
-.PHONY: all cosim data layout test unit rtl-test signoff sim headroom offset-spread crossings slow-power-up model-cases records linearity long-spectrum cal-sweep clean
+.PHONY: all cosim data layout test unit rtl-test signoff sim headroom offset-spread crossings blocks slow-power-up model-cases records linearity long-spectrum cal-sweep clean
 
 all: cosim data
 
@@ -20,6 +20,7 @@ data:
 	$(PYTHON) benches/headroom_gen.py
 	$(PYTHON) analog/aq_trim_gen.py
 	git diff --exit-code -- benches/data benches/headroom.sp analog/aq_trim.spice
+	$(PYTHON) benches/codes.py check
 
 # Magic writes build/layout/aq_vi.gds from the kit's device generators, then extracts it
 # (capacitance only), and the benches simulate that netlist with each transistor's fingers merged.
@@ -57,7 +58,9 @@ test:
 	$(MAKE) signoff
 
 # WHOLE CIRCUIT AT TYPICAL
-sim: cosim
+# The layout is built and the code streams checked first, so that a clean clone runs as it is.
+sim: cosim layout
+	$(PYTHON) benches/codes.py check
 	signoff sim $(CONFIG) top --corner tt --samples 0
 
 # RECORDS OUTSIDE CI
@@ -70,7 +73,8 @@ offset-spread:
 	mkdir -p $(RECORDS)
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 2 --out $(RECORDS)/offset_$$corner | tee $(RECORDS)/offset_$$corner.log; done
 
-# Crossings of the ranges that no named corner reaches; the tt corners with passives high and low are in $(CROSSINGS)
+# Crossings of the ranges that no named corner reaches; the tt corners with passives high and low are in $(OUTSIDE).
+# sfdr and the offset bench run at ff, 125 C, 1.62 V as well, where M1 and the fold sink have least room.
 # Every crossing runs, and the target fails at the end if any of them missed.
 crossings: cosim
 	mkdir -p $(RECORDS)
@@ -79,14 +83,26 @@ crossings: cosim
 	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.98 --out $(RECORDS)/crossing_$${bench}_ss_cold_high | tee $(RECORDS)/crossing_$${bench}_ss_cold_high.log || missed=1; \
 	  signoff sim $(CONFIG) $$bench --corner ss_cold --at temp=125 --out $(RECORDS)/crossing_$${bench}_ss_hot | tee $(RECORDS)/crossing_$${bench}_ss_hot.log || missed=1; \
 	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 --out $(RECORDS)/crossing_$${bench}_ff_low | tee $(RECORDS)/crossing_$${bench}_ff_low.log || missed=1; \
-	  signoff sim $(CROSSINGS) $$bench --corner tt_passives_high,tt_passives_low --out $(RECORDS)/crossing_$${bench}_tt_passives | tee $(RECORDS)/crossing_$${bench}_tt_passives.log || missed=1; \
+	  signoff sim $(OUTSIDE) $$bench --corner tt_passives_high,tt_passives_low --out $(RECORDS)/crossing_$${bench}_tt_passives | tee $(RECORDS)/crossing_$${bench}_tt_passives.log || missed=1; \
+	done; \
+	for bench in sfdr offset; do \
+	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 --out $(RECORDS)/crossing_$${bench}_ff_low | tee $(RECORDS)/crossing_$${bench}_ff_low.log || missed=1; \
+	done; \
+	exit $$missed
+
+# Block benches that feed no row, at the three corners
+blocks: cosim
+	mkdir -p $(RECORDS)
+	missed=0; \
+	for bench in ladder trim calload cosim; do \
+	  signoff sim $(OUTSIDE) $$bench --corner tt,ss_cold,ff_hot -j 1 --out $(RECORDS)/block_$$bench | tee $(RECORDS)/block_$$bench.log || missed=1; \
 	done; \
 	exit $$missed
 
 # Whole circuit at tt after a 100 us supply ramp, with enable at 80 us while the supply still rises
 slow-power-up: cosim
 	mkdir -p $(RECORDS)
-	signoff sim $(CONFIG) top_slow_ramp --corner tt --samples 0 --out $(RECORDS)/top_slow_ramp | tee $(RECORDS)/top_slow_ramp.log
+	signoff sim $(OUTSIDE) top_slow_ramp --corner tt --samples 0 --out $(RECORDS)/top_slow_ramp | tee $(RECORDS)/top_slow_ramp.log
 
 # REVIEW CASES ON THE MODEL
 # The model bench at each corner, then the model's calibration with one Rcal leg and one MSB leg 1% long

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
+import sys
 
 import numpy as np
 
@@ -58,7 +60,77 @@ def stream_line(time_ns, code):
     return "%.4fn %s\n" % (time_ns, bits(code))
 
 
+# STREAM CHECK
+# Each bench reads its stream through ngspice's d_source, which takes a cut file without a word and holds its last
+# code. So a stream is checked before a run: every row well formed, times rising, and rows reaching the last time
+# that the bench needs.
+TIME = re.compile(r"^\d+(\.\d+)?n$")
+# stream files with the number of code bits a row holds and the time in ns that the benches need it to reach
+STREAMS = {
+    "codes.txt": (16, (POINTS + 5 * POINTS - 1) * SAMPLE_NS),
+    "stream.txt": (8, (TOP_PERIODS * POINTS - 1) * SAMPLE_NS),
+    "mid.txt": (16, SAMPLE_NS),
+    "step.txt": (16, SINE_NS + (2 * POINTS - 1) * SAMPLE_NS),
+}
+
+
+class StreamError(Exception):
+    pass
+
+
+def check(path, width, last_ns):
+    """Raises StreamError naming the file and line of the first fault of a code stream."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise StreamError("%s: cannot be read (%s)" % (path, error.strerror))
+    previous, rows, last_line = None, 0, 1
+    for number, text in enumerate(lines, 1):
+        if not text.strip() or text.startswith("*"):
+            continue
+        fields = text.split()
+        if not TIME.match(fields[0]):
+            raise StreamError("%s:%d: %r is not a time in ns" % (path, number, fields[0]))
+        if len(fields) != width + 1:
+            raise StreamError("%s:%d: %d code bits where %d belong" % (path, number, len(fields) - 1, width))
+        if any(field not in ("0s", "1s") for field in fields[1:]):
+            raise StreamError("%s:%d: a code bit is not 0s or 1s" % (path, number))
+        time_ns = float(fields[0][:-1])
+        if previous is not None and time_ns <= previous:
+            raise StreamError("%s:%d: time %g ns does not rise" % (path, number, time_ns))
+        previous, rows, last_line = time_ns, rows + 1, number
+    if previous is None or previous < last_ns - 1e-6:
+        reached = "no row" if previous is None else "%g ns" % previous
+        raise StreamError("%s:%d: the stream ends at %s, before the %g ns that its benches need" % (path, last_line, reached, last_ns))
+    return rows
+
+
+def check_all(paths):
+    """Checks each named stream against its own entry of STREAMS; returns the messages of those that fail."""
+    failures = []
+    for path in paths:
+        name = os.path.basename(path)
+        if name not in STREAMS:
+            failures.append("%s: not a stream of the benches" % path)
+            continue
+        try:
+            check(path, *STREAMS[name])
+        except StreamError as error:
+            failures.append(str(error))
+    return failures
+
+
 def main():
+    if sys.argv[1:2] == ["check"]:
+        paths = sys.argv[2:] or [os.path.join(DATA, name) for name in STREAMS]
+        failures = check_all(paths)
+        for message in failures:
+            print(message, file=sys.stderr)
+        if failures:
+            raise SystemExit(1)
+        print("%d code streams checked" % len(paths))
+        return
+
     phase, sfdr = choose_phase()
     codes = sine_codes(phase)
     if sfdr < 55.0:

@@ -52,6 +52,26 @@ def test_a_clean_changeover_reads_the_start_of_the_current():
     assert delay < 0.1e-9
 
 
+def test_excursion_reads_only_the_glitch():
+    time = uneven_time(20.5e-6)
+    value, _ = changeover.excursion(time, output_current(time, 0.0), EDGE, WINDOW, PERIOD)
+    assert abs(value) < 0.2e-6
+    running = 41.5e-6 + 25e-6 * math.sin(2 * math.pi * FREQUENCY * (EDGE + 20e-9))
+    # below zero the pin gives back charge, so a negative glitch reads from zero; an overshoot reads from the running current
+    value, delay = changeover.excursion(time, output_current(time, -150e-6), EDGE, WINDOW, PERIOD)
+    assert value == pytest.approx(running - 150e-6, rel=0.05)
+    assert delay == pytest.approx(20e-9, abs=0.5e-9)
+    value, delay = changeover.excursion(time, output_current(time, 60e-6), EDGE, WINDOW, PERIOD)
+    assert value == pytest.approx(60e-6, rel=0.02)
+    assert delay == pytest.approx(20e-9, abs=0.5e-9)
+
+
+def test_excursion_of_a_window_outside_the_run_fails():
+    time = uneven_time(20.5e-6)
+    with pytest.raises(spectrum.MeasureError):
+        changeover.excursion(time, output_current(time, 0.0), 20.4e-6, WINDOW, PERIOD)
+
+
 def test_a_peak_between_the_points_of_the_window_is_kept():
     # coarse points in the window, fine points one period on: the glitch sits in the later copy's sign
     coarse = np.linspace(0, 20.5e-6, 2051)
@@ -123,9 +143,16 @@ def test_post_prints_each_output_and_the_worst(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert printed["changeover_outp_ua"] == pytest.approx(-150, rel=0.05)
-    assert printed["changeover_outn_ua"] == pytest.approx(-90, rel=0.05)
-    assert printed["changeover_ua"] == pytest.approx(-150, rel=0.05)
+    assert printed["changeover_step_outp_ua"] == pytest.approx(-150, rel=0.05)
+    assert printed["changeover_step_outn_ua"] == pytest.approx(-90, rel=0.05)
+    assert printed["changeover_step_ua"] == pytest.approx(-150, rel=0.05)
+    # the excursions count from zero, where the running currents at the glitch stand 41.5 uA -+ 25 uA sin
+    phase = 2 * math.pi * FREQUENCY * (EDGE + 20e-9)
+    outp = 41.5 - 150 + 25 * math.sin(phase)
+    outn = 41.5 - 90 - 25 * math.sin(phase)
+    assert printed["changeover_outp_ua"] == pytest.approx(outp, rel=0.05)
+    assert printed["changeover_outn_ua"] == pytest.approx(outn, rel=0.05)
+    assert printed["changeover_ua"] == pytest.approx(min(outp, outn), rel=0.05)
 
 
 def test_post_fails_without_or_with_garbled_ready(tmp_path):

@@ -114,7 +114,7 @@ def test_search_without_noise():
 def sweep(before, codes):
     before = np.array(before)
     codes = np.array(codes)
-    return before, codes, cal_sweep.law(before, codes, UNIT), np.full(len(before), 560)
+    return before, codes, cal_sweep.law(before, codes, UNIT), np.full(len(before), cal_sweep.READY_CYCLES)
 
 
 def test_summary_of_a_clean_sweep():

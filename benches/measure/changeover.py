@@ -49,6 +49,28 @@ def step(time, current, edge, window, period):
     return float(difference[worst]), float(grid[worst] - edge)
 
 
+def excursion(time, current, edge, window, period):
+    """Largest excursion of a current in the window after an edge beyond the band that a clean changeover keeps.
+
+    Before the edge the pin carries nothing, and after it the current it will carry one period on, so a clean
+    changeover stays between zero and i(t + period). What lies beyond that band is the glitch: below zero when the
+    pin gives back charge, above the running current when it overshoots. Returns the signed excursion of largest
+    magnitude, zero for a clean changeover, and its time after the edge.
+    """
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    step(time, current, edge, window, period)
+    stop = edge + window
+    inside = time[(time >= edge) & (time <= stop)]
+    later = time[(time >= edge + period) & (time <= stop + period)] - period
+    grid = np.unique(np.concatenate([[edge, stop], inside, later]))
+    now = np.interp(grid, time, current)
+    running = np.interp(grid + period, time, current)
+    low, high = np.minimum(0.0, running), np.maximum(0.0, running)
+    beyond = np.where(now < low, now - low, np.where(now > high, now - high, 0.0))
+    worst_index = int(np.argmax(np.abs(beyond)))
+    return float(beyond[worst_index]), float(grid[worst_index] - edge)
+
+
 def worst(steps):
     """Name and value of the step of largest magnitude among named signed steps."""
     if not steps:

@@ -9,7 +9,7 @@ import icarus  # noqa: E402
 
 AFTER_LIMIT = 0.2e-6  # A, the specification's offset after calibration
 LAW_TOLERANCE = 2e-9  # A, offset in run against the trim law for the code found
-READY_CYCLES = 560
+READY_CYCLES = 562  # the sequence's 560 and the enable synchroniser's two
 NOISE_SIGMAS = 6.0  # a decision this far from its threshold never flips
 TOP = 63
 

@@ -76,6 +76,8 @@ module cal_sweep_tb;
 
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
+        // the reset synchroniser releases the logic two cycles after rst_n
+        repeat (3) @(negedge clk);
         for (int point = 0; point < points; point++) begin
             offset = first_a + (last_a - first_a) * point / (points - 1);
             model.offset_a = offset;
