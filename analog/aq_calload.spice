@@ -47,12 +47,13 @@ xpgn_p pin_drive_n pin_go vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 xpgp_n pin_drive pin_drive_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic, the resistor sets the edge
 xpgp_p pin_drive pin_drive_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the nfet for mobility
 
-* Slow gate lines. The pfet gates, about 150 fF, behind 41 kOhm fall with about 6 ns,
-* so the pfets conduct from 3 to 5 ns after cal_load falls. The converter outputs rise
-* at 41.5 uA over 0.35 pF, 0.12 V/ns, and so meet the pins' level first. A pfet whose
-* output runs ahead starts to conduct by itself, which bounds the overshoot.
-xrpg_n pin_drive_n pin_en_n vssa sky130_fd_pr__res_high_po w=0.35 l=40 ; 41 kOhm, pfet gate line
-xrpg_p pin_drive pin_en vssa sky130_fd_pr__res_high_po w=0.35 l=80 ; 82 kOhm, the nfets' threshold lies nearer the top
+* Slow gate lines. The pfet gates, about 150 fF, behind 16 kOhm fall over a few ns, so
+* the converter's own 41.5 uA, 0.12 V/ns on 0.35 pF, lifts its outputs toward the pins'
+* level first. The length splits the error between ss_cold, where the outputs rise past
+* the pins' level and overshoot if the pins close late (22 uA), and ff_hot, where the
+* pins give back charge if they close early (-15 uA). At 41 and 82 kOhm ss_cold read 45 uA.
+xrpg_n pin_drive_n pin_en_n vssa sky130_fd_pr__res_high_po w=0.35 l=15 ; 16 kOhm, pfet gate line
+xrpg_p pin_drive pin_en vssa sky130_fd_pr__res_high_po w=0.35 l=30 ; 31 kOhm, the nfets' threshold lies nearer the top
 xcpg vssa pin_en vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 35 fF MOS capacitor, nfet line near the pfet line's time
 
 * TRANSMISSION GATES

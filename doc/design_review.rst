@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading it against the specification before any circuit existed (rows 1 to 9), and a second reading added five cases. The first cut was then rerun with mismatch (rows 10 to 16), and the revised plan read again (rows 17 to 21). The numbers of rows 1 to 21 follow the plan's design review. Each row below gives the failing case as the review worked it, its severity, the fix now in the design (or why there is none), and the bench or test that covers it. "Exists" says whether that bench or test is in the repository today. Figures quoted here are from the schematic, and the runs that made them are listed in the README's results table.
+The plan was reviewed by reading it against the specification before any circuit existed (rows 1 to 9), and a second reading added five cases. The first cut was then rerun with mismatch (rows 10 to 16), and the revised plan read again (rows 17 to 21). The drawn converter was then reviewed again (rows 22 to 34). The numbers of rows 1 to 34 follow the plan's design review. Each row below gives the failing case as the review worked it, its severity, the fix now in the design (or why there is none), and the bench or test that covers it. "Exists" says whether that bench or test is in the repository today. Figures quoted here are from the schematic, and the runs that made them are listed in the README's results table.
 
 First review
 ------------
@@ -31,8 +31,8 @@ First review
    * - 3
      - At ff_hot M1 leaves saturation above a fixed fold node.
      - serious
-     - The fold cascode bias comes from an M1 replica, and each fold cascode is regulated by a small booster from F, so F can follow the references down to 0.06 and 0.31 V while M1 keeps its room at ff_hot.
-     - headroom and sfdr at ff_hot
+     - The fold level vcn comes from an M1 replica in aq_bias. Two M1 fingers (15/1.5 µm, pfet_01v8_lvt, body on source) at 2.5 µA with their gate at vrefl sit where node X does at the trough of the sine, and a diode of five M1 fingers at the same current hangs below them, so vcn = vrefl + VSG(M1) - VSG(diode). Each fold cascode is regulated by a small booster from F to vcn.
+     - headroom and sfdr at ff_hot; gm_r at every corner and crossing
      - yes
    * - 4
      - Resistor heads and the unbootstrapped part of Cgs2 are missing from the Gm·R budget.
@@ -57,7 +57,7 @@ First review
      - serious
      - trim_half steers one more unit during the search only.
      - the logic bench around aq_cal and the real-number model, with offsets swept across one step and across and beyond the span in both directions (logic_bench); top bench (offset_after)
-     - yes (logic_bench 0 failures over 265 cases, model; offset_after, pending at ss_cold sample 5)
+     - yes (logic_bench 0 failures over 337 cases, model; offset_after, pending at ss_cold sample 5)
    * - 8
      - The ladders' MSB mismatch is stored when the QFG short opens at code 128.
      - moderate
@@ -193,7 +193,7 @@ The revised plan was then read against the specification for faults at limits, m
      - serious
      - Rb of 2.8 MΩ (one 0.35 µm snake a side, tt) and Cb of about 1 pF, as a line of the Gm budget.
      - gm_r on the extracted converter; qfg_drift
-     - yes (gm_r, missed at ff_hot, pending; offset_equilibrium)
+     - yes (gm_r; offset_equilibrium, missed at ss_cold, pending)
    * - 18
      - A larger IB does not lower H3 and widens the spread before trim.
      - serious
@@ -205,7 +205,7 @@ The revised plan was then read against the specification for faults at limits, m
      - serious
      - A regulated fold cascode, a small booster from F to each cascode gate, with 15 µA tails held still by 1 pF above a few MHz so its gain at 1 MHz is about 39 at ff_hot.
      - gm_r at ff_hot; the booster's phase margin as a row at every corner
-     - yes (booster_margin); the share is 0.194% at ff_hot on the extracted converter (gm bench)
+     - yes (booster_margin); the share is 0.234% at ff_hot and 0.262% at ff, 125 °C, 1.62 V on the extracted converter with the replica fold level (gm bench), within the Gm budget's 0.5% line
    * - 20
      - At ss_cold the first cut's VB leaves the top source about 40 mV at the top of the swing, no window for 30 mV of margin on each device.
      - serious
@@ -217,4 +217,98 @@ The revised plan was then read against the specification for faults at limits, m
      - serious
      - One nfet_01v8_lvt per gate (row 10).
      - the rows of row 10
+     - yes
+
+Review of the drawn converter
+-----------------------------
+
+The landing with the drawn converter, the model and the logic was rerun whole with the converter extracted, and its commands were tried from a clean clone. Rows 24 to 28 are open and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 22
+     - gm_r reads 0.972, 0.986 and 0.957 at tt, ss_cold and ff_hot, and 0.954 to 0.981 at the crossings. The fold level was a PTAT current into a resistor, not the M1 replica of row 3.
+     - serious
+     - The fold level from the M1 replica of row 3. Sweeping the fold level showed that it moves gm_r by under 0.3% at ff_hot within the fold sink's room, so M1's output conductance and 1 - α, which do not track, stay; the spread is 3.0% over the corners and crossings. The output mirrors of 30 fingers to 28 centre it.
+     - gm_r at every corner (CI) and at the five crossings (``make crossings``, outside CI)
+     - yes
+   * - 23
+     - function_typical reads 23.84 µA against 23.75 µA, and the tt samples reach 23.44 µA.
+     - serious
+     - Centred with row 22; the ratio counts the full-scale compression, 1.9% between 25 µA × gm_r and the fundamental at tt.
+     - function_typical, function_samples
+     - yes
+   * - 24
+     - The trim unit falls 8% at ss_cold, so the span is ±2.85 µA there.
+     - serious
+     - Open: the trim reference copied from the bias master's finger and drain level.
+     - the model bench's trim unit; trim span at every corner
+     - no (trim_span, pending)
+   * - 25
+     - σ of offset_before over 30 samples is 1.08, 1.21 and 0.94 µA against 0.75 µA.
+     - serious
+     - Open: mirrors and sinks sized for matching, the booster compensated again.
+     - ``make offset-spread``; offset_after in every sample
+     - no (offset_spread, offset_after, pending)
+   * - 26
+     - The settled offset (after calibration plus the gates' equilibrium under signal) is never judged, and reads -0.28 µA in ff_hot sample 5 when summed by hand.
+     - serious
+     - Open: a row of the signed sum per sample; the servo or a leakage balance where it misses.
+     - a settled-offset row, six samples, three corners
+     - no (qfg_servo, offset_equilibrium, pending)
+   * - 27
+     - The calibration-noise estimate weights the converter's noise as the comparator's.
+     - serious
+     - Open: the converter's noise weighted 4cos²(πfT) from 10 Hz, the comparator's 4sin²(πfT).
+     - calibration_noise
+     - no (calibration_noise, pending)
+   * - 28
+     - Code-edge spurs and the ladders' H3 leave 0.8 dB of sfdr at ff_hot.
+     - serious
+     - Open: the edge mechanism and the ladders' H3 found and cut.
+     - sfdr with its harmonics and shares; a ladder row
+     - no
+   * - 29
+     - ``make sim`` stops on a missing extracted converter in a clean clone, and a cut code stream gives only a missed figure.
+     - moderate
+     - ``make sim`` builds the co-simulation library and the layout, then checks every code stream (``benches/codes.py check``), which stops with the file's name and line at a malformed row, a time that does not rise, or a stream that ends before its benches need. ``make data`` runs the same check.
+     - ``make sim`` from a clean clone; tests/test_codes.py with a cut and a garbled stream in tests/cases
+     - yes
+   * - 30
+     - At ready the pins take -145 µA (tt) to -310 µA (ff_hot) for about a nanosecond, as the converter outputs at the legs' level are filled from the pins' 1 pF.
+     - moderate
+     - aq_calload lets the leg capacitors go on cal_load itself and closes the pin paths break-before-make, after both leg paths have opened, through slow gate lines, so the converter's own current first lifts its outputs toward the pins' level.
+     - the whole-circuit bench's changeover figure and its row, every corner and sample; tests/test_changeover.py
+     - yes (changeover)
+   * - 31
+     - enable reaches the state machine without a synchroniser.
+     - moderate
+     - A two-register enable synchroniser in aq_cal, cleared by the synchronised reset; the flow bounds enable's wire to its first register as comp_out's.
+     - the logic bench and the RTL bench, which raise and drop enable at twelve phases of the clock
+     - yes (logic_bench)
+   * - 32
+     - No row judges the start-up bench, and a slow supply ramp is never run.
+     - moderate
+     - The start-up bench after a 1 µs ramp and a new one after a 100 µs ramp, each judged on the fold nodes, the boosters' output branches, VB, the gates and each output's DC current.
+     - twelve start rows at every corner; ``make slow-power-up`` runs the whole circuit after the slow ramp, outside CI
+     - yes
+   * - 33
+     - The layout fault is listed in both configurations, and its 'tool:' row names no fault of the tool.
+     - moderate
+     - The fault stands only in signoff/aq_vi.toml, where lvs:aq_vi catches it, and the row is gone.
+     - faults of signoff/aq_vi.toml
+     - yes
+   * - 34
+     - A configuration in signoff/ is not run whole by CI.
+     - moderate
+     - signoff/ holds the two configurations that CI runs, the lock's copy and the pending list. The crossings' corners, the block benches that feed no row and the slow power-up live in benches/records/records.toml beside the records.
+     - CI
      - yes
