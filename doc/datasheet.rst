@@ -93,7 +93,9 @@ Inner interfaces
 Transconductance
 ----------------
 
-The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through the batteries (89 × 89 µm MIM). M1 is pfet_01v8_lvt at 225/1.5 µm. M2's output conductance takes about 3.6% of the signal at every corner, and the 26 to 25 output mirrors correct that share because it tracks. M1's own output conductance and the battery coupling loss do not track, which leaves gm_r low at ff_hot. Each fold cascode is regulated by a small booster from its fold node, whose 15 µA tail is held still above a few MHz by 1 pF, so that the fold sink takes under 0.2% of the signal at every corner, and each pseudo-resistor returns to a bootstrapped bias node that follows its gate's battery above about 60 kHz. A 1 pF capacitor on each converter input keeps the M1 gates from following their sources at high frequency, which with the ladder's 20 kΩ would otherwise raise the cross-coupling loop gain above one.
+The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through the batteries (89 × 89 µm MIM). M1 is pfet_01v8_lvt at 225/1.5 µm. The transconductance keeps a few losses: M2's output conductance (about 3.6% at every corner), M1's (about 2% at tt, more at 125 °C, where its intrinsic gain falls), the battery coupling loss 1 - α (0.8 to 1.4%) and the bootstrap branch (0.2%). The output mirrors of 30 fingers to 28 make them up, together with the 1.9% full-scale compression of the fundamental, so that gm_r sits near 1.00 at tt and within 0.98 to 1.02 over the corners and crossings. M1's loss and 1 - α do not track the corners, so gm_r still moves by about 3% between ff_hot and ss_cold.
+
+The fold level vcn comes from an M1 replica in aq_bias. Two M1 fingers at 2.5 µA with their gate at vrefl sit where node X does at the trough of the sine, and a diode of five M1 fingers at the same current hangs below them, so vcn is vrefl plus the difference of the two VSG, 0.115 V at ss_cold, 0.129 V at tt and 0.142 V at ff_hot (nominal), and M1 keeps a drain room that follows its own VSG. Each fold cascode is regulated by a small booster from its fold node to vcn, whose 15 µA tail is held still above a few MHz by 1 pF, so that the fold sink takes 0.15 to 0.26% of the signal over the corners and crossings, and each pseudo-resistor returns to a bootstrapped bias node that follows its gate's battery above about 60 kHz. A 1 pF capacitor on each converter input keeps the M1 gates from following their sources at high frequency, which with the ladder's 20 kΩ would otherwise raise the cross-coupling loop gain above one.
 
 The QFG bias VB is vrefh plus four times a PTAT current through two resistor strips in parallel, which vrefh takes, a shift of about 0.30, 0.36 and 0.43 V at ss_cold, tt and ff_hot that follows neither vdda nor the resistor corner. Its source resistance is low enough that VB and the batteries it charges settle within the settle phase at ss_cold. It does not follow vdda, so the sine survives a supply fall from 1.98 V at calibration to 1.62 V (supply_fall bench).
 
@@ -122,6 +124,18 @@ The logic runs from the 32 MHz code clock (31.25 ns). enable may change at any p
      - cal_load = 0, cp follows the code and cn its inverse, ready = 1
 
 Enable to ready is 562 cycles, 17.56 µs, from the rising edge that takes enable: two in the enable synchroniser and the 560 of the sequence above. From the change at the pin that is 562 to 563 cycles, 17.56 to 17.59 µs, against the specification's 25 µs; the whole-circuit bench at tt, which raises enable between edges, reads 17.58 µs (`signoff sim signoff/ashquad.toml top --corner tt --samples 0`, 2026-12-25). The figure calibration_tt.png shows a whole-circuit run at tt, with the trim code as the search sets and clears its bits.
+
+The pins during calibration and at ready
+----------------------------------------
+
+Each pin current, i(vmeasp) or i(vmeasn) in the benches, is the current flowing from the pin into its load, 41.5 µA DC plus the sine; outp rises with the code. During calibration the pins carry no current and sit at the return level (0.9 V into 1 kΩ), while the converter outputs are switched onto the on-chip 17 kΩ calibration legs at 0.6 to 0.8 V. At ready the calibration load lets go of its leg capacitors first, then opens both leg paths, and closes the pin paths a few ns later through slow gate lines, once the converter's own current has lifted its outputs toward the pins' level. Each pin current then rises to its running value within a few ns and follows the code stream from about 10 ns after ready. The changeover row holds the largest excursion of either pin's current beyond zero and its running current within 200 ns of ready to ±41.5 µA; it is an overshoot at ss_cold, where the outputs rise past the pins' level before the pins close, and a short reversal at ff_hot, where they close early (results table).
+
+Start-up
+--------
+
+The analog part starts from a supply ramp with every node at zero and ibias present. The start-up benches ramp vdda over 1 µs and over 100 µs, with the QFG short closed and the outputs on their loads, and judge the last microsecond of 20 and of 110 µs: both fold nodes on vcn, each booster's output branch in saturation, VB above vrefh by M2's drain room, both gates on VB and each output's DC current between 30 and 50 µA, at every corner (the start rows of the results table). After the fast ramp the PMOS bias line rises with vdda through the gates of the top sources and is pulled down only by the master's 10 µA, so at ss_cold the converter starts about 3.5 µs after the ramp, which the settle phase covers.
+
+enable must rise only once vdda and vccd are both within 1.62 to 1.98 V. The QFG short is driven from the logic supply, and below about 1.2 V it cannot tie the gates to VB: a run at tt with a 100 µs ramp and enable at 0.9 V ended at code 0 with 13.5 µA of offset, while enable at 1.44 V calibrated to code 32 with 0.047 µA (whole-circuit bench after the slow ramp, nominal, `make slow-power-up` with enable moved for the first).
 
 Results
 -------

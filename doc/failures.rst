@@ -24,6 +24,8 @@ Converter and bias
 - **The spread before trim is still above 0.75 µA.** `make offset-spread` (30 fixed-seed samples, schematic) gives σ of 0.943 µA at tt, 1.09 µA at ss_cold and 0.796 µA at ff_hot. The Vt sensitivity of each device at tt, times the kit's Pelgrom coefficient over its area, puts the output mirrors' main devices at 0.73 µA together, the fold sinks at 0.52 µA, the boosters at 0.25 µA (their offset moves the fold node, which the sinks' 59 µS output conductance turns into current) and M2 at 0.20 µA. Attempts, each recorded above: mirrors of 100/2 (0.73 µA predicted at tt, but sfdr fell to 38.9 dB at ff_hot), sinks of twice the area (phase margin 34 degrees), and a booster pair of 8/2, which is kept and takes the boosters from 0.41 to 0.25 µA. With the booster's 15 µA tails and 4/4 loads (see Fold sink share) the extracted converter gives 0.908 µA (tt), 1.04 µA (ss_cold) and 0.78 µA (ff_hot) in the same command. Open.
 - **The start-up bench judged ss_cold too early.** At 5 to 6 µs after the supply ramp VB was still 150 mV above its level at ss_cold, because it charges both batteries through the QFG short, and the fold nodes sat 358 mV from vcn (39 mV and 59 µA outputs in the merged cut). At 19 to 20 µs the fold error is 0.26 mV, VB's shift 335 mV and each output 40.9 µA. Fix: the bench runs 20 µs and judges the last microsecond.
 
+- **Gm·R was centred 3% low, and a replica fold level did not narrow its spread.** The extracted converter read gm_r 0.972, 0.986 and 0.957 at tt, ss_cold and ff_hot, with a fold level made by a PTAT current into a resistor, while the plan asked for an M1 replica so that M1's drain room holds at ff_hot. We swept that resistor first (l = 52, 64, 76, 90 and 110 µm): gm_r went 0.959, 0.957, 0.954, 0.947 and 0.928 at ff_hot and 0.987 to 0.985 at ss_cold (gm bench, extracted converter of commit f5038de). Lowering the fold level toward the sink's floor gains under 0.3% at ff_hot, and ss_cold hardly moves, so the spread comes from M1's output conductance, whose intrinsic gain falls at 125 °C, and from 1 - α (0.79% at ss_cold, 1.40% at ff_hot), not from the fold level. A fold level that held M1's drain room at ss_cold to ff_hot's 0.19 V would sit near 0.59 V there, above the output mirror's input, which is at 0.36 V at the trough of the sine (probe of the node levels, nominal). We built the replica, two M1 fingers at 2.5 µA with their gate at vrefl over a diode of M1 fingers, and tried diode density ratios of 5, 3, 2.5 and 2. Ratio 5 put vcn at 0.182 V at ff_hot and gm_r at 0.952. Ratios 3, 2.5 and 2 gave 0.956, 0.958 and 0.958 at ff_hot, 0.986 at ss_cold, and M1 against the sink kept 34 and 76, 55 and 54, and 58 and 50 mV of headroom at ff_hot (gm and headroom benches, nominal). Fix: ratio 2.5, which splits ff_hot's room evenly, and output mirrors of 30 fingers to 28 in place of 26 to 25, which centre what remains: gm_r 1.001, 1.016 and 0.987 at the corners and 0.984 to 1.011 at the crossings (gm bench, extracted, commit 5067bdc).
+
 Fold sink share
 ---------------
 
@@ -59,6 +61,7 @@ Trim, calibration load and comparator
 - **The leg case first read a tie as a leak.** The case deck runs the whole circuit twice, with equal legs and with the body of legp 1% long. Its first figure, the change of the offset's magnitude after calibration, read 12.3 nA (tt), 9.1 nA (ss_cold) and 67.9 nA (ff_hot) against 50 nA (`signoff sim signoff/ashquad.toml case_rcal_leg` at each corner, 2026-12-25). In every corner the search ended at code 31 instead of 32. A circuit without mismatch makes the first decision a tie, and at ff_hot the chopped leg difference there is 3.08 µV with equal legs and 2.93 µV with the long one, 0.1 nA of offset, so any change flips it. The two ends then differ by a whole step, +18 nA and -86 nA at ff_hot, because the offset moves by about -34 nA between the calibration and the running sine. Fix: the figure is now the change of the chopped difference at the first decision over Rp + Rn, which is what the search trims to. It reads 0.05 nA (tt), 0.29 nA (ss_cold) and 0.04 nA (ff_hot) against 50 nA, in the same deck rerun at each corner. Since the figure is read at the first decision, the deck now ends at 11 µs and no longer prints the offset after calibration.
 - **The MSB case reads twice the per-output figure.** With both units of the true ladder's bit-7 leg 1% long, the differential offset after calibration changes by 111.6 nA (tt), 116.1 nA (ss_cold) and 118.4 nA (ff_hot), once the one-code move of the near tie is taken out (`signoff sim signoff/ashquad.toml case_msb_leg` at each corner, 2026-12-25). The true ladder's output at 128 falls by a quarter of 1% of 0.25 V, 0.62 mV, which the batteries store at release. That is 62 nA on each output and 125 nA between them, less the coupling ratio. The review's 62 nA is the per-output figure. The CI run of the drawn converter read 121.5 nA (tt), 114.8 nA (ss_cold) and 129.8 nA (ff_hot), over the case's band of 100 to 125 nA at ff_hot, because the deck's mean left out the start of its window (see Benches). With the mean on the even grid the case reads 116.0 nA (tt), 116.4 nA (ss_cold) and 117.9 nA (ff_hot), each with the search one code lower in the long run (`signoff sim signoff/ashquad.toml case_msb_leg` at each corner, 2026-12-25).
 - **Decision noise above its budget line.** The .noise estimate of converter and comparator noise at a decision (`signoff sim signoff/ashquad.toml noise` at each corner, 2026-12-25) gives 34.9 nA (tt), 28.4 nA (ss_cold) and 47.6 nA (ff_hot) of offset at 3σ, against the plan's 25 nA. At ff_hot the converter's fold sinks make 47% of the noise power at the preamplifier output, and its output mirrors and top sources most of the rest. The calibration load and the comparator add about 2%. The estimate weights the spectrum by the difference of the two samples that a decision compares, 531 ns apart, which gave 47.6 nA where two uncorrelated samples had given 46.6 nA. On the noise bench alone at ff_hot, 8 pF legs gave 38.9 nA, a 0.5 pF band limit in the comparator 40.7 nA, both together 35.2 nA and 16 pF legs 30.8 nA. The current-equivalent noise falls only with the legs' time constant, and the 750 ns autozero and 500 ns crossed windows bound it, since 16 pF would give about 300 ns at ss_cold, where the 54 mV swap step of the second bit would still leave about 4 mV in the sample that the third bit stores. None was taken into the design. Open; a quieter fold sink or a longer search step is the fix. With the measured ff_hot figure in place of its line, the random terms add to 76 nA at 3σ and the whole offset budget to 144 nA against 0.2 µA. The release noise, 19.5 nA (tt), 14.4 nA (ss_cold) and 24.9 nA (ff_hot), meets its 40 nA line.
+- **The pins took a spike at ready.** The pin paths closed before the leg paths opened, and the converter outputs, about 0.35 pF each at the legs' 0.6 to 0.8 V, were filled from the pins' 1 pF at 0.9 V. The pins showed -143 µA at tt and -310 µA at ff_hot for about 1 ns (whole-circuit bench, nominal). Fix: the leg capacitors let go on cal_load itself, and the pin paths close only after both leg paths have opened, through slow gate lines, so the converter's own current lifts its outputs toward the pins' level first. Gate lines of 41 and 82 kΩ left a 45 µA overshoot at ss_cold, where the outputs rise past the pins' level before the pins close; 10 and 20 kΩ left -27 µA at ff_hot, where the pins close early; 16 and 31 kΩ read 3.7, 22.1 and -14.8 µA at tt, ss_cold and ff_hot as the excursion beyond zero and the running current (whole-circuit bench, nominal).
 - **An ss_cold sample ends the search at code 0.** With the merged converter the whole-circuit bench draws new mismatch, and its ss_cold sample 5 starts the search with the legs 70.9 mV apart, about +3.2 µA of offset before trim, beyond the trim's 3 µA. Every decision clears its bit and 0.720 µA is left (extracted, CI run of commit 806cb65). The cause is the spread before trim, σ of about 1 µA at ss_cold against the plan's 0.75 µA. Open (offset_after and offset_spread in signoff/pending).
 
 Logic and co-simulation
@@ -67,6 +70,8 @@ Logic and co-simulation
 - **vlnggen names its library after the first argument ending in .v,** so with .sv sources it wrote a hidden file named ".so", and it exits 0 when Verilator fails. Fix: rtl/Makefile renames the library and checks the log and the result.
 - **An asynchronous reset held low from time 0 never fires** in Icarus or in d_cosim, since no negedge arrives. Fix: the reset test drives rst_n from X to 0, and the whole-circuit bench releases reset at 1.2 µs after holding it low over several clocks.
 - **before is a SystemVerilog keyword,** and Icarus 12 does not support break. Fix: renamed variable, loop condition.
+
+- **enable reached the state machine unsynchronised.** aq_cal fed the enable port straight into the next-state logic, and through it into the state, trim and output registers, while the benches raise enable at no fixed phase of the 32 MHz clock, and the constraints timed it as a clocked input. Fix: a two-register enable synchroniser, cleared by the synchronised reset, drives the state machine, and the constraints treat enable as comp_out (2 ns bound to the first register, no hold check). Enable to ready grows from 560 to 562 cycles, and a drop reaches the controls two cycles later. The logic bench, which now raises and drops enable at twelve phases, reads 0 failures in 337 cases, and the flow 0 violations.
 
 Benches
 -------
@@ -92,6 +97,12 @@ Benches
   The CI run of commit 2c66281 took 24 minutes and 178 CPU-minutes (`.ci/run` in a clean clone with an empty HOME).
 - **Two benches gave no value in the CI run of commit a281cd8.** The headroom generator copies the sfdr deck's circuit and dropped only its analysis lines, so the `set num_threads=1` newly added to the sfdr deck's control block landed in the circuit, where ngspice read it as an unknown device, and all 18 headroom runs stopped. The flow bench refused its run folder, since it kept ORFS out of the whole checkout and signoff's run folders lie under build/. Fix: the generator drops that line too and writes its own in the control block, and the flow bench accepts any folder under build/ or outside the checkout. Both benches then ran at tt through `signoff sim` (headroom 52.8 and 58.9 mV in two samples, every flow row met).
 - **Two CI runs of one netlist gave different figures.** Between the CI runs of commits 806cb65 and e203b64, which simulate the same circuit, the MSB case at ff_hot moved from 127.0 to 128.1 nA, the leg case at tt from 0.069 to 0.068 nA and offset_equilibrium at ss_cold sample 4 from 0.404 to 0.402 µA. Magic writes the wiring capacitors in another order on each run, with a few values changed in their sixth digit, and ngspice's solution follows the order of its elements at that level. The mismatch draws did not change, since the devices keep their order. Fix: layout/merge_fingers.py writes the capacitors sorted by their nets and rounded to four digits, and three extractions in a row gave the same netlist.
+
+- **No row judged start-up.** The start-up bench printed figures that no row named, so signoff never ran it. Fix: rows on the fold nodes, the boosters' output branches, VB, the gates and each output's DC current, after a 1 µs and a 100 µs supply ramp, at every corner.
+- **The converter waits for its PMOS bias line after a fast ramp.** The line rises with vdda through the top sources' and booster tails' gates, and only the master's 10 µA pulls it down. At ss_cold the converter stays off until about 3.5 µs and VB overshoots to 0.73 V. The fast start-up bench judges 19 to 20 µs, and the settle phase covers it.
+- **Calibration on a rising supply below about 1.2 V ends at code 0.** With a 100 µs ramp and enable raised at 50 µs (0.9 V) the search ran at 1.07 to 1.21 V, where the QFG short, driven from the rising logic supply, could not tie the gates to VB. The batteries stored 0.45 V between them and 13.5 µA remained (whole-circuit bench at tt, nominal, a run of the slow-ramp deck with enable moved). With enable at 80 µs (1.44 V) the search ends at code 32 with 0.047 µA. Open: the datasheet requires enable only once both supplies are within 1.62 to 1.98 V; a supply-good input to the logic would remove the requirement.
+- **The code stream ended at 24 µs.** A later power-up would have held the last code. Fix: 104 periods, enough for the slow power-up record.
+- **`make sim` failed in a clean clone,** since the extracted converter it simulates is built by `make layout`, and a cut or garbled code stream showed only as a missed figure, because d_source takes a short file without a word. Fix: `make sim` builds the layout and checks the streams first, and `benches/codes.py check` stops with the file's name and line.
 
 Real-number model
 -----------------
@@ -127,7 +138,7 @@ Figures in this section are from the extracted converter (capacitance only) unle
 - **The extraction gives the two sides different junctions on xa and xb.** Each finger gets its own share of drain and source area, and the rest of a net's diffusion, 87 µm² and 612 µm of edge on xa and on xb, goes to one device. On side a that device is an M1 dummy, whose well is xa, so the junction is shorted; on side b it is an M2 dummy in well b, so xb carries about 0.1 pF of junction that xa lacks. The totals per net are equal on both sides, but the extracted converter shows H2 of -77 dBc (tt) against -108 dBc on the schematic. Open; it does not bind, since H3 sets sfdr.
 - **Half the fold cascode's fingers had open gates at L = 0.25 µm.** At that length the kit's generator contacts the fingers' gates at the top and the bottom of the diffusion in turn, so the one gate row on top joined five of the ten fingers of each cascode. LVS found 16 lvt nfets in the layout against 6 in the schematic, and five floating gates a side. Fix: a second gate row on the bottom contacts, on the same cg trunk. The booster loads' vssa bar, which ran at the height of that row, moves below the cascodes.
 - **The tail capacitors' bottom plates floated.** The vdda trunk that carries on down to them began at the row's centre, 2.5 µm below the end of the trunk it extends, which stops at the tail's vdda strap. LVS found port vdda without its two MIM bottom plates. Fix: the extension begins at the strap's row.
-- **The planted layout slip no longer reaches the whole circuit.** With the project's own extraction (the merged fingers) signoff first checks that netlist against the schematic, and under the slip that wires each battery to its own side it reports "nets wired differently: ga, gb" and gives no value in function_typical, which counts as an error and not as a caught fault. A strip length typed wrong (Rdeg at 24.6 µm) fails the same check, since the check compares resistor sizes too. Open, as a tool row in signoff/pending. The slip is still caught by lvs:aq_vi in the converter's own configuration.
+- **The planted layout slip no longer reaches the whole circuit.** With the project's own extraction (the merged fingers) signoff first checks that netlist against the schematic, and under the slip that wires each battery to its own side it reports "nets wired differently: ga, gb" and gives no value in function_typical, which counts as an error and not as a caught fault. A strip length typed wrong (Rdeg at 24.6 µm) fails the same check, since the check compares resistor sizes too. The slip is caught by lvs:aq_vi in the converter's own configuration, so it stands only there now.
 
 Benches on the extracted converter
 ----------------------------------
