@@ -14,7 +14,10 @@ class RunError(RuntimeError):
 def build(name, sources, folder):
     """Compiles the sources with Icarus into folder/name.vvp; a warning-free compile is not required."""
     image = Path(folder) / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image)] + [str(ROOT / source) for source in sources]
+    # a source's own folder serves its includes
+    folders = sorted({str((ROOT / source).parent) for source in sources})
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image)] + [f"-I{folder}" for folder in folders]
+    command += [str(ROOT / source) for source in sources]
     try:
         done = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:

@@ -15,7 +15,7 @@ total_failed=0
 
 # BENCHES
 for bench in aq_cal_tb aq_cal_reset_tb; do
-    if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/$bench.vvp" \
+    if ! iverilog -g2012 -Wall -Wno-timescale -I "$root/tests/rtl" -o "$work/$bench.vvp" \
             "$root/tests/rtl/$bench.sv" "$root/rtl/aq_cal.sv"; then
         echo "$bench: compile failed" >&2
         total_failed=$((total_failed + 1))
