@@ -57,7 +57,7 @@ First review
      - serious
      - trim_half steers one more unit during the search only.
      - the logic bench around aq_cal and the real-number model, with offsets swept across one step and across and beyond the span in both directions (logic_bench); top bench (offset_after)
-     - yes (logic_bench 0 failures over 337 cases, model; offset_after, pending at ss_cold sample 5)
+     - yes (logic_bench 0 failures over 337 cases, model; offset_after, met in every sample)
    * - 8
      - The ladders' MSB mismatch is stored when the QFG short opens at code 128.
      - moderate
@@ -257,7 +257,7 @@ The landing with the drawn converter, the model and the logic was rerun whole wi
      - serious
      - Open: mirrors and sinks sized for matching, the booster compensated again.
      - ``make offset-spread``; offset_after in every sample
-     - no (offset_spread, offset_after, pending)
+     - no (offset_spread, pending); offset_after is met in every sample of the CI run
    * - 26
      - The settled offset (after calibration plus the gates' equilibrium under signal) is never judged, and reads -0.28 µA in ff_hot sample 5 when summed by hand.
      - serious
