@@ -140,9 +140,9 @@ enable must rise only once vdda and vccd are both within 1.62 to 1.98 V. The QFG
 Results
 -------
 
-The table holds every row of the sign-off configuration at every corner, as `signoff run signoff/ashquad.toml` measured it through `.ci/run` in a clean clone of commit 022bd3b on 2026-12-25, which ended SIGNOFF OPEN. Rows with samples give the range over the fixed-seed mismatch samples. "extracted" means transistors with the converter from its extracted layout and the other blocks from their schematics; "model and extracted" compares the model, fitted to block runs, with the transistor path; the logic rows come from the RTL against the model and the flow rows from the routed layout of aq_cal. calibration_noise and release_noise are estimates from .noise. The rows marked pending stand in signoff/pending with their best figures and attempts.
+The table holds every row of the sign-off configuration at every corner, as `signoff run signoff/ashquad.toml` measured it through `.ci/run` in a clean clone of commit CIHASH on 2026-12-26, which ended SIGNOFF OPEN. Rows with samples give the range over the fixed-seed mismatch samples. "extracted" means transistors with the converter from its extracted layout and the other blocks from their schematics; "model and extracted" compares the model, fitted to block runs, with the transistor path; the logic rows come from the RTL against the model and the flow rows from the routed layout of aq_cal. calibration_noise and release_noise are estimates from .noise. The rows marked pending stand in signoff/pending with their best figures and attempts. The start rows judge the last microsecond after a supply ramp of 1 µs (start_fast) and of 100 µs (start_slow): the larger distance of either fold node from vcn (fold), the least drain room of either booster's output branch (booster), VB above vrefh (vb), the larger distance of either gate from VB (gates), and the lower and higher DC current of the two outputs (low, high).
 
-The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in the same CI run. Its input capacitance is 1.704 pF at tt, 1.900 pF at ss_cold and 1.649 pF at ff_hot against 1.0 to 1.7 pF (extracted, pending), and it covers 122986 µm² against 150000 µm².
+The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in the same CI run. Its input capacitance is 1.704 pF at tt, 1.900 pF at ss_cold and 1.649 pF at ff_hot against 1.0 to 1.7 pF (extracted, pending), and it covers 122990 µm² against 150000 µm².
 
 .. list-table::
    :header-rows: 1
@@ -156,93 +156,93 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - State
    * - function_typical
      - ≥ 23.75 and ≤ 26.25 µA
-     - 23.84
+     - 24.56 to 24.56
      - 
      - 
      - extracted
      - met
    * - function
      - ≥ 20 and ≤ 30 µA
-     - 23.84
-     - 22.07 to 22.11
-     - 25.66
+     - 24.56 to 24.56
+     - 22.74 to 22.79
+     - 26.47 to 26.48
      - extracted
      - met
    * - sfdr
      - ≥ 40 dB
-     - 41.93
-     - 45.18
-     - 40.78
+     - 41.87
+     - 45.21
+     - 40.82
      - extracted
      - met
    * - gm_r
      - ≥ 0.97 and ≤ 1.03
-     - 0.9721
-     - 0.9861
-     - 0.957
+     - 1.001
+     - 1.016
+     - 0.9865
      - extracted
-     - pending
+     - met
    * - offset_after, 6 samples
      - ≤ 0.2 µA
-     - 0.004168 to 0.08196
-     - 0.01752 to 0.7258
-     - 0.002089 to 0.1333
+     - 0.008036 to 0.05285
+     - 0.01166 to 0.06187
+     - 0.02962 to 0.05355
      - extracted
-     - pending
+     - met
    * - cal_time
      - ≤ 25 us
-     - 17.52
-     - 17.52
-     - 17.52
+     - 17.58
+     - 17.58
+     - 17.58
      - extracted
      - met
    * - ripple, 8 samples
      - ≤ 20 nA
-     - 1.853 to 4.596
-     - 3.471 to 10.46
-     - 1.465 to 3.354
+     - 0.5728 to 4.167
+     - 1.14 to 10.95
+     - 0.7857 to 3.315
      - extracted
      - met
    * - supply_current
      - ≤ 0.7 mA
-     - 0.3536
+     - 0.3557
      - 
      - 
      - extracted
      - met
    * - model_agreement
      - ≤ 1 %
-     - 0.06265
-     - 0.01232
-     - 0.1132
+     - 0.06261
+     - 0.01184
+     - 0.1136
      - model and extracted
      - met
    * - loop_gain
      - ≤ 0.9
-     - 0.5149
-     - 0.5891
-     - 0.5699
+     - 0.5131
+     - 0.5888
+     - 0.5732
      - extracted
      - met
    * - offset_before, 8 samples
      - stated, µA
-     - -1.628 to 1.107
-     - -1.876 to 1.264
-     - -1.385 to 0.9537
+     - -1.107 to 1.311
+     - -1.279 to 1.481
+     - -0.9552 to 1.155
      - extracted
      - stated
    * - sfdr_stretch
      - ≥ 50 dB
-     - 41.93
+     - 41.87
      - 
      - 
      - extracted
      - stretch
    * - ripple_stretch, 8 samples
      - ≤ 6 nA
-     - 1.853 to 4.596
-     - 3.471 to 10.46
-     - 1.465 to 3.354
+     - 0.5728 to 4.167
+     - 1.14 to 10.95
+     - 0.7857 to 3.315
      - extracted
      - stretch
    * - logic_bench
@@ -268,58 +268,58 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - met
    * - slack_slow_setup
      - ≥ 0 ns
-     - 1.286
+     - 1.282
      - 
      - 
      - routed layout
      - met
    * - slack_slow_hold
      - ≥ 0 ns
-     - 0.3254
+     - 0.3809
      - 
      - 
      - routed layout
      - met
    * - slack_fast_setup
      - ≥ 0 ns
-     - 1.813
+     - 1.811
      - 
      - 
      - routed layout
      - met
    * - slack_fast_hold
      - ≥ 0 ns
-     - 0.1047
+     - 0.1161
      - 
      - 
      - routed layout
      - met
    * - msb_mismatch_case
      - ≥ 100 and ≤ 125 nA
-     - 116.2
-     - 116.9
-     - 127.4
+     - 119.8
+     - 119.2
+     - 131.7
      - extracted
-     - pending
+     - listed miss
    * - offset_equilibrium, 6 samples
      - ≤ 0.2 µA
-     - 0.008974 to 0.06243
-     - 0.00522 to 0.4174
-     - 0.0145 to 0.1485
+     - 0.001827 to 0.04439
+     - 0.01301 to 0.3031
+     - 0.03712 to 0.1525
      - extracted
      - pending
    * - headroom, 6 samples
      - ≥ 0.03 V
-     - 0.05276 to 0.06029
-     - 0.04509 to 0.05732
-     - 0.04126 to 0.05015
+     - 0.05619 to 0.05941
+     - 0.05142 to 0.05837
+     - 0.04762 to 0.052
      - extracted
      - met
    * - supply_fall
      - ≥ 20 and ≤ 30 µA
-     - 23.85
-     - 22.39
-     - 25.6
+     - 24.57
+     - 23.07
+     - 26.4
      - extracted
      - met
    * - comp_step_share
@@ -345,72 +345,163 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - met
    * - leg_mismatch_case
      - ≤ 50 nA
-     - 0.0678
-     - 0.1565
-     - 0.003354
+     - 0.05957
+     - 0.1606
+     - 0.007676
      - extracted
      - met
    * - calibration_noise
      - ≤ 25 nA
-     - 32.83
-     - 26.48
-     - 45.21
+     - 33.72
+     - 27.04
+     - 47.06
      - extracted
      - pending
    * - release_noise
      - ≤ 40 nA
-     - 19.65
-     - 14.57
-     - 25.1
+     - 20.24
+     - 15.01
+     - 25.89
      - extracted
      - met
    * - booster_margin
      - ≥ 45 deg
-     - 53.6
-     - 51.89
-     - 54.08
+     - 51.9
+     - 50.62
+     - 52.32
      - extracted
      - met
    * - bootstrap_loop
      - ≤ 0.5
-     - 0.0547
-     - 0.06761
-     - 0.04639
+     - 0.05455
+     - 0.06711
+     - 0.04637
      - extracted
      - met
    * - function_samples, 6 samples
      - ≥ 20 and ≤ 30 µA
-     - 23.44 to 24.53
-     - 21.78 to 22.91
-     - 25.21 to 26.3
+     - 24.29 to 24.9
+     - 22.42 to 23.3
+     - 26.2 to 26.82
      - extracted
      - met
    * - qfg_gate_vb, 6 samples
      - ≤ 12 mV
-     - 0.2936 to 0.329
-     - 1.419 to 1.581
-     - 0.0148 to 0.0244
+     - 0.2949 to 0.3281
+     - 1.427 to 1.541
+     - 0.0156 to 0.0262
      - extracted
      - met
    * - qfg_gate_pair, 6 samples
      - ≤ 0.3 mV
-     - 0 to 0.0012
-     - 0.0012 to 0.0217
-     - 0 to 0.0002
+     - 0.0001 to 0.0013
+     - 0.0018 to 0.0179
+     - 0 to 0.0005
      - extracted
      - met
    * - leg_high, 6 samples
      - ≤ 1.27 V
-     - 0.6925 to 0.7272
-     - 0.7703 to 0.8199
-     - 0.6321 to 0.6568
+     - 0.7066 to 0.718
+     - 0.7924 to 0.8047
+     - 0.6365 to 0.6456
      - extracted
      - met
    * - leg_low, 6 samples
      - ≥ 0.55 V
-     - 0.6568 to 0.6743
-     - 0.7333 to 0.7556
-     - 0.5986 to 0.6108
+     - 0.6764 to 0.684
+     - 0.7633 to 0.7717
+     - 0.6035 to 0.612
+     - extracted
+     - met
+   * - changeover, 6 samples
+     - ≥ -41.5 and ≤ 41.5 µA
+     - 3.733 to 3.977
+     - 19.45 to 21.89
+     - -16.18 to -13.74
+     - extracted
+     - met
+   * - start_fast_fold
+     - ≤ 10 mV
+     - 0.9159
+     - 0.5183
+     - 1.944
+     - extracted
+     - met
+   * - start_slow_fold
+     - ≤ 10 mV
+     - 0.9159
+     - 0.5182
+     - 1.944
+     - extracted
+     - met
+   * - start_fast_booster
+     - ≥ 0.4 V
+     - 0.6594
+     - 0.7294
+     - 0.5665
+     - extracted
+     - met
+   * - start_slow_booster
+     - ≥ 0.4 V
+     - 0.6594
+     - 0.7294
+     - 0.5665
+     - extracted
+     - met
+   * - start_fast_vb
+     - ≥ 290 mV
+     - 388.1
+     - 335
+     - 461.7
+     - extracted
+     - met
+   * - start_slow_vb
+     - ≥ 290 mV
+     - 388.1
+     - 334.9
+     - 461.7
+     - extracted
+     - met
+   * - start_fast_gates
+     - ≤ 12 mV
+     - 0.001557
+     - 0.01339
+     - 0.0002009
+     - extracted
+     - met
+   * - start_slow_gates
+     - ≤ 12 mV
+     - 0.000228
+     - 0.0003813
+     - 0.0002581
+     - extracted
+     - met
+   * - start_fast_low
+     - ≥ 30 µA
+     - 41.46
+     - 42.45
+     - 40.8
+     - extracted
+     - met
+   * - start_slow_low
+     - ≥ 30 µA
+     - 41.46
+     - 42.45
+     - 40.8
+     - extracted
+     - met
+   * - start_fast_high
+     - ≤ 50 µA
+     - 41.51
+     - 42.5
+     - 40.85
+     - extracted
+     - met
+   * - start_slow_high
+     - ≤ 50 µA
+     - 41.51
+     - 42.5
+     - 40.85
      - extracted
      - met
 
@@ -617,10 +708,10 @@ The model's INL at ff_hot comes from its cubic term, an H3 of -43.3 dBc. The mod
 Known limits
 ------------
 
-- gm_r is 0.957 at ff_hot against 0.97, where M1's output conductance and the battery coupling loss do not track the resistor corner.
-- The offset before trim has a spread of 1.08 µA (1σ, 30 samples) at tt and 1.21 µA at ss_cold against the 0.75 µA that keeps 4σ inside the trim range, and the trim spans only ±2.85 µA at ss_cold. One of the eighteen samples of the whole-circuit bench (ss_cold sample 5) starts beyond the range, so its search ends at code 0 with 0.73 µA left.
-- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles at an equilibrium a few mV above VB, which the qfg_drift bench finds. At ss_cold two samples of six leave 0.42 and 0.21 µA against 0.2 µA, where the gates' equilibria are not resolved, and the servo on the gates' differential level is not built.
-- The noise on the legs at a decision is 45 nA at 3σ at ff_hot against the plan's 25 nA (.noise estimate).
+- The offset before trim has a spread above the 0.75 µA (1σ) that keeps 4σ inside the trim range (0.90 µA at tt, 1.02 µA at ss_cold and 0.78 µA at ff_hot over 30 samples, `make offset-spread` on commit e93f729), and the trim spans only ±2.85 µA at ss_cold. Every sample of the whole-circuit bench in the CI run ends within 0.062 µA, but a part far out in the spread would end at a trim code's end.
+- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles at an equilibrium a few mV above VB, which the qfg_drift bench finds. At ss_cold one sample of six leaves 0.30 µA against 0.2 µA, where the gates' equilibria are not resolved, and the servo on the gates' differential level is not built.
+- The noise on the legs at a decision is 47 nA at 3σ at ff_hot against the plan's 25 nA (.noise estimate).
 - Each converter input carries 1.90 pF at ss_cold against 1.7 pF.
+- sfdr is 40.8 dB at ff_hot, 0.8 dB above its limit.
 
-All of these stand in signoff/pending, with the attempts made so far.
+All of these stand in signoff/pending, with the attempts made so far. Two limits of use are requirements rather than open items: enable must rise only once vdda and vccd are within 1.62 to 1.98 V (Start-up), and each pin's current overshoots its running value by up to 22 µA for about 2 ns at ready at ss_cold (The pins during calibration and at ready).

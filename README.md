@@ -17,69 +17,70 @@ Ashquad is a self-calibrating 8-bit excitation DAC for an inductive position sen
 
 ## Results
 
-The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with Magic, capacitance only, and writes that netlist with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic before every bench simulates it. The other blocks run from their schematics. The rows below were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone of commit 022bd3b on 2026-12-25, which ended SIGNOFF OPEN: every item that failed is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples, six at each corner (eight for offset_before and ripple). Every figure comes from transistors with the converter extracted, except where a row says model, RTL or routed layout, and the two noise rows are estimates from .noise.
+The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with Magic, capacitance only, and writes that netlist with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic before every bench simulates it. The other blocks run from their schematics. The rows below were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone of commit CIHASH on 2026-12-26, which ended SIGNOFF OPEN: every item that failed is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples, six at each corner (eight for offset_before and ripple). Every figure comes from transistors with the converter extracted, except where a row says model, RTL or routed layout, and the two noise rows are estimates from .noise.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| function_typical, fundamental per output (µA) | 23.75 to 26.25, tt | 23.84 | | | met |
-| function (µA) | 20 to 30 | 23.84 | 22.07 to 22.11 | 25.66 | met |
-| function_samples (µA) | 20 to 30, project row | 23.44 to 24.53 | 21.78 to 22.91 | 25.21 to 26.30 | met |
-| cal_time, enable to ready (µs) | ≤ 25 | 17.52 | 17.52 | 17.52 | met |
-| supply_current (mA) | ≤ 0.7, tt | 0.354 | | | met |
-| gm_r, Gm × replica R at 1 MHz | 0.97 to 1.03 | 0.972 | 0.986 | 0.957 | pending |
-| sfdr within 16 MHz (dB) | ≥ 40 | 41.93 | 45.18 | 40.78 | met |
-| sfdr_stretch (dB) | ≥ 50, tt | 41.93 | | | stretch, missed |
-| offset_after, magnitude (µA) | ≤ 0.2 | 0.004 to 0.082 | 0.018 to 0.726 | 0.002 to 0.133 | pending, ss_cold sample 5 |
-| offset_before (µA) | stated | -1.63 to 1.11 | -1.88 to 1.26 | -1.39 to 0.95 | stated |
-| ripple (nA) | ≤ 20 | 1.85 to 4.60 | 3.47 to 10.46 | 1.47 to 3.35 | met |
+| function_typical, fundamental per output (µA) | 23.75 to 26.25, tt | 24.56 | | | met |
+| function (µA) | 20 to 30 | 24.56 | 22.74 to 22.79 | 26.47 to 26.48 | met |
+| function_samples (µA) | 20 to 30, project row | 24.29 to 24.90 | 22.42 to 23.30 | 26.21 to 26.82 | met |
+| cal_time, enable to ready (µs) | ≤ 25 | 17.58 | 17.58 | 17.58 | met |
+| supply_current (mA) | ≤ 0.7, tt | 0.356 | | | met |
+| gm_r, Gm × replica R at 1 MHz | 0.97 to 1.03 | 1.001 | 1.016 | 0.987 | met |
+| sfdr within 16 MHz (dB) | ≥ 40 | 41.87 | 45.21 | 40.82 | met |
+| sfdr_stretch (dB) | ≥ 50, tt | 41.87 | | | stretch, missed |
+| offset_after, magnitude (µA) | ≤ 0.2 | 0.008 to 0.053 | 0.012 to 0.062 | 0.030 to 0.054 | met |
+| offset_before (µA) | stated | -1.11 to 1.31 | -1.28 to 1.48 | -0.96 to 1.16 | stated |
+| ripple (nA) | ≤ 20 | 0.57 to 4.17 | 1.14 to 10.95 | 0.79 to 3.32 | met |
 | ripple_stretch (nA) | ≤ 6 | as above | as above | as above | stretch, missed at ss_cold |
-| loop_gain, peak over frequency | ≤ 0.9 | 0.515 | 0.589 | 0.570 | met |
-| headroom, least VDS - Vdsat (mV) | ≥ 30, project row | 52.8 to 60.3 | 45.1 to 57.3 | 41.3 to 50.2 | met |
-| supply_fall (µA) | 20 to 30, project row | 23.85 | 22.39 | 25.60 | met |
-| booster_margin (deg) | ≥ 45, project row | 53.6 | 51.9 | 54.1 | met |
-| bootstrap_loop, peak gain | ≤ 0.5, project row | 0.055 | 0.068 | 0.046 | met |
-| offset_equilibrium (µA) | ≤ 0.2, project row | 0.009 to 0.062 | 0.005 to 0.417 | 0.015 to 0.149 | pending, ss_cold |
-| qfg_gate_vb, first decision (mV) | ≤ 12, project row | 0.29 to 0.33 | 1.42 to 1.58 | 0.015 to 0.024 | met |
-| qfg_gate_pair, first decision (mV) | ≤ 0.3, project row | 0 to 0.0012 | 0.0012 to 0.022 | 0 to 0.0002 | met |
-| leg_high, leg_low (V) | ≤ 1.27, ≥ 0.55, project rows | 0.657 to 0.727 | 0.733 to 0.820 | 0.599 to 0.657 | met |
-| calibration_noise, .noise estimate (nA) | ≤ 25, plan's budget | 32.8 | 26.5 | 45.2 | pending |
-| release_noise, .noise estimate (nA) | ≤ 40, plan's budget | 19.7 | 14.6 | 25.1 | met |
-| leg_mismatch_case (nA) | ≤ 50, case | 0.068 | 0.157 | 0.003 | met |
-| msb_mismatch_case (nA) | 100 to 125, case | 116.2 | 116.9 | 127.4 | listed miss |
+| loop_gain, peak over frequency | ≤ 0.9 | 0.513 | 0.589 | 0.573 | met |
+| headroom, least VDS - Vdsat (mV) | ≥ 30, project row | 56.2 to 59.4 | 51.4 to 58.4 | 47.6 to 52.0 | met |
+| supply_fall (µA) | 20 to 30, project row | 24.57 | 23.07 | 26.40 | met |
+| booster_margin (deg) | ≥ 45, project row | 51.9 | 50.6 | 52.3 | met |
+| bootstrap_loop, peak gain | ≤ 0.5, project row | 0.055 | 0.067 | 0.046 | met |
+| changeover, pin current beyond zero and its running value at ready (µA) | ±41.5, project row | 3.7 to 4.0 | 19.5 to 21.9 | -16.2 to -13.7 | met |
+| start rows, after a 1 µs and a 100 µs supply ramp | project rows | | | | met, see the datasheet |
+| offset_equilibrium (µA) | ≤ 0.2, project row | 0.002 to 0.044 | 0.013 to 0.303 | 0.037 to 0.153 | pending, ss_cold |
+| qfg_gate_vb, first decision (mV) | ≤ 12, project row | 0.29 to 0.33 | 1.43 to 1.54 | 0.016 to 0.026 | met |
+| qfg_gate_pair, first decision (mV) | ≤ 0.3, project row | 0.0001 to 0.0013 | 0.0018 to 0.018 | 0 to 0.0005 | met |
+| leg_high, leg_low (V) | ≤ 1.27, ≥ 0.55, project rows | 0.676 to 0.718 | 0.763 to 0.805 | 0.604 to 0.646 | met |
+| calibration_noise, .noise estimate (nA) | ≤ 25, plan's budget | 33.7 | 27.0 | 47.1 | pending |
+| release_noise, .noise estimate (nA) | ≤ 40, plan's budget | 20.2 | 15.0 | 25.9 | met |
+| leg_mismatch_case (nA) | ≤ 50, case | 0.060 | 0.161 | 0.008 | met |
+| msb_mismatch_case (nA) | 100 to 125, case | 119.9 | 119.2 | 131.7 | listed miss |
 | comp_overload, comp_recovery | 1 | 1 | 1 | 1 | met |
-| model_agreement, model fundamental against transistors (%) | ≤ 1 | 0.063 | 0.012 | 0.113 | met |
+| model_agreement, model fundamental against transistors (%) | ≤ 1 | 0.063 | 0.012 | 0.114 | met |
 | comp_step_share, comparator offset and 3σ noise over one trim step, model | ≤ 1, project row | 0.055 | 0.040 | 0.094 | met |
 | logic_bench, failures of the bench around the model (RTL and model) | 0 | 0 | | | met |
 | logic_reset, unknown output bits after reset (RTL) | 0 | 0 | | | met |
 | flow_violations, routed aq_cal | 0 | 0 | | | met |
-| setup and hold slack at the slow corner, routed (ns) | ≥ 0 | 1.286, 0.325 | | | met |
-| setup and hold slack at the fast corner, routed (ns) | ≥ 0 | 1.813, 0.105 | | | met |
+| setup and hold slack at the slow corner, routed (ns) | ≥ 0 | 1.282, 0.381 | | | met |
+| setup and hold slack at the fast corner, routed (ns) | ≥ 0 | 1.811, 0.116 | | | met |
 
-The drawn converter passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in `signoff run signoff/aq_vi.toml`, which ends SIGNOFF OPEN on input_cap in the same CI run. The planted layout slip (tests/faults/layout_batteries_uncrossed.patch, the batteries wired uncrossed) fails lvs:aq_vi there. In the whole circuit the same slip now stops at signoff's check of the project's extraction and gives no value in function_typical, which signoff does not count as caught; it stands in signoff/pending as a tool row. The other three planted faults are caught in the same run: two bits of the true code crossed at the true ladder (sfdr), one input device of the comparator's latch typed a decade narrow (comp_step_share, a figure of the model bench), and the search's decision sense inverted in aq_cal (logic_bench).
+The drawn converter passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in `signoff run signoff/aq_vi.toml`, which ends SIGNOFF OPEN on input_cap in the same CI run. The planted layout slip (tests/faults/layout_batteries_uncrossed.patch, the batteries wired uncrossed) is listed there alone and fails lvs:aq_vi. The other three planted faults are caught in the whole circuit's run: two bits of the true code crossed at the true ladder (sfdr), one input device of the comparator's latch typed a decade narrow (comp_step_share, a figure of the model bench), and the search's decision sense inverted in aq_cal (logic_bench).
 
 | aq_vi row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | input_cap, extracted (pF) | 1.0 to 1.7 | 1.704 | 1.900 | 1.649 | pending |
-| area, drawn (µm²) | ≤ 150000 | 122986 | | | met |
+| area, drawn (µm²) | ≤ 150000 | 122990 | | | met |
 
 ![Layout of the converter aq_vi](doc/aq_vi_layout.png)
 
 Figures outside CI, converter extracted:
 
-- The offset bench with 30 samples at each corner, as `make offset-spread` runs it, gives σ of offset_before of 1.08 µA at tt, 1.21 µA at ss_cold and 0.94 µA at ff_hot on commit f954fbf, against the plan's 0.75 µA (pending, offset_spread). With the finger-by-finger extraction of commit ca44ac4 the same seeds, drawing on other devices, gave 0.91, 1.04 and 0.78 µA. That spread is why one of the eighteen whole-circuit samples, ss_cold sample 5, starts its search with about +3.2 µA, beyond the trim's 3 µA, and ends at code 0 with 0.720 µA left.
-- `make crossings` (headroom with six samples and the gm bench) was run on commit ccb709f and gives the table below. gm_r misses at the two crossings where Rdeg is low, as at ff_hot, and the fold sink's share is just over the plan's 0.2% at ff with 1.62 V (pending, crossings). The first run, on commit 0519c34 with the earlier gm replica, gave gm_r within 0.01 of these and headroom down to 40.1 mV.
+- The offset bench with 30 samples at each corner, as `make offset-spread` runs it, gives σ of offset_before of 0.90 µA at tt, 1.02 µA at ss_cold and 0.78 µA at ff_hot on commit e93f729, against the plan's 0.75 µA (pending, offset_spread). The output mirrors of 30 fingers to 28 have more area than the 26 to 25 of commit f954fbf, which read 1.08, 1.21 and 0.94 µA with the same command. The widest sample starts at +2.37 µA at ss_cold, inside the trim's ±2.85 µA there.
+
+- `make crossings` was run on commit e93f729 and gives the table below. gm_r is within 0.98 to 1.02 at every crossing. The fold sink's share is over the plan's 0.2% at the two hot crossings at 1.62 V, and sfdr at ff, 125 °C, 1.62 V is 40.21 dB, 0.2 dB above its limit (pending, crossings and sfdr_room). The offset bench there reads offset_before of -1.01 to 1.19 µA over eight samples.
 
 | Crossing | headroom, least of six samples (mV) | gm_r | sink share (%) |
 |---|---|---|---|
-| ss, -40 °C, 1.98 V | 59.3 | 0.981 | 0.125 |
-| ss, 125 °C, 1.62 V | 60.3 | 0.975 | 0.178 |
-| ff, 125 °C, 1.62 V | 46.4 | 0.954, missed | 0.225 |
-| tt, passives high | 58.3 | 0.977 | 0.147 |
-| tt, passives low | 46.0 | 0.966, missed | 0.187 |
+| ss, -40 °C, 1.98 V | 64.4 | 1.011 | 0.114 |
+| ss, 125 °C, 1.62 V | 43.3 | 1.005 | 0.261 |
+| ff, 125 °C, 1.62 V | 43.3 | 0.984 | 0.262 |
+| tt, passives high | 56.4 | 1.006 | 0.155 |
+| tt, passives low | 47.0 | 0.995 | 0.152 |
 
-The CI run took 27 minutes of wall time on the 8 cores of this machine, 2.0 GHz (193 CPU-minutes). Most of it is the 21 whole-circuit runs (about 3 CPU-minutes each), the 18 qfg_drift runs (3.2) and the three runs of the MSB case (5), and the planted faults add about 3 minutes at the end. The CI run of commit 4b33ca2, before the shorter windows described in doc/failures.rst, took 36 minutes here, and that of commit 2c66281, without the model, logic and flow benches, 24 minutes.
-
-The block benches ladder, trim, calload, cosim and startup were not run by signoff, since no row uses them.
+The CI run took CITIME
 
 ![Output currents and trim code through power-up, calibration and the sine, converter extracted, tt](doc/calibration_tt.png)
 
