@@ -53,11 +53,15 @@ Ports
    * - vrefh, vrefl
      - in
      - 0.31 V, 0.06 V
-     - ladder references, low enough that the stack closes at ss_cold behind the regulated fold cascodes
-   * - clk, rst_n, enable, code[7:0]
+     - ladder references, low enough that the stack closes at ss_cold behind the regulated fold cascodes; vrefl also sets the fold level through the M1 replica in aq_bias
+   * - clk, rst_n, code[7:0]
      - in
      - vccd
-     - logic inputs of aq_cal
+     - logic inputs of aq_cal; rst_n may be released at any phase of clk
+   * - enable
+     - in
+     - vccd
+     - starts the calibration at any phase of clk, once vdda and vccd are both within 1.62 to 1.98 V (Start-up)
    * - ready
      - out
      - vccd
@@ -67,7 +71,7 @@ Ports
      - current
      - DC ± 25 µA peak into 1 kΩ to 0.9 V and 1 pF
 
-The DC current of each output is 40.2 µA at tt, 40.9 µA at ss_cold and 40.2 µA at ff_hot (model bench, common_a, converter extracted); the whole-circuit bench reads 40.19 and 40.13 µA on outp and outn at tt.
+The DC current of each output is 41.5 µA at tt, 42.5 µA at ss_cold and 40.8 µA at ff_hot (model bench, common_a, converter extracted, CI run of commit 159074b).
 
 Inner interfaces
 ----------------
@@ -140,7 +144,7 @@ enable must rise only once vdda and vccd are both within 1.62 to 1.98 V. The QFG
 Results
 -------
 
-The table holds every row of the sign-off configuration at every corner, as `signoff run signoff/ashquad.toml` measured it through `.ci/run` in a clean clone of commit CIHASH on 2026-12-26, which ended SIGNOFF OPEN. Rows with samples give the range over the fixed-seed mismatch samples. "extracted" means transistors with the converter from its extracted layout and the other blocks from their schematics; "model and extracted" compares the model, fitted to block runs, with the transistor path; the logic rows come from the RTL against the model and the flow rows from the routed layout of aq_cal. calibration_noise and release_noise are estimates from .noise. The rows marked pending stand in signoff/pending with their best figures and attempts. The start rows judge the last microsecond after a supply ramp of 1 µs (start_fast) and of 100 µs (start_slow): the larger distance of either fold node from vcn (fold), the least drain room of either booster's output branch (booster), VB above vrefh (vb), the larger distance of either gate from VB (gates), and the lower and higher DC current of the two outputs (low, high).
+The table holds every row of the sign-off configuration at every corner, as `signoff run signoff/ashquad.toml` measured it through `.ci/run` in a clean clone of commit 159074b on 2026-12-26, which ended SIGNOFF OPEN. Rows with samples give the range over the fixed-seed mismatch samples. "extracted" means transistors with the converter from its extracted layout and the other blocks from their schematics; "model and extracted" compares the model, fitted to block runs, with the transistor path; the logic rows come from the RTL against the model and the flow rows from the routed layout of aq_cal. calibration_noise and release_noise are estimates from .noise. The rows marked pending stand in signoff/pending with their best figures and attempts. The start rows judge the last microsecond after a supply ramp of 1 µs (start_fast) and of 100 µs (start_slow): the larger distance of either fold node from vcn (fold), the least drain room of either booster's output branch (booster), VB above vrefh (vb), the larger distance of either gate from VB (gates), and the lower and higher DC current of the two outputs (low, high).
 
 The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in the same CI run. Its input capacitance is 1.704 pF at tt, 1.900 pF at ss_cold and 1.649 pF at ff_hot against 1.0 to 1.7 pF (extracted, pending), and it covers 122990 µm² against 150000 µm².
 
@@ -514,7 +518,7 @@ Figures
 .. image:: offset.png
 .. image:: aq_vi_layout.png
 
-The figures come from the CI run of commit 5285d94 (doc/plots.py), whose analog figures equal those of the table, apart from the layout picture (doc/layout_png.py). The spectrum shows each harmonic of the differential output within 16 MHz against the -40 dBc line. Gm·R stays within 0.97 to 1.03 from 10 kHz to a few MHz at tt and ss_cold and sits at 0.957 at ff_hot; above 10 MHz it rises toward the cross-coupled loop's peak near 60 MHz, whose loop gain stays below 0.59 (loop_gain). The calibration trace shows power-up, the settle phase, the six search steps and the sine after ready at tt. The offset figure shows the signed offset before trim of eight samples and the magnitude after calibration of six samples at each corner, with the trim's ±3 µA and the 0.2 µA limit; the one point over the limit is ss_cold sample 5.
+The figures come from the CI run of commit 159074b (doc/plots.py), whose analog figures are those of the table, apart from the layout picture (doc/layout_png.py). The spectrum shows each harmonic of the differential output within 16 MHz against the -40 dBc line. Gm·R stays within 0.98 to 1.02 from 10 kHz to a few MHz at every corner (1.001, 1.016 and 0.987 at 1 MHz); above 10 MHz it rises toward the cross-coupled loop's peak near 60 MHz, whose loop gain stays below 0.59 (loop_gain). The calibration trace shows power-up, the settle phase, the six search steps and the sine after ready at tt. The offset figure shows the signed offset before trim of eight samples and the magnitude after calibration of six samples at each corner, with the trim's ±3 µA and the 0.2 µA limit; every sample ends within 0.062 µA.
 
 Real-number model
 -----------------
@@ -527,7 +531,7 @@ where the stored level follows v through the pseudo-resistors' corner highpass_h
 
 The model bench takes each parameter from block runs at the corner, with the converter extracted. The converter and the trim DAC run together: an operating point, AC from 0.01 Hz to 10 MHz with the gates held by 1 and by 10 GOhm (the two give the pseudo-resistors' own corner) and by the closed short, the trim at codes 0, 63 and 32, and one period of a full-scale 1 MHz sine through the ladders. A small-signal Gm would sit above the full-scale fundamental by about three times the third harmonic's share, so gm_s and the cubic term come from that sine run and together give its measured full-scale Gm; the AC Gm at 1 MHz lies within 0.3% of gm_s. The comparator runs alone: decisions at ±10 mV, nine halvings of the trip point and a .noise estimate. The model then runs in Icarus on the full-scale stream beside the transistor path (ladders, converter and loads, as in the sfdr bench), and the two fundamentals are compared. The bench takes 80 to 95 s of CPU a corner.
 
-The figures below come from `signoff sim` of the model bench on 2026-12-25, converter extracted, nominal devices. comp_offset_v lies within the trip point's resolution of 39 µV, since the nominal comparator is symmetric. comp_step_share is the comparator's offset and 3σ of its noise, referred to the output through both legs, over one trim step of two units; the specification wants it below one.
+The figures below come from the model bench in the CI run of commit 159074b, converter extracted, nominal devices. comp_offset_v lies within the trip point's resolution of 39 µV, since the nominal comparator is symmetric. comp_step_share is the comparator's offset and 3σ of its noise, referred to the output through both legs, over one trim step of two units; the specification wants it below one.
 
 .. list-table::
    :header-rows: 1
@@ -538,28 +542,28 @@ The figures below come from `signoff sim` of the model bench on 2026-12-25, conv
      - ff_hot
    * - vrefh_v, vrefl_v (V)
      - 0.3099, 0.0601
-     - 0.3100, 0.0601
+     - 0.3099, 0.0601
      - 0.3099, 0.0601
    * - ladder_pole_hz (MHz)
      - 10.97
      - 7.15
-     - 27.5
+     - 27.85
    * - gm_s (µS)
-     - 195.0
-     - 180.4
-     - 210.2
+     - 200.9
+     - 185.9
+     - 216.7
    * - gm_dc_s (µS)
-     - 195.0
-     - 180.6
-     - 210.7
+     - 200.9
+     - 186.1
+     - 217.2
    * - gm_short_s (µS)
-     - -2.59
-     - -2.52
-     - -2.53
+     - -2.67
+     - -2.60
+     - -2.61
    * - cubic_per_v2 (1/V²)
      - -0.266
-     - -0.101
-     - -0.382
+     - -0.097
+     - -0.361
    * - highpass_hz (Hz)
      - 0.69
      - 0.018
@@ -569,13 +573,13 @@ The figures below come from `signoff sim` of the model bench on 2026-12-25, conv
      - 48.9
      - 80.1
    * - offset_a (nA)
-     - -0.04
-     - -0.05
-     - -2.2
+     - -0.039
+     - -0.049
+     - -2.3
    * - common_a (µA)
-     - 40.18
-     - 40.85
-     - 40.17
+     - 41.48
+     - 42.47
+     - 40.82
    * - trim_unit_a, trim_half_a (nA)
      - 49.11, 49.12
      - 45.29, 45.29
@@ -597,17 +601,17 @@ The figures below come from `signoff sim` of the model bench on 2026-12-25, conv
      - 0.040
      - 0.094
    * - fundamental, model against transistors (µA)
-     - 23.826, 23.841
-     - 22.088, 22.091
-     - 25.628, 25.657
+     - 24.544, 24.559
+     - 22.764, 22.767
+     - 26.442, 26.472
    * - fund_error_pct (%)
      - 0.063
      - 0.012
-     - 0.113
+     - 0.114
    * - H3, model against transistors (dBc)
      - -46.0, -41.9
-     - -52.5, -46.2
-     - -43.3, -40.8
+     - -52.7, -46.2
+     - -43.7, -40.8
 
 The model's H3 is the converter's own; the ladders' code-edge overshoot and INL, which the model leaves out, make the rest of the transistors' H3.
 
@@ -667,7 +671,7 @@ The routed block holds 51 registers, two of them the reset synchroniser and two 
 Long records on the model
 -------------------------
 
-`make records` runs these on the model. The figures below were made on 2026-12-25 with the parameters that the model bench fitted at each corner in its runs of that day, passed as plusargs (model). INL and DNL are judged against the record's own marks of 1 and 0.5 LSB, which are not rows of the specification.
+`make records` runs these on the model. The figures below were made on 2026-12-26 with the parameters that the model bench fitted at each corner in the CI run of commit 159074b, passed as plusargs (model). INL and DNL are judged against the record's own marks of 1 and 0.5 LSB, which are not rows of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -680,30 +684,30 @@ Long records on the model
    * - INL, endpoint (LSB)
      - ≤ 1, own mark
      - 0.82
-     - 0.31
-     - 1.19, missed
+     - 0.30
+     - 1.12, missed
    * - DNL (LSB)
      - ≤ 0.5, own mark
      - 0.033
-     - 0.013
-     - 0.048
+     - 0.012
+     - 0.045
    * - SFDR within 16 MHz, 256 periods (dB)
      - ≥ 40
-     - 46.02
-     - 52.45
-     - 43.26
+     - 46.03
+     - 52.68
+     - 43.68
    * - Worst offset left within the span, 721 offsets (nA)
      - ≤ 200
      - 75.7
-     - 66.1
-     - 90.9
+     - 66.0
+     - 75.7
    * - Offsets beyond the span ending at code 0 or 63
      - all
      - 218 of 218
      - 258 of 258
      - 188 of 188
 
-The model's INL at ff_hot comes from its cubic term, an H3 of -43.3 dBc. The model leaves out the ladders' code-edge overshoot, so its SFDR lies above the transistors'.
+The model's INL at ff_hot comes from its cubic term, an H3 of -43.7 dBc. The model leaves out the ladders' code-edge overshoot, so its SFDR lies above the transistors'.
 
 Known limits
 ------------

@@ -17,7 +17,7 @@ Ashquad is a self-calibrating 8-bit excitation DAC for an inductive position sen
 
 ## Results
 
-The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with Magic, capacitance only, and writes that netlist with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic before every bench simulates it. The other blocks run from their schematics. The rows below were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone of commit CIHASH on 2026-12-26, which ended SIGNOFF OPEN: every item that failed is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples, six at each corner (eight for offset_before and ripple). Every figure comes from transistors with the converter extracted, except where a row says model, RTL or routed layout, and the two noise rows are estimates from .noise.
+The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with Magic, capacitance only, and writes that netlist with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic before every bench simulates it. The other blocks run from their schematics. The rows below were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone of commit 159074b on 2026-12-26, which ended SIGNOFF OPEN: every item that failed is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples, six at each corner (eight for offset_before and ripple). Every figure comes from transistors with the converter extracted, except where a row says model, RTL or routed layout, and the two noise rows are estimates from .noise.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ Figures outside CI, converter extracted:
 | tt, passives high | 56.4 | 1.006 | 0.155 |
 | tt, passives low | 47.0 | 0.995 | 0.152 |
 
-The CI run took CITIME
+The CI run took 12 minutes of wall time on the 8 cores of this machine (86 CPU-minutes), with an empty HOME in a clean clone. The CI run of commit e199988, the same circuit with the offset_after row still pending, took 11.5 minutes; the CI runs of the earlier design took 27 minutes (193 CPU-minutes) in an earlier session. We did not rerun an earlier commit on this machine, so how much of that difference comes from the machine is not known.
 
 ![Output currents and trim code through power-up, calibration and the sine, converter extracted, tt](doc/calibration_tt.png)
 
