@@ -615,7 +615,7 @@ The figures below come from the model bench in the CI run of commit 159074b, con
 
 The model's H3 is the converter's own; the ladders' code-edge overshoot and INL, which the model leaves out, make the rest of the transistors' H3.
 
-`make model-cases` runs the two review cases on the model at each corner beside the transistor decks. In the model the chopped load cancels a 1% long Rcal leg to well under a picoampere, against 0.003 to 0.157 nA in the transistors. The MSB case is the step that the batteries store at release, 0.62 mV, times gm_s - gm_short, less the compression that the full-scale sine gives a DC shift (1 + 1.5 c A²).
+`make model-cases` runs the two review cases on the model at each corner beside the transistor decks; the figures below are from its run on commit df8992a, whose circuit is that of the CI run, and every corner passed its comparison. In the model the chopped load cancels a 1% long Rcal leg to well under a picoampere, against 0.008 to 0.161 nA in the transistors. The MSB case is the step that the batteries store at release, 0.62 mV, times gm_s - gm_short, less the compression that the full-scale sine gives a DC shift (1 + 1.5 c A²).
 
 .. list-table::
    :header-rows: 1
@@ -625,21 +625,21 @@ The model's H3 is the converter's own; the ladders' code-edge overshoot and INL,
      - ss_cold
      - ff_hot
    * - MSB leg 1% long, model
-     - 118.4
-     - 111.4
-     - 125.7
+     - 122.0
+     - 114.8
+     - 129.8
    * - MSB leg 1% long, transistors
-     - 116.2
-     - 116.9
-     - 127.4
+     - 119.8
+     - 119.2
+     - 131.7
    * - Rcal leg 1% long, model
      - 0.0002
      - 0.0003
      - 0.011
    * - Rcal leg 1% long, transistors
-     - 0.068
-     - 0.156
-     - 0.003
+     - 0.060
+     - 0.161
+     - 0.008
 
 Calibration logic
 -----------------

@@ -63,7 +63,7 @@ First review
      - moderate
      - Ladder units are drawn at w = 2 µm.
      - top bench with mismatch; a case with one MSB leg 1% long (tests/cases)
-     - yes (offset_after; msb_mismatch_case, about 62 nA on each output and 116 to 127 nA differential on transistors, 111 to 126 nA on the model by `make model-cases`)
+     - yes (offset_after; msb_mismatch_case, about 62 nA on each output and 119 to 132 nA differential on transistors, 115 to 130 nA on the model by `make model-cases`)
    * - 9
      - The QFG level drifts under full-scale signal through the pseudo-resistors.
      - serious
