@@ -23,13 +23,10 @@ def rising_edge(time, level):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def step(time, current, edge, window, period):
-    """Largest step of a current in the window after an edge, against the same point one period later.
+def _paired(time, current, edge, window, period):
+    """The current and its value one period on, on every time point of the run in the window or its copy.
 
-    The current is periodic after the window, so i(t) - i(t + period) keeps what the edge adds and takes out the
-    signal itself. Both are read on every time point of the run that falls in the window or its copy one period on,
-    so a peak between the points of one is not lost. Returns the signed step of largest magnitude and its time
-    after the edge.
+    Reading both copies' points keeps a peak that falls between the points of one of them.
     """
     time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape or time.size < 2:
@@ -44,9 +41,23 @@ def step(time, current, edge, window, period):
     inside = time[(time >= edge) & (time <= stop)]
     later = time[(time >= edge + period) & (time <= stop + period)] - period
     grid = np.unique(np.concatenate([[edge, stop], inside, later]))
-    difference = np.interp(grid, time, current) - np.interp(grid + period, time, current)
-    worst = int(np.argmax(np.abs(difference)))
-    return float(difference[worst]), float(grid[worst] - edge)
+    return grid, np.interp(grid, time, current), np.interp(grid + period, time, current)
+
+
+def _largest(grid, values, edge):
+    """The signed value of largest magnitude and its time after the edge."""
+    index = int(np.argmax(np.abs(values)))
+    return float(values[index]), float(grid[index] - edge)
+
+
+def step(time, current, edge, window, period):
+    """Largest step of a current in the window after an edge, against the same point one period later.
+
+    The current is periodic after the window, so i(t) - i(t + period) keeps what the edge adds and takes out the
+    signal itself. Returns the signed step of largest magnitude and its time after the edge.
+    """
+    grid, now, running = _paired(time, current, edge, window, period)
+    return _largest(grid, now - running, edge)
 
 
 def excursion(time, current, edge, window, period):
@@ -57,18 +68,10 @@ def excursion(time, current, edge, window, period):
     pin gives back charge, above the running current when it overshoots. Returns the signed excursion of largest
     magnitude, zero for a clean changeover, and its time after the edge.
     """
-    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
-    step(time, current, edge, window, period)
-    stop = edge + window
-    inside = time[(time >= edge) & (time <= stop)]
-    later = time[(time >= edge + period) & (time <= stop + period)] - period
-    grid = np.unique(np.concatenate([[edge, stop], inside, later]))
-    now = np.interp(grid, time, current)
-    running = np.interp(grid + period, time, current)
+    grid, now, running = _paired(time, current, edge, window, period)
     low, high = np.minimum(0.0, running), np.maximum(0.0, running)
     beyond = np.where(now < low, now - low, np.where(now > high, now - high, 0.0))
-    worst_index = int(np.argmax(np.abs(beyond)))
-    return float(beyond[worst_index]), float(grid[worst_index] - edge)
+    return _largest(grid, beyond, edge)
 
 
 def worst(steps):
