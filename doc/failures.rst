@@ -102,6 +102,7 @@ Benches
 - **The converter waits for its PMOS bias line after a fast ramp.** The line rises with vdda through the top sources' and booster tails' gates, and only the master's 10 µA pulls it down. At ss_cold the converter stays off until about 3.5 µs and VB overshoots to 0.73 V. The fast start-up bench judges 19 to 20 µs, and the settle phase covers it.
 - **Calibration on a rising supply below about 1.2 V ends at code 0.** With a 100 µs ramp and enable raised at 50 µs (0.9 V) the search ran at 1.07 to 1.21 V, where the QFG short, driven from the rising logic supply, could not tie the gates to VB. The batteries stored 0.45 V between them and 13.5 µA remained (whole-circuit bench at tt, nominal, a run of the slow-ramp deck with enable moved). With enable at 80 µs (1.44 V) the search ends at code 32 with 0.047 µA. Open: the datasheet requires enable only once both supplies are within 1.62 to 1.98 V; a supply-good input to the logic would remove the requirement.
 - **The code stream ended at 24 µs.** A later power-up would have held the last code. Fix: 104 periods, enough for the slow power-up record.
+- **`make blocks` stopped on the cosim deck.** Once the block benches that feed no row moved to benches/records/records.toml with a target of their own, signoff refused the cosim deck at the named corners, since it holds the logic and its buffers alone and never uses the corner's vdd. Fix: a row on its final code (63 with comp_out held low) whose reason says that the deck has no analog supply; the four block benches then ran at the three corners.
 - **`make sim` failed in a clean clone,** since the extracted converter it simulates is built by `make layout`, and a cut or garbled code stream showed only as a missed figure, because d_source takes a short file without a word. Fix: `make sim` builds the layout and checks the streams first, and `benches/codes.py check` stops with the file's name and line.
 
 Real-number model
