@@ -1,8 +1,8 @@
 .subckt aq_bias ibias vrefh vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda vssa
 
 * NMOS MASTER
-* 10 uA from the bench; the fold sinks are 9x this device
-XMn0 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=2 ad=11.6 as=11.6 pd=81 ps=81
+* 10 uA from the bench; the fold sinks are 9x this device, and each NMOS copy is built of its 30/3 fingers
+XMn0 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=3 nf=2 ad=17.4 as=17.4 pd=121 ps=121
 
 * GATE LINE FILTER
 * keeps the master's noise out of the fold sinks, whose noise lands on the calibration legs
@@ -11,7 +11,7 @@ XCfilt vbn vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * PMOS MASTER
 * 10 uA; the top sources are 5x this device
-XMn1 vbp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=2 ad=11.6 as=11.6 pd=81 ps=81
+XMn1 vbp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=3 nf=2 ad=17.4 as=17.4 pd=121 ps=121
 XMp0 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=4 nf=8 ad=58 as=58 pd=404 ps=404
 
 * QFG BIAS
@@ -36,16 +36,27 @@ XR2b vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=100
 XMft xr vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202 ; 5 uA, four top source fingers
 XMf1 vssa vrefl xr xr sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16 ; two M1 fingers at 2.5 uA, near M1's density at the trough
 XMfd vcn vcn xr xr sky130_fd_pr__pfet_01v8_lvt w=75 l=1.5 nf=5 ad=21.75 as=21.75 pd=152.9 ps=152.9 ; five M1 fingers at 2.5 uA
-XMfs vcn vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; half a master finger, 2.5 uA
+XMfs vcn vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; half a master finger, 2.5 uA
 XCf vcn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF holds vcn still against the boosters' reference gates
 
 * MIRROR CASCODE BIAS
 * a lvt diode of low W/L; with regular mirror devices their VSG leaves both the mirror and its cascode room at every corner
-XMncp vcp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41
-XMpcp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
+* one 23 kOhm strip of the mirrors' degeneration at 5 uA moves vcp down by about the drop on the mirrors' source resistors at the trough, so the main devices keep their drain room
+XMncp vcp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61 ps=61
+XRpc vdda spc vssa sky130_fd_pr__res_high_po w=1 l=70
+XMpcp vcp vcp spc vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
 
-* REFERENCES FOR TRIM AND COMPARATOR
-XMnt ibias_trim vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.3 as=2.3 pd=17 ps=17
+* TRIM REFERENCE
+* one master finger at 5 uA, cascoded so that its drain sits at the master's VGS
+* the cascode's gate is two VGS up: a diode at the master's density under a diode at the cascode's, at a quarter of the current
+* at ss_cold the trim diode leaves ibias_trim near 0.46 V, below that level, and the cascode then only passes it on
+XMnt ntd vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61 ps=61 ; one master finger, 5 uA
+XMntc ibias_trim vtc ntd vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=41 ps=41 ; 5 uA
+XMptc vtc vbp vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=51 ps=51 ; one PMOS master finger, 1.25 uA
+XMndc vtc vtc ntr vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=11 ps=11 ; the cascode's density
+XMndr ntr ntr vssa vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=3 ad=2.2 as=2.2 pd=16 ps=16 ; the master's density
+
+* COMPARATOR REFERENCE
 XMpcomp ibias_comp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
 
 * WIRE LOADS
@@ -54,4 +65,6 @@ Cwirevcn vcn vssa 20f ; estimated wire load
 Cwirexr xr vssa 10f ; estimated wire load
 Cwirens2 ns2 vssa 10f ; estimated wire load
 Cwirevcp vcp vssa 20f ; estimated wire load
+Cwirevtc vtc vssa 10f ; estimated wire load
+Cwirentd ntd vssa 10f ; estimated wire load
 .ends aq_bias

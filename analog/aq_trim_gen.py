@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 UNIT = "sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-DIODE_UNITS = 42
+DIODE_UNITS = 100
 BITS = [(5, 32), (4, 16), (3, 8), (2, 4), (1, 2), (0, 1)]
 LOGIC_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 LOGIC_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"
@@ -18,7 +18,8 @@ def netlist():
         ".subckt aq_trim t5 t4 t3 t2 t1 t0 half outp_i outn_i ibias_trim vdda vssa",
         "",
         "* REFERENCE DIODE",
-        f"* {DIODE_UNITS} units carry the 2.0 uA from ibias_trim, so one unit is 2.0 uA / {DIODE_UNITS} = 47.6 nA.",
+        f"* {DIODE_UNITS} units carry the 5.0 uA from ibias_trim, so one unit is 5.0 uA / {DIODE_UNITS} = 50 nA; 63 units",
+        "* then span 3.15 uA, and the 5% above 3 uA leaves room for the reference's error over the corners.",
         "* Long units for matching and output resistance, each its own instance so that each",
         "* draws its own mismatch.",
     ]

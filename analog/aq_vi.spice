@@ -51,10 +51,10 @@ XMsha ga qfg_short vb vssa sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17
 XMshb gb qfg_short vb vssa sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * FOLD SINKS
-* 90 uA at 9x the bias diode; L = 2 as the master, so the ratio holds over the corners, and W/L kept for the saturation voltage under the fold node
-* a larger sink matches better but its drain capacitance on the fold node takes the booster's phase margin below 45 degrees
-XMsinka fa vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=390 l=2 nf=20 ad=113 as=113 pd=802 ps=802
-XMsinkb fb vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=390 l=2 nf=20 ad=113 as=113 pd=802 ps=802
+* 90 uA at 9x the bias master; L = 3 as the master's fingers, so the ratio holds over the corners, and W/L kept for the saturation voltage under the fold node
+* 2.25 times the area of the earlier 390/2 cuts the sinks' share of the offset before trim by a third; its drain capacitance on the fold node is met by the boosters' compensation
+XMsinka fa vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=585 l=3 nf=20 ad=169.7 as=169.7 pd=1192 ps=1192
+XMsinkb fb vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=585 l=3 nf=20 ad=169.7 as=169.7 pd=1192 ps=1192
 
 * FOLD CASCODES
 * regulated, so the fold node holds its level and the sink's output conductance takes no signal
@@ -73,12 +73,14 @@ XMbra da vcn sa sa sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=1
 XMbfa cga fa sa sa sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbla da da vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMboa cga da vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCca cga vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF on the cascode gate gives back the phase margin that the larger sink's drain takes
 XMbtb sb vbp vdda vdda sky130_fd_pr__pfet_01v8 w=300 l=4 nf=12 ad=87 as=87 pd=606 ps=606
 XCtb sb vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMbrb db vcn sb sb sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbfb cgb fb sb sb sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMblb db db vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbob cgb db vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCcb cgb vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF on the cascode gate gives back the phase margin that the larger sink's drain takes
 
 * OUTPUT MIRRORS
 * regular main devices, whose VSG holds both saturation voltages at ff_hot; the regulated fold sits low enough to leave the fold cascode its drain room under them at ss_cold
@@ -87,13 +89,77 @@ XMbob cgb db vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 * swing of about the differential input, M1's output conductance, 1 - alpha, the bootstrap branch's R/(2 Rb) and the
 * full-scale compression of the fundamental; the ratio puts Gm R near 1.00 at tt, inside 0.98 to 1.02 from ss_cold to ff_hot
 * side a carries 90 uA - I(M1a), which falls with inp, so it drives outn_i
-XMmina pa ma vdda vdda sky130_fd_pr__pfet_01v8 w=56 l=1 nf=28 ad=16.24 as=16.24 pd=168 ps=168
+XMmina pa ma sma vdda sky130_fd_pr__pfet_01v8 w=56 l=1 nf=28 ad=16.24 as=16.24 pd=168 ps=168
 XMcina ma vcp pa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmouta qa ma vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=17.4 as=17.4 pd=180 ps=180
+XMmouta qa ma sqa vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=17.4 as=17.4 pd=180 ps=180
 XMcouta outn_i vcp qa vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMminb pb mb vdda vdda sky130_fd_pr__pfet_01v8 w=56 l=1 nf=28 ad=16.24 as=16.24 pd=168 ps=168
+XMminb pb mb smb vdda sky130_fd_pr__pfet_01v8 w=56 l=1 nf=28 ad=16.24 as=16.24 pd=168 ps=168
 XMcinb mb vcp pb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
-XMmoutb qb mb vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=17.4 as=17.4 pd=180 ps=180
+XMmoutb qb mb sqb vdda sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=17.4 as=17.4 pd=180 ps=180
 XMcoutb outp_i vcp qb vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=321 ps=321
+
+* MIRROR DEGENERATION
+* The main devices' Vt mismatch made most of the offset before trim. A source resistor of about 1.65 kOhm (gm Rs near 0.8)
+* divides it by 1 + gm Rs, and its own mismatch averages over the strips. The input device has 14 strips of 23 kOhm and
+* the output device 15, the mirror's 28 to 30, so the ratio holds over the resistor corners. Rs drops 66 mV at 40 uA
+* and about 110 mV at the trough, which the fold cascode takes at ss_cold; vcp moves down with it, see aq_bias.
+XRsma1 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsma2 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsma3 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsma4 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsma5 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsma6 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsma7 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsma8 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsma9 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsma10 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsma11 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsma12 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsma13 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsma14 vdda sma vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa1 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa2 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa3 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa4 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa5 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa6 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa7 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa8 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa9 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa10 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa11 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa12 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa13 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa14 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqa15 vdda sqa vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb1 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb2 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb3 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb4 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb5 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb6 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb7 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb8 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb9 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb10 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb11 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb12 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb13 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsmb14 vdda smb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb1 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb2 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb3 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb4 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb5 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb6 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb7 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb8 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb9 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb10 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb11 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb12 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb13 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb14 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
+XRsqb15 vdda sqb vssa sky130_fd_pr__res_high_po w=1 l=70
 
 .ends aq_vi

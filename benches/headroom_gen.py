@@ -8,8 +8,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import terminals  # noqa: E402
 
 BLOCKS = {"aq_vi": "xanalog.xvi", "aq_bias": "xanalog.xbias"}
-# Switches and pseudo-resistors work in triode or below threshold by design.
-NOT_SATURATED = {"xmsha", "xmshb", "xmpra", "xmprb"}
+# Switches and pseudo-resistors work in triode or below threshold by design. The trim reference's cascode only sets
+# its device's drain level, and at ss_cold, where the trim diode holds ibias_trim below that level, it passes it on in triode.
+NOT_SATURATED = {"xmsha", "xmshb", "xmpra", "xmprb", "xmntc"}
 WINDOW = "from=1.5u to=2.5u"
 # Margins are read in millivolts, so ngspice's default reltol serves; a tt run takes about 30% less time than at 1e-4.
 TOLERANCE = ["* margins in millivolts need no more than the default relative tolerance", ".options reltol=1e-3"]

@@ -6,8 +6,8 @@ vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 
 * BIAS
-* The bias block sinks 2.0 uA through an NMOS mirror, modelled here with kit devices.
-iref vdda nref 2u
+* The bias block sinks 5.0 uA through an NMOS mirror, modelled here with kit devices.
+iref vdda nref 5u
 xmref nref nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmout ibias_trim nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
