@@ -224,6 +224,8 @@ def main():
     error = model_fit.comparator_error(parameters["comp_offset_v"], parameters["comp_noise_v"], parameters["rcal_ohm"])
     print(f"comp_error_na = {error * 1e9:.4g}")
     print(f"comp_step_share = {error / (2 * parameters['trim_unit_a']):.4g}")
+    # The signed trim reaches 63 units either side of no trim current between the outputs
+    print(f"trim_span_ua = {63 * parameters['trim_unit_a'] * 1e6:.4g}")
     print(f"fund_model_ua = {model * 1e6:.5g}")
     print(f"fund_transistor_ua = {transistor * 1e6:.5g}")
     print(f"h3_model_dbc = {model_h3:.4g}")

@@ -57,10 +57,10 @@ end
 * The calibration runs with both ladders at 128 and cannot see the step that the
 * batteries store at release. A longer MSB leg lowers the true ladder's output at 128
 * by a quarter of 1% of the 0.25 V span, 0.62 mV. Should the near tie of the last
-* decision move the code, that step of the trim law, 95.2 nA a code, is taken out.
+* decision move the code, that step of the trim law, 100 nA a code (two units of 50 nA), is taken out.
 let msb_case_code_equal = $code_equal
 let msb_case_code_long = $code_long
 let msb_case_offset_na = $offset_long*1e9
-let msb_case_change_na = abs($offset_long - $offset_equal - ($code_long - $code_equal)*95.2e-9)*1e9
+let msb_case_change_na = abs($offset_long - $offset_equal - ($code_long - $code_equal)*100e-9)*1e9
 print msb_case_code_equal msb_case_code_long msb_case_offset_na msb_case_change_na
 .endc

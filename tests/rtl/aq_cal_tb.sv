@@ -5,7 +5,7 @@
 module aq_cal_tb;
 
     localparam real PERIOD_NS     = 31.25;
-    localparam real UNIT_NA       = 47.6;
+    localparam real UNIT_NA       = 50.0;
     localparam real TOLERANCE_NA  = 0.01;
     localparam real SWEEP_START   = -3000.0;
     localparam real SWEEP_STEP    = 37.0;
