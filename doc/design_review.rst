@@ -267,9 +267,9 @@ The landing with the drawn converter, the model and the logic was rerun whole wi
    * - 27
      - The calibration-noise estimate weights the converter's noise as the comparator's.
      - serious
-     - Open: the converter's noise weighted 4cos²(πfT) from 10 Hz, the comparator's 4sin²(πfT).
+     - The noise bench weights the converter's noise 4cos²(πfT) from 10 Hz and the comparator's and the legs' 4sin²(πfT), each device's from ngspice's per-device spectra at the decision state.
      - calibration_noise
-     - no (calibration_noise, pending)
+     - yes (calibration_noise, missed at every corner, pending)
    * - 28
      - Code-edge spurs and the ladders' H3 leave 0.8 dB of sfdr at ff_hot.
      - serious
