@@ -140,6 +140,8 @@ Figures in this section are from the extracted converter (capacitance only) unle
 - **Half the fold cascode's fingers had open gates at L = 0.25 µm.** At that length the kit's generator contacts the fingers' gates at the top and the bottom of the diffusion in turn, so the one gate row on top joined five of the ten fingers of each cascode. LVS found 16 lvt nfets in the layout against 6 in the schematic, and five floating gates a side. Fix: a second gate row on the bottom contacts, on the same cg trunk. The booster loads' vssa bar, which ran at the height of that row, moves below the cascodes.
 - **The tail capacitors' bottom plates floated.** The vdda trunk that carries on down to them began at the row's centre, 2.5 µm below the end of the trunk it extends, which stops at the tail's vdda strap. LVS found port vdda without its two MIM bottom plates. Fix: the extension begins at the strap's row.
 - **The planted layout slip no longer reaches the whole circuit.** With the project's own extraction (the merged fingers) signoff first checks that netlist against the schematic, and under the slip that wires each battery to its own side it reports "nets wired differently: ga, gb" and gives no value in function_typical, which counts as an error and not as a caught fault. A strip length typed wrong (Rdeg at 24.6 µm) fails the same check, since the check compares resistor sizes too. The slip is caught by lvs:aq_vi in the converter's own configuration, so it stands only there now.
+- **Metal2 spacing on the degenerated mirror's tracks.** With their sources apart, each mirror row carries four M2 tracks (sqa, qa, sma, pa) on its 2 µm strips, 0.53 µm apart. Drawn 0.4 µm wide like the other straps, the top track came within 0.125 µm of the gate row's bar and the middle tracks within 0.13 µm of the via2 pads on their neighbours, so both decks flagged m2.2. Fix: tracks 0.36 µm wide, as wide as the via1 pads, which leaves 0.15 µm beside a via2 pad and 0.145 µm under the gate bar.
+- **The 29.25 µm sink fingers broke Magic's latch-up rule.** At 585/3 µm in 20 fingers a finger is 29.25 µm wide, so the middle of each source and drain strip lies 15.3 µm from the nearest contact of its guard ring's top and bottom sides, past the 15 µm of LU.2 (22 places in Magic's full rules; the kit's KLayout deck passed). Fix: each sink row is three groups of 6, 8 and 6 fingers whose guard rings share their sides, so the side taps reach every strip. The fingers keep their order and their a and b drains, and the row grows from 67.4 to 70.0 µm.
 
 Benches on the extracted converter
 ----------------------------------

@@ -65,8 +65,8 @@ proc makedev {gen params} {
     }
     return $c
 }
-# guard ring contacts on M1: l on the west side (well ties), b on the south side, none when the substrate ties it
-set ringm1 [dict create l {viagl 100} b {viagb 100} n {}]
+# guard ring contacts on M1: l on the west side and r on the east side (well ties), b on the south side, none when the substrate ties it
+set ringm1 [dict create l {viagl 100} r {viagr 100} b {viagb 100} n {}]
 set mosbase {guard 1 full_metal 1}
 proc mosparams {w l nf ring extra} {
     global mosbase ringm1
@@ -166,16 +166,60 @@ set G 1.6   ;# gap between instances
 set CH 4.0  ;# gap between rows that carries cross wires
 
 # R1 OUTPUT MIRRORS
-# each side two devices, input (Mmin, 28 fingers) and output (Mmout, 30 fingers) interdigitated in both rows of 29
-# strips: even = vdda, odd = drains, each drain strip two fingers except strip 29, the end strip of each row
-# the drain strips are chosen so that each device's fingers centre on the middle of the pair of rows
+# each side two devices, input Mmin (A, 28 fingers, sources sma) and output Mmout (B, 30 fingers, sources sqa), in two rows of 29 fingers
+# the devices share no strip, so each group of fingers is its own diffusion, and neighbouring groups share one side of their guard rings
+# a group is its device, its fingers and the role of its first strip (D drain, S source); each inner source strip serves two fingers
+# the second row is the first turned by 180 degrees, which puts both devices' centroids on the middle of the pair of rows
 set mmw 2; set mml 1   ;# w and l of one finger
-set mm1 29; set mm2 29
-set mmout1 {1 3 7 11 17 23 27 29}; set mmin1 {5 9 13 15 19 21 25}
-set mmout2 {1 3 9 15 21 23 27 29}; set mmin2 {5 7 11 13 17 19 25}
+proc turn {groups} {
+    set out {}
+    foreach {d n f} $groups {
+        if {$n % 2} { set f [expr {$f eq "D" ? "S" : "D"}] }
+        set out [linsert $out 0 $d $n $f]
+    }
+    return $out
+}
+set mmg(a1) {A 7 D B 8 D A 7 D B 7 D}
+set mmg(a2) [turn $mmg(a1)]
+# side b is the mirror of side a
+set mmg(b1) [turn $mmg(a1)]
+set mmg(b2) [turn $mmg(a2)]
+# one row of groups, its inner edge G from the axis; the inner group's ring carries M1 for the well tie
+set ringov 0.53
+proc mmrow {s r ytop} {
+    global mmg mmw mml P G cellsize ringov mmi mmwid
+    set ng [expr {[llength $mmg($s$r)] / 3}]
+    set specs {}
+    set wtot [expr {-$ringov * ($ng - 1)}]
+    set k 0
+    foreach {d n f} $mmg($s$r) {
+        set inner [expr {$s eq "a" ? $k == $ng - 1 : $k == 0}]
+        set ring [expr {$inner ? ($s eq "a" ? "r" : "l") : "n"}]
+        set c [makedev $P [mosparams $mmw $mml $n $ring {}]]
+        lassign $cellsize($c) hx hy
+        lappend specs [list $d $n $f $ring $hx]
+        set wtot [expr {$wtot + 2 * $hx}]
+        incr k
+    }
+    set mmwid $wtot
+    set x [expr {$s eq "a" ? -$G - $wtot : $G}]
+    set yc [expr {$ytop - $hy}]
+    set mmi($s$r) {}
+    set k 0
+    foreach sp $specs {
+        lassign $sp d n f ring hx
+        mos MM$s$r$k $P $mmw $mml $n [expr {$x + $hx}] $yc $ring
+        lappend mmi($s$r) [list MM$s$r$k $d $f]
+        set x [expr {$x + 2 * $hx - $ringov}]
+        incr k
+    }
+    return [expr {$yc - $hy}]
+}
 set y1 0.0
-set ybot [row [list [list MMa1 $P $mmw $mml $mm1 l] [list MMb1 $P $mmw $mml $mm1 l]] [expr {2 * $G}] $y1]
-set ybot [row [list [list MMa2 $P $mmw $mml $mm2 l] [list MMb2 $P $mmw $mml $mm2 l]] [expr {2 * $G}] [expr {$ybot - $G}]]
+mmrow a 1 $y1
+set ybot [mmrow b 1 $y1]
+mmrow a 2 [expr {$ybot - $G}]
+set ybot [mmrow b 2 [expr {$ybot - $G}]]
 # R2 MIRROR CASCODES
 set y2 [expr {$ybot - $G}]
 set ybot [row [list [list MCOa $PL 10 0.5 16 b] [list MCIa $PL 10 0.5 16 b] [list MCIb $PL 10 0.5 16 b] [list MCOb $PL 10 0.5 16 b]] $G $y2]
@@ -206,22 +250,101 @@ set X(vdd2a) -36.0; set X(vdd2b) 36.0
 # R1 wiring
 proc evens {n} { set l {}; for {set k 0} {$k <= $n} {incr k 2} { lappend l $k }; return $l }
 proc odds {n} { set l {}; for {set k 1} {$k <= $n} {incr k 2} { lappend l $k }; return $l }
+# four M2 tracks along each row, from the top sqa, qa, sma, pa; the pitch clears a via2 pad on the middle tracks
+set mmp 0.53
+set mmt [dict create sq [expr {1.5 * $mmp}] q [expr {0.5 * $mmp}] sm [expr {-0.5 * $mmp}] p [expr {-1.5 * $mmp}]]
+# sma and sqa leave each row on its outer end and join the other row's on M3 links between the mirror and its degeneration
+foreach s {a b} sg {-1 1} {
+    set xl($s,sm) [expr {$sg * ($G + $mmwid + 0.9)}]
+    set xl($s,sq) [expr {$sg * ($G + $mmwid + 1.9)}]
+}
 foreach s {a b} {
     foreach r {1 2} {
-        set i MM$s$r
-        set n [set mm$r]
-        set ys [strap $i [evens $n] [expr {0.3 * $mmw}] $X(vdda)]
-        # vdda also runs down the outer trunk to the boosters
-        set xo [expr {$s eq "a" ? [sx $i 0] : [sx $i $n]}]
-        hw m2 $ys $xo $X(vdd2$s)
-        v2 $X(vdd2$s) $ys
-        set yq [strap $i [set mmout$r] 0.0 $X(q$s)]
-        set yp [strap $i [set mmin$r] [expr {-0.3 * $mmw}] $X(p$s)]
-        set xv [expr {$s eq "a" ? [fx $i 0] : [fx $i [expr {$n - 1}]]}]
-        set ymm [gate $i t 0 [expr {$n - 1}] $xv $X(m$s)]
-        # narrow on 2 um strips, to clear the vdda strap's pad
-        welltie $i [expr {min(0.3, $mmw / 10.0)}]
-        if {$r == 1} { set ym($s) $ymm; set yr1_vdda $ys; set yr1_q($s) $yq; set yr1_p($s) $yp }
+        foreach net {sq q sm p} { set mx($net) {} }
+        foreach grp $mmi($s$r) {
+            lassign $grp i d f
+            for {set k 0} {$k <= [dv $i nf]} {incr k} {
+                set drain [expr {($k % 2 == 0) == ($f eq "D")}]
+                if {$d eq "A"} { set net [expr {$drain ? "p" : "sm"}] } else { set net [expr {$drain ? "q" : "sq"}] }
+                lappend mx($net) [sx $i $k]
+            }
+        }
+        set i0 [lindex $mmi($s$r) 0 0]
+        set i1 [lindex $mmi($s$r) end 0]
+        set yc [dv $i0 y]
+        foreach net {sq q sm p} {
+            set ytr($net) [expr {$yc + [dict get $mmt $net]}]
+            foreach x $mx($net) { v1 $x $ytr($net) v }
+        }
+        foreach net {q p} {
+            set x0 [tcl::mathfunc::min $X($net$s) {*}$mx($net)]
+            set x1 [tcl::mathfunc::max $X($net$s) {*}$mx($net)]
+            hw m2 $ytr($net) $x0 $x1 0.36
+            v2 $X($net$s) $ytr($net)
+        }
+        foreach net {sm sq} {
+            set x0 [tcl::mathfunc::min $xl($s,$net) {*}$mx($net)]
+            set x1 [tcl::mathfunc::max $xl($s,$net) {*}$mx($net)]
+            hw m2 $ytr($net) $x0 $x1 0.36
+            v2 $xl($s,$net) $ytr($net)
+            set ylink($s,$net,$r) $ytr($net)
+        }
+        # gate ma: one M1 bar over every group's top contacts
+        set yg [gtop $i0]
+        set gw [expr {$mml / 2.0 - 0.02}]
+        set xg1 [fx $i1 [expr {[dv $i1 nf] - 1}]]
+        rect m1 [expr {[fx $i0 0] - $gw}] [expr {$yg - 0.115}] [expr {$xg1 + $gw}] [expr {$yg + 0.115}]
+        set xv [expr {$s eq "a" ? [fx $i0 0] : $xg1}]
+        v1 $xv $yg h
+        hw m2 $yg $xv $X(m$s)
+        v2 $X(m$s) $yg
+        # well tie: the inner ring side, on M1, to the vdda trunk on the axis
+        set xr [expr {$s eq "a" ? [right $i1] - 0.265 : [left $i0] + 0.265}]
+        v1 $xr $yc v
+        hw m2 $yc $xr $X(vdda)
+        v2 $X(vdda) $yc
+        if {$r == 1} { set ym($s) $yg; set yr1_vdda $yc; set yr1_q($s) $ytr(q); set yr1_p($s) $ytr(p) }
+    }
+    foreach net {sm sq} { vw m3 $xl($s,$net) $ylink($s,$net,1) $ylink($s,$net,2) }
+}
+
+# R1 MIRROR DEGENERATION
+# beside each side's mirror one array of 31 strips w = 1, l = 70: a dummy at each end, between them sqa and sma in turn
+# (15 and 14), so both centroids sit on the middle strip; the node heads face the mirror on the first row's sqa and sma
+# tracks, and the vdda heads at the foot join the outer vdda trunk
+set dsw 1.0; set dsl 70.0; set dsn 31
+set c [makedev sky130_fd_pr__res_high_po_0p35 [list w $dsw l $dsl nx $dsn guard 1 viagl 100 viagr 100]]
+lassign $cellsize($c) dhx dhy
+# top of the strips' bodies: the sqa pads sit 1.56 above it and the sma pads 0.5, both in the heads
+set dtop [expr {$ylink(a,sq,1) - 1.56}]
+set dbot [expr {$dtop - $dsl}]
+set ydv [expr {$dbot - 1.0}]
+load aq_vi
+foreach s {a b} sg {-1 1} {
+    set xd($s) [expr {$sg * ($G + $mmwid + 3.0 + $dhx)}]
+    getcell $c child 0 0 parent [g $xd($s)]um [g [expr {($dtop + $dbot) / 2.0}]]um
+    identify RS$s
+}
+select clear
+proc dx {s i} { global xd dsw dsn; expr {$xd($s) + ($i - ($dsn - 1) / 2.0) * ($dsw + 0.48)} }
+foreach s {a b} sg {-1 1} {
+    set xq {}; set xm {}; set xv {}
+    for {set i 1} {$i < $dsn - 1} {incr i} {
+        if {$i % 2} { lappend xq [dx $s $i]; v1 [dx $s $i] $ylink($s,sq,1) v } else { lappend xm [dx $s $i]; v1 [dx $s $i] $ylink($s,sm,1) v }
+        lappend xv [dx $s $i]
+        v1 [dx $s $i] $ydv v
+    }
+    hw m2 $ylink($s,sq,1) $xl($s,sq) [expr {$s eq "a" ? [lindex $xq 0] : [lindex $xq end]}] 0.36
+    hw m2 $ylink($s,sm,1) $xl($s,sm) [expr {$s eq "a" ? [lindex $xm 0] : [lindex $xm end]}] 0.36
+    set x0 [expr {$s eq "a" ? [lindex $xv 0] : [lindex $xv end]}]
+    hw m2 $ydv $x0 $X(vdd2$s)
+    v2 $X(vdd2$s) $ydv
+    # dummies to the guard ring (substrate, vssa)
+    set xring [expr {$xd($s) - $dhx + 0.265}]
+    set xring2 [expr {$xd($s) + $dhx - 0.265}]
+    foreach yy [list [expr {$dtop + 1.0}] [expr {$dbot - 1.0}]] {
+        rect m1 [expr {$xring - 0.1}] [expr {$yy - 0.3}] [dx $s 0] [expr {$yy + 0.3}]
+        rect m1 [expr {$xring2 + 0.1}] [expr {$yy - 0.3}] [dx $s [expr {$dsn - 1}]] [expr {$yy + 0.3}]
     }
 }
 
@@ -250,6 +373,7 @@ v2 $X(vdda) $yr2
 # R3 wiring: each gate row joins the two vbp trunks that run down to the boosters' tail sources
 foreach i {MT1 MT2 MT3 MT4} pa {{1 7 9 15 17} {3 5 11 13 19} {1 7 9 15 17} {3 5 11 13 19}} pb {{3 5 11 13 19} {1 7 9 15 17} {3 5 11 13 19} {1 7 9 15 17}} {
     set ymts [strap $i [evens 20] 6.0 $X(vdda)]
+    set ymtv($i) $ymts
     set ymta [strap $i $pa 0.0 $X(a)]
     set ymtb [strap $i $pb -6.0 $X(b)]
     set yg [gate $i t 0 19 [fx $i 10]]
@@ -502,7 +626,9 @@ foreach s {a b} {
     set yvcn [gate $rf t [dict get $r rf_vcn] [dict get $r rf_vcn] [fx $rf [dict get $r rf_vcn]]]
     set xvcn($s) [fx $rf [dict get $r rf_vcn]]
     welltie $bt
-    trunk $X(vdd2$s) $yr1_vdda $yv
+    # the outer trunk takes vdda from the top sources' straps
+    foreach i {MT1 MT2 MT3 MT4} { v2 $X(vdd2$s) $ymtv($i) }
+    trunk $X(vdd2$s) $ymtv(MT1) $yv
     trunk $X(vbp2$s) $yvbp $ybg
 }
 hw m2 $yvcn $xvcn(a) $xvcn(b)
@@ -512,31 +638,93 @@ set ybot [expr {$y7 - $chy}]
 
 # R8 FOLD SINKS: rows of 20 fingers, ten a side in each, even strips vssa
 # odd strips are drains, abbaabbaab and baabbaabba in turn from the top row
-set skw 19.5; set skl 2; set sknf 20
+# each row is three groups of 6, 8 and 6 fingers that share their guard ring sides, since the middle of a 29.25 um
+# finger is more than 15 um from the ring's top and bottom taps (LU.2); the side taps keep every strip within reach
+set skw 29.25; set skl 3; set sknf 20
+set skg {6 8 6}
 set da8 {1 7 9 15 17}
 set db8 {3 5 11 13 19}
 set nsink [expr {$sknf / 10}]
+# substrate rings overlap by their width where two groups meet
+set skov 0.42
+proc sinkrow {r ytop} {
+    global skg skw skl skov NL cellsize sk
+    set wtot [expr {-$skov * ([llength $skg] - 1)}]
+    foreach n $skg {
+        set c [makedev $NL [mosparams $skw $skl $n b {}]]
+        lassign $cellsize($c) hx hy
+        set wtot [expr {$wtot + 2 * $hx}]
+    }
+    set x [expr {-$wtot / 2.0}]
+    set yc [expr {$ytop - $hy}]
+    set sk($r) {}
+    set k0 0
+    set g 0
+    foreach n $skg {
+        set c [makedev $NL [mosparams $skw $skl $n b {}]]
+        set hx [lindex $cellsize($c) 0]
+        mos SINK$r$g $NL $skw $skl $n [expr {$x + $hx}] $yc b
+        lappend sk($r) [list SINK$r$g $k0 $n]
+        set x [expr {$x + 2 * $hx - $skov}]
+        set k0 [expr {$k0 + $n}]
+        incr g
+    }
+    return [expr {$yc - $hy}]
+}
+# strip k (0..20) of row r, as one or, where two groups meet, two x; finger f (0..19)
+proc skx {r k} {
+    global sk
+    set xs {}
+    foreach grp $sk($r) {
+        lassign $grp i k0 n
+        if {$k >= $k0 && $k <= $k0 + $n} { lappend xs [sx $i [expr {$k - $k0}]] }
+    }
+    return $xs
+}
+proc skfx {r f} {
+    global sk
+    foreach grp $sk($r) {
+        lassign $grp i k0 n
+        if {$f >= $k0 && $f < $k0 + $n} { return [fx $i [expr {$f - $k0}]] }
+    }
+}
+proc skstrap {r strips yoff xt} {
+    global sk
+    set y [expr {[dv [lindex $sk($r) 0 0] y] + $yoff}]
+    set xs [list $xt]
+    foreach k $strips { foreach x [skx $r $k] { lappend xs $x; v1 $x $y v } }
+    hw m2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    v2 $xt $y
+    return $y
+}
 set ytop [expr {$ybot - $CH}]
 set y8 $ytop
 for {set r 1} {$r <= $nsink} {incr r} {
-    set i SINK$r
-    set ybot [row [list [list $i $NL $skw $skl 20 b]] $G $ytop]
+    set ybot [sinkrow $r $ytop]
     set ytop [expr {$ybot - $G}]
-    set yv [strap $i [evens 20] 6.0 $X(vssa)]
+    set yv [skstrap $r [evens 20] 6.0 $X(vssa)]
     if {$r % 2} { set pa $da8; set pb $db8 } else { set pa $db8; set pb $da8 }
-    set ysa [strap $i $pa 0.0 $X(fa)]
-    set ysb [strap $i $pb -6.0 $X(fb)]
-    set yvbn($r) [gate $i t 0 19 [fx $i 19] $X(vbn)]
+    set ysa [skstrap $r $pa 0.0 $X(fa)]
+    set ysb [skstrap $r $pb -6.0 $X(fb)]
+    # gate vbn: one M1 bar over every group's top contacts
+    set i0 [lindex $sk($r) 0 0]
+    set yg [gtop $i0]
+    set gw [expr {$skl / 2.0 - 0.02}]
+    rect m1 [expr {[skfx $r 0] - $gw}] [expr {$yg - 0.115}] [expr {[skfx $r 19] + $gw}] [expr {$yg + 0.115}]
+    v1 [skfx $r 19] $yg h
+    hw m2 $yg [skfx $r 19] $X(vbn)
+    v2 $X(vbn) $yg
+    set yvbn($r) $yg
     # substrate tie: the bottom guard ring to vssa
-    set ysr [ringb $i]
+    set ysr [ringb $i0]
     v1 $X(vssa) $ysr h
     v2 $X(vssa) $ysr
     if {$r == 1} { set ysv $yv }
 }
 trunk $X(vbn) $yvbn(1) $yvbn($nsink)
-pin vbn m2 [fx SINK1 19] $yvbn(1)
+pin vbn m2 [skfx 1 19] $yvbn(1)
 trunk $X(vssa) $ysv $ysr
-pin vssa m2 [sx SINK1 0] $ysv
+pin vssa m2 [lindex [skx 1 0] 0] $ysv
 trunk $X(fa) $q1_fa1 $ysa
 trunk $X(fb) $q1_fb1 $ysb
 
@@ -651,6 +839,23 @@ foreach s {a b} sg {-1 1} {
 trunk $X(vssa) $yvs7 $ysv
 v2 $X(vssa) $ycv
 v2 $X(vssa) $yvs7
+# booster compensation: a 5 um square above each load pair, top plate (cga) on M4 over to the cascode gate trunk,
+# bottom plate on M3 down to the load's vssa strip
+set ccw 5
+set cc [makedev sky130_fd_pr__cap_mim_m3_1 [list w $ccw l $ccw bconnect 0]]
+lassign $cellsize($cc) chx chy
+load aq_vi
+foreach s {a b} o {180 0} {
+    set xcc [sx Mblo$s 1]
+    set ycc [expr {[dv Mblo$s y] + [dv Mblo$s hy] + 1.5 + $chy}]
+    getcell $cc $o child 0 0 parent [g $xcc]um [g $ycc]um
+    identify Cc$s
+    select clear
+    hw m4 $ycc $xcc $X(cg$s) 1.0
+    v3 $X(cg$s) $ycc
+    trunk $X(cg$s) $ycg2($s) $ycc
+    vw m3 $xcc [ringb Mblo$s] $ycc 0.5
+}
 
 # INNER NET LABELS
 foreach s {a b} {
@@ -661,6 +866,8 @@ foreach s {a b} {
     tag m$s m3 $X(m$s) [expr {($ym($s) + $ym7($s)) / 2.0}]
     tag p$s m3 $X(p$s) [expr {($yr1_p($s) + $yp2) / 2.0}]
     tag q$s m3 $X(q$s) [expr {($yr1_q($s) + $yq2) / 2.0}]
+    tag sm$s m3 $xl($s,sm) [expr {($ylink($s,sm,1) + $ylink($s,sm,2)) / 2.0}]
+    tag sq$s m3 $xl($s,sq) [expr {($ylink($s,sq,1) + $ylink($s,sq,2)) / 2.0}]
 }
 tag rmid m2 0 $ymid
 foreach s {a b} {

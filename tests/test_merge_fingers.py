@@ -111,3 +111,9 @@ def test_a_subcircuit_after_the_cell_passes_unchanged():
     merged = merge_fingers.merge(text, "aq_vi", PORTS)
     assert "C0 out vdda 1.5e-15" in merged
     assert ".subckt other a b\nC9 a b 2f\n.ends" in merged
+
+
+def test_parallel_resistor_strips_stay_apart():
+    strips = [f"X{k} vdda out vdda sky130_fd_pr__res_high_po w=1 l=70" for k in range(3)]
+    merged = merge_fingers.merge(netlist(*strips), "aq_vi", PORTS)
+    assert all(strip in merged for strip in strips)
