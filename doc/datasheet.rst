@@ -99,6 +99,8 @@ Transconductance
 
 The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through the batteries (89 × 89 µm MIM). M1 is pfet_01v8_lvt at 225/1.5 µm. The transconductance keeps a few losses: M2's output conductance (about 3.6% at every corner), M1's (about 2% at tt, more at 125 °C, where its intrinsic gain falls), the battery coupling loss 1 - α (0.8 to 1.4%) and the bootstrap branch (0.2%). The output mirrors of 30 fingers to 28 make them up, together with the 1.9% full-scale compression of the fundamental, so that gm_r sits near 1.00 at tt and within 0.98 to 1.02 over the corners and crossings. M1's loss and 1 - α do not track the corners, so gm_r still moves by about 3% between ff_hot and ss_cold.
 
+The offset before trim comes mostly from the Vt mismatch of the output mirrors' main devices and of the fold sinks. Each mirror's main devices stand on source resistors of about 1.65 kΩ, 14 parallel res_high_po strips under the input device and 15 under the output device, so the 28 to 30 ratio holds over the resistor corners. The resistors divide the devices' mismatch by 1 + gm Rs without a larger gate, so the mirror pole stays where it was, and their own mismatch averages over the strips. The mirror cascode bias vcp moves down with them through one strip at 5 µA. The fold sinks are 585/3, built of the bias master's 30/3 fingers as every NMOS copy is, and a 50 fF capacitor on each fold cascode's gate keeps the boosters' phase margin.
+
 The fold level vcn comes from an M1 replica in aq_bias. Two M1 fingers at 2.5 µA with their gate at vrefl sit where node X does at the trough of the sine, and a diode of five M1 fingers at the same current hangs below them, so vcn is vrefl plus the difference of the two VSG, 0.115 V at ss_cold, 0.129 V at tt and 0.142 V at ff_hot (nominal), and M1 keeps a drain room that follows its own VSG. Each fold cascode is regulated by a small booster from its fold node to vcn, whose 15 µA tail is held still above a few MHz by 1 pF, so that the fold sink takes 0.15 to 0.26% of the signal over the corners and crossings, and each pseudo-resistor returns to a bootstrapped bias node that follows its gate's battery above about 60 kHz. A 1 pF capacitor on each converter input keeps the M1 gates from following their sources at high frequency, which with the ladder's 20 kΩ would otherwise raise the cross-coupling loop gain above one.
 
 The QFG bias VB is vrefh plus four times a PTAT current through two resistor strips in parallel, which vrefh takes, a shift of about 0.30, 0.36 and 0.43 V at ss_cold, tt and ff_hot that follows neither vdda nor the resistor corner. Its source resistance is low enough that VB and the batteries it charges settle within the settle phase at ss_cold. It does not follow vdda, so the sine survives a supply fall from 1.98 V at calibration to 1.62 V (supply_fall bench).
