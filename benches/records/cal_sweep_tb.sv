@@ -25,9 +25,9 @@ module cal_sweep_tb;
 
     // SETTINGS
     // Noise at a decision, converter and comparator together: the calibration_noise row's .noise
-    // estimate at tt, 32.8 nA at 3 sigma on the output, times the 34 kOhm of both crossed legs.
+    // estimate at tt, 38.7 nA at 3 sigma on the output, times the 34 kOhm of both crossed legs.
     // The model's own comp_noise_v holds the comparator's share alone.
-    real   noise_v  = 0.372e-3;
+    real   noise_v  = 0.438e-3;
     int    seed     = 20261225;
     real   first_a  = -4.5e-6;
     real   last_a   = 4.5e-6;

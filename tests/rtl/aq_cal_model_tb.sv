@@ -19,9 +19,9 @@ module aq_cal_model_tb;
     localparam int  TIMEOUT        = 1000;
     localparam int  SEED           = 20261225;
     // Noise at a decision, converter and comparator together: the calibration_noise row's .noise
-    // estimate at tt, 32.8 nA at 3 sigma on the output, times the 34 kOhm of both crossed legs.
+    // estimate at tt, 38.7 nA at 3 sigma on the output, times the 34 kOhm of both crossed legs.
     // The model's own comp_noise_v holds the comparator's share alone.
-    localparam real NOISE_V        = 0.372e-3;
+    localparam real NOISE_V        = 0.438e-3;
     localparam real NOISE_SIGMAS   = 6.0;     // a decision this far from its threshold never flips
     localparam real RUN_TOLERANCE  = 2.0e-9;  // offset in run against the trim law
     localparam real SWEEP_START    = -4.5e-6;
