@@ -7,12 +7,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def expand(text):
-    """The deck with the bench includes written in, since ngspice does not read $ROOT inside an included file."""
+INCLUDES = ROOT / "benches" / "include"
+
+
+def expand(text, folder=ROOT / "benches"):
+    """The deck with the bench includes written in, since ngspice does not read $ROOT inside an included file.
+
+    An include inside a bench include names its file from that include's own folder, as the plain decks read it,
+    so it is written in too, or given its whole path.
+    """
     lines = []
     for line in text.split("\n"):
-        if line.startswith(".include $ROOT/benches/include/"):
-            lines.append(expand((ROOT / line.split("$ROOT/", 1)[1]).read_text()))
+        name = line[len(".include "):].strip() if line.startswith(".include ") else ""
+        if name.startswith("$ROOT/") or (name and folder != ROOT / "benches" and not name.startswith(("$", "/"))):
+            path = (ROOT / name[len("$ROOT/"):]) if name.startswith("$ROOT/") else (folder / name).resolve()
+            if path.parent == INCLUDES:
+                lines.append(expand(path.read_text(), path.parent))
+            else:
+                lines.append(f".include {path}")
         else:
             lines.append(line)
     return "\n".join(lines).replace("$ROOT", str(ROOT))

@@ -79,13 +79,58 @@ def test_a_relaxing_node_is_put_back_on_its_level():
         equilibrium.settled(relaxing[:10], 0.7)
 
 
-def test_gmin_is_taken_out_of_a_swept_current():
-    # A 1 pS device beside a gmin of 0.1 pS to a 0.7 V level, swept at gmin and twice gmin.
-    device = 1e-12 * SWEEP
-    once, twice = device + 1e-13 * (SWEEP + 0.7), device + 2e-13 * (SWEEP + 0.7)
-    assert np.allclose(equilibrium.without_gmin(once, twice), device, rtol=0, atol=1e-24)
+def sweep_pair(gmin, device, gate, node, moved=0.0):
+    """A forced sweep at gmin and at twice gmin, two junctions from the gate (one to its bias node), the second
+    sweep with every level moved by a solver's tolerance."""
+    junctions = lambda gate, node: 2 * gate - node
+    once = (gate, node, device(gate, node) + gmin * junctions(gate, node))
+    gate_twice, node_twice = gate + moved, node + moved
+    twice = (gate_twice, node_twice, device(gate_twice, node_twice) + 2 * gmin * junctions(gate_twice, node_twice))
+    return once, twice
+
+
+def test_gmin_leaves_at_the_levels_each_sweep_reached():
+    # 1 fS devices beside 0.1 pS of gmin, where the second sweep's levels sit 50 uV off the first's.
+    device = lambda gate, node: 1e-15 * (gate - 0.65) + 3e-16 * (gate - node)
+    gate = 0.65 + SWEEP
+    sweeps = [sweep_pair(1e-13, device, gate, np.full_like(SWEEP, 0.65), 5e-5),
+              sweep_pair(1e-13, device, gate, gate - 1e-6, -3e-5)]
+    currents, fit = equilibrium.gmin_free(1e-13, sweeps)
+    assert fit == pytest.approx((2, -1), abs=1e-3)
+    for current, (once, _) in zip(currents, sweeps):
+        assert np.allclose(current, device(once[0], once[1]), rtol=0, atol=1e-19)
+    # taking twice the first sweep less the second turns the moved levels into current
+    naive = 2 * sweeps[0][0][2] - sweeps[0][1][2]
+    assert np.max(np.abs(naive - device(gate, sweeps[0][0][1]))) > 1e-18
+
+
+def test_a_point_the_solver_did_not_converge_fails():
+    device = lambda gate, node: 1e-15 * (gate - 0.65)
+    gate = 0.65 + SWEEP
+    once, twice = sweep_pair(1e-13, device, gate, np.full_like(SWEEP, 0.65))
+    broken = twice[2].copy()
+    broken[40] += 1e-8
+    with pytest.raises(MeasureError, match="did not converge"):
+        equilibrium.gmin_free(1e-13, [(once, (twice[0], twice[1], broken))])
 
 
 def test_gmin_sweeps_of_different_lengths_fail():
+    once = (SWEEP, SWEEP, SWEEP)
     with pytest.raises(MeasureError):
-        equilibrium.without_gmin(SWEEP, SWEEP[:-1])
+        equilibrium.gmin_free(1e-13, [(once, (SWEEP[:-1], SWEEP[:-1], SWEEP[:-1]))])
+
+
+def test_the_other_paths_lose_the_pseudo_resistor_share_of_their_sweep():
+    # Pseudo-resistor 1 pS with a square term, other paths 0.2 pS to 30 mV above VB; in the second sweep the
+    # bias node sits 20 uV below the gate.
+    vb = np.full_like(SWEEP, 0.65)
+    pseudo = lambda voltage: 1e-12 * voltage + 5e-12 * voltage ** 2
+    paths = lambda offset: 2e-13 * (offset - 0.03)
+    gate = vb + SWEEP
+    node = vb + 0.01 * SWEEP
+    gate_current = pseudo(gate - node) + paths(gate - vb)
+    node_other = gate - 2e-5
+    other_current = paths(gate - vb) + pseudo(gate - node_other)
+    curve, other = equilibrium.gate_curves((gate, node, vb), (gate, node_other, vb), gate_current, other_current)
+    assert np.allclose(curve[1], pseudo(curve[0]), rtol=0, atol=1e-20)
+    assert np.allclose(other[1], paths(other[0]), rtol=0, atol=1e-20)

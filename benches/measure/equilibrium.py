@@ -2,6 +2,9 @@ import numpy as np
 
 from .spectrum import MeasureError
 
+CHORD = 3e-3  # half width of the chord that gives the pseudo-resistor's conductance at zero
+UNCONVERGED = 1.0  # volts of gmin current change off the junctions' fit that mark a point the solver did not converge
+
 
 def settled(samples, level, harmonics=5):
     """Whole-period samples of a node that still relaxes to its DC level, as they will be once it has.
@@ -76,3 +79,80 @@ def equilibrium(across, gate_offset, curve, other, limit=0.1, steps=60):
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+
+def gmin_free(gmin, sweeps):
+    """Forced currents at a gate with its junctions' gmin current taken to zero gmin, sweep by sweep.
+
+    sweeps holds, for each forced sweep, (gate, node, current) at gmin and (gate, node, current) at twice gmin,
+    where node is the gate's pseudo-resistor bias node. ngspice puts gmin across each junction, so the current is
+    the devices' own plus gmin times a function of the levels, and twice the first sweep less the second takes it to
+    zero gmin point by point. Where the second sweep's levels sit a solver's tolerance away from the first's, that
+    function's change, gmin (a gate + b node) with a and b counting the junctions from the gate to each, would turn
+    into current, so it is put back; a and b are fitted to the change between the two gmins over all sweeps.
+    Returns the currents and (a, b).
+    """
+    rows, changes, parts = [], [], []
+    for once, twice in sweeps:
+        part = [np.asarray(value, dtype=float) for value in (*once, *twice)]
+        if len({array.shape for array in part}) != 1:
+            raise MeasureError("the two gmin sweeps differ in length")
+        if not all(np.all(np.isfinite(array)) for array in part):
+            raise MeasureError("a gmin sweep holds a value that is not finite")
+        gate, node, current, gate_twice, node_twice, current_twice = part
+        rows.append(np.column_stack([2 * gate_twice - gate, 2 * node_twice - node, np.ones_like(gate)]))
+        changes.append((current_twice - current) / gmin)
+        parts.append(part)
+    rows, changes = np.vstack(rows), np.concatenate(changes)
+    weights = np.linalg.lstsq(rows, changes, rcond=None)[0]
+    # A point that the solver did not converge breaks the fit by orders of magnitude; the fit's own scatter is
+    # below 0.1 V over the corners.
+    worst = int(np.argmax(np.abs(changes - rows @ weights)))
+    if abs(changes[worst] - rows[worst] @ weights) > UNCONVERGED:
+        raise MeasureError(f"a sweep at gmin {gmin:g} S did not converge: point {worst % len(parts[0][0])} of sweep "
+                           f"{worst // len(parts[0][0]) + 1} is {changes[worst] - rows[worst] @ weights:.3g} V off its gmin fit")
+    currents = []
+    for gate, node, current, gate_twice, node_twice, current_twice in parts:
+        moved = weights[0] * (gate_twice - gate) + weights[1] * (node_twice - node)
+        currents.append(2 * current - current_twice + 2 * gmin * moved)
+    return currents, (float(weights[0]), float(weights[1]))
+
+
+def gate_curves(gate_sweep, other_sweep, gate_current, other_current):
+    """A gate's pseudo-resistor curve and its other paths from the two forced sweeps, gmin taken out.
+
+    gate_sweep and other_sweep each hold (gate, node, VB) levels: the first with the gate alone forced, so its
+    current is the pseudo-resistor and every other path at the gate; the second with the bias node forced to the
+    gate's level too, which leaves the other paths and the pseudo-resistor at the small voltage that the gate's
+    ammeter drops. The other paths are read against the gate's offset from VB. Returns the pseudo-resistor's
+    (voltage, current) and the other paths' (offset, current), both rising.
+    """
+    (gate, node, vb), (gate_other, node_other, vb_other) = (
+        [np.asarray(value, dtype=float) for value in sweep] for sweep in (gate_sweep, other_sweep))
+    offset = gate_other - vb_other
+    order = np.argsort(offset)
+    if np.any(np.diff(offset[order]) <= 0):
+        raise MeasureError("the gate's offset does not rise with the sweep")
+    residue = gate_other - node_other
+    other = np.asarray(other_current, dtype=float)
+    paths = (offset[order], other[order])
+    curve = pseudo_resistor_curve(node, gate, gate_current, np.interp(gate - vb, *paths))
+    # The pseudo-resistor's share of the second sweep, at the microvolts that the gate's ammeter drops, is its
+    # conductance at zero times that voltage. The curve is off by the same share, a constant near zero, which leaves
+    # the slope of a chord about zero as it is.
+    conductance = (np.interp(CHORD, *curve) - np.interp(-CHORD, *curve)) / (2 * CHORD)
+    share = conductance * residue
+    paths = (offset[order], (other - share)[order])
+    curve = pseudo_resistor_curve(node, gate, gate_current, np.interp(gate - vb, *paths))
+    return curve, paths
+
+
+def gate_shift(gate, node, vb, curve, other):
+    """A gate's equilibrium shift and its pseudo-resistor's swing from whole periods of the gate, its bias node and VB.
+
+    The bias node still relaxes to VB through Rb Cb after the short opens, so its swing is taken as it will be once
+    it has settled there.
+    """
+    across = gate - settled(node, float(np.mean(vb)))
+    return equilibrium(across, gate - vb, curve, other), 0.5 * float(np.max(across) - np.min(across))
