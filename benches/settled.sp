@@ -64,14 +64,13 @@ foreach name $names
 end
 
 * CALIBRATION AND SINE
-* from power-up, as in the whole-circuit bench, with its default gmin, abstol and reltol
-alter vvdda dc = 0
-alter rgate_a = 1e30
-alter rgate_b = 1e30
+* from power-up, as in the whole-circuit bench. The operating point would start from the last sweep's solution and
+* could find the comparator's latch in another state, so reset takes the circuit back to the deck as written, with
+* its mismatch kept, and the options go back to the whole-circuit bench's.
+reset
 option gmin=1e-12 abstol=1e-12 reltol=$RELTOL
 tran 1n 21.6u 0 10n
 wrdata settled_wave.txt v(xanalog.xvi.ga) v(xanalog.xvi.$NODE_A) v(xanalog.xvi.gb) v(xanalog.xvi.$NODE_B) v(xanalog.vb) i(vmeasp) i(vmeasn)
 wrdata settled_logic.txt v(ready) v(qfg_short) v(comp_clk) v(comp_out) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-rusage totcputime
 .endc
 .end

@@ -24,14 +24,6 @@ def settled(samples, level, harmonics=5):
     return samples - basis[:, :2] @ weights[:2] + level
 
 
-def without_gmin(once, twice):
-    """A current swept at gmin and at twice gmin, taken to zero gmin; the junctions' gmin adds linearly."""
-    once, twice = (np.asarray(value, dtype=float) for value in (once, twice))
-    if once.shape != twice.shape or not np.all(np.isfinite(once)) or not np.all(np.isfinite(twice)):
-        raise MeasureError("the two gmin sweeps differ in length or hold a value that is not finite")
-    return 2 * once - twice
-
-
 def pseudo_resistor_curve(node_level, gate_level, forced_current, other_current):
     """Current of the pseudo-resistor against its own voltage, from the two forced sweeps.
 
