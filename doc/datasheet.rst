@@ -305,13 +305,20 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - 131.7
      - extracted
      - listed miss
-   * - offset_equilibrium, 6 samples
+   * - offset_settled, 6 samples, settled bench at commit f96ab20 (magnitude plus the spread over two sweep settings)
      - ≤ 0.2 µA
-     - 0.001827 to 0.04439
-     - 0.01301 to 0.3031
-     - 0.03712 to 0.1525
+     - 0.004861 to 0.04058
+     - 0.01552 to 0.7241
+     - 0.005159 to 0.08041
      - extracted
-     - pending
+     - pending, ss_cold unresolved
+   * - offset_equilibrium, 6 samples, settled bench at commit f96ab20 (magnitude plus the spread over two sweep settings)
+     - ≤ 0.2 µA
+     - 0.003483 to 0.04627
+     - 0.03675 to 0.6878
+     - 0.022 to 0.03582
+     - extracted
+     - pending, ss_cold unresolved
    * - headroom, 6 samples
      - ≥ 0.03 V
      - 0.05619 to 0.05941
@@ -713,7 +720,7 @@ Known limits
 ------------
 
 - The offset before trim has a spread above the 0.75 µA (1σ) that keeps 4σ inside the trim range (0.90 µA at tt, 1.02 µA at ss_cold and 0.78 µA at ff_hot over 30 samples, `make offset-spread` on commit e93f729), and the trim spans only ±2.85 µA at ss_cold. Every sample of the whole-circuit bench in the CI run ends within 0.062 µA, but a part far out in the spread would end at a trim code's end.
-- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles at an equilibrium a few mV above VB, which the qfg_drift bench finds. At ss_cold one sample of six leaves 0.30 µA against 0.2 µA, where the gates' equilibria are not resolved, and the servo on the gates' differential level is not built.
+- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles 3.7 to 4.2 mV above VB at tt and ff_hot, and the settled bench adds the offset that the two gates' equilibria leave to the offset after calibration in the same run and sample. That settled offset is at most 0.041 µA at tt and 0.081 µA at ff_hot over six samples (converter extracted, `signoff sim signoff/ashquad.toml settled --samples 6` at each corner, commit f96ab20). At ss_cold the currents that set the equilibrium lie at the resolution of the simulator's DC sweeps, and the figure moves by up to 0.47 µA with the sweeps' gmin, so it is not known there, and the servo on the gates' differential level is not built.
 - The noise on the legs at a decision is 47 nA at 3σ at ff_hot against the plan's 25 nA (.noise estimate).
 - Each converter input carries 1.90 pF at ss_cold against 1.7 pF.
 - sfdr is 40.8 dB at ff_hot, 0.8 dB above its limit.

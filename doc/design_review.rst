@@ -68,8 +68,8 @@ First review
      - The QFG level drifts under full-scale signal through the pseudo-resistors.
      - serious
      - Each pseudo-resistor returns to a bootstrapped bias node (pba, pbb) that follows its gate's battery above about 60 kHz, so it sees only the residue of the swing. A servo on the gates' differential level is still not built (case 1 below).
-     - qfg_drift bench and its offset_equilibrium row, six samples, every corner
-     - qfg_drift yes (offset_equilibrium, missed at ss_cold, pending); servo no (pending)
+     - settled bench and its offset_equilibrium and offset_settled rows, six samples, every corner
+     - settled yes (met at tt and ff_hot, unresolved at ss_cold, pending); servo no (pending)
 
 Cases added after the first review
 ----------------------------------
@@ -87,8 +87,8 @@ Cases added after the first review
    * - case 1
      - At 125 °C the pseudo-resistors rectify the ±0.15 V gate swing, so the calibrated offset is lost within milliseconds, long after any CI run ends.
      - serious
-     - A slow servo that holds the gates' differential level belongs to this architecture. It is not built yet. The offset run for it must start from the equilibrium that qfg_drift finds and hold 0.2 µA.
-     - qfg_drift bench and a servo offset run
+     - A slow servo that holds the gates' differential level belongs to this architecture. It is not built yet. The settled bench adds the gates' equilibrium to the offset after calibration in each sample, which holds 0.2 µA at tt and ff_hot without the servo.
+     - settled bench; a servo offset run
      - no (pending)
    * - case 2
      - VB followed vdda, so a supply fall after calibration pushed node A above the new supply and the sine was lost while ready stayed high.
@@ -170,8 +170,8 @@ The first cut was rerun with mismatch (the top bench at ss_cold and tt with six 
      - The gates swing ±0.15 V and their rectified equilibrium sits 40 to 60 mV above VB, with 45 to 300 nA of offset at 1σ between the gates.
      - serious
      - Bootstrapped bias nodes pba and pbb (Rb five res_high_po units in series, Cb a 22 × 22 µm MIM), so the pseudo-resistors see little of the swing.
-     - qfg_drift bench and the offset_equilibrium row, six samples, every corner
-     - yes (offset_equilibrium, missed at ss_cold, pending)
+     - settled bench and the offset_equilibrium row, six samples, every corner
+     - yes (offset_equilibrium, met at tt and ff_hot, unresolved at ss_cold, pending)
 
 Review of the revised plan
 --------------------------
@@ -192,8 +192,8 @@ The revised plan was then read against the specification for faults at limits, m
      - A bootstrap branch of about 500 kΩ to VB takes R/(2 Rb) = 1.0% of the signal from M1.
      - serious
      - Rb of 2.8 MΩ (one 0.35 µm snake a side, tt) and Cb of about 1 pF, as a line of the Gm budget.
-     - gm_r on the extracted converter; qfg_drift
-     - yes (gm_r; offset_equilibrium, missed at ss_cold, pending)
+     - gm_r on the extracted converter; settled
+     - yes (gm_r; offset_equilibrium, unresolved at ss_cold, pending)
    * - 18
      - A larger IB does not lower H3 and widens the spread before trim.
      - serious
@@ -261,9 +261,9 @@ The landing with the drawn converter, the model and the logic was rerun whole wi
    * - 26
      - The settled offset (after calibration plus the gates' equilibrium under signal) is never judged, and reads -0.28 µA in ff_hot sample 5 when summed by hand.
      - serious
-     - Open: a row of the signed sum per sample; the servo or a leakage balance where it misses.
-     - a settled-offset row, six samples, three corners
-     - no (qfg_servo, offset_equilibrium, pending)
+     - A row of the signed sum per sample from one run of one circuit (settled bench); the servo or a leakage balance where it misses.
+     - offset_settled, six samples, three corners
+     - yes (offset_settled, met at tt and ff_hot, unresolved at ss_cold, pending; qfg_servo, pending)
    * - 27
      - The calibration-noise estimate weights the converter's noise as the comparator's.
      - serious

@@ -3,7 +3,7 @@ import numpy as np
 from .spectrum import MeasureError
 
 CHORD = 3e-3  # half width of the chord that gives the pseudo-resistor's conductance at zero
-UNCONVERGED = 1.0  # volts of gmin current change off the junctions' fit that mark a point the solver did not converge
+UNCONVERGED = 0.1  # share of a point's current by which its change with gmin may leave the junctions' fit
 
 
 def settled(samples, level, harmonics=5):
@@ -98,12 +98,16 @@ def gmin_free(gmin, sweeps):
         parts.append(part)
     rows, changes = np.vstack(rows), np.concatenate(changes)
     weights = np.linalg.lstsq(rows, changes, rcond=None)[0]
-    # A point that the solver did not converge breaks the fit by orders of magnitude; the fit's own scatter is
-    # below 0.1 V over the corners.
-    worst = int(np.argmax(np.abs(changes - rows @ weights)))
-    if abs(changes[worst] - rows[worst] @ weights) > UNCONVERGED:
-        raise MeasureError(f"a sweep at gmin {gmin:g} S did not converge: point {worst % len(parts[0][0])} of sweep "
-                           f"{worst // len(parts[0][0]) + 1} is {changes[worst] - rows[worst] @ weights:.3g} V off its gmin fit")
+    # A point that the solver did not converge, or that fell into another state of the circuit, leaves the change
+    # between the two gmins far off the fit: the fit holds the change within 6e-4 of the current at every corner, a
+    # pseudo-resistor ten times wider within 0.06 at ff_hot, and two such points were off by 33 and 3600.
+    size = np.concatenate([np.maximum(np.abs(part[2]), np.abs(part[5])) for part in parts])
+    off = np.abs(changes - rows @ weights) * gmin / size
+    worst = int(np.argmax(off))
+    if off[worst] > UNCONVERGED:
+        points = len(parts[0][0])
+        raise MeasureError(f"a sweep at gmin {gmin:g} S did not converge: point {worst % points} of sweep {worst // points + 1} "
+                           f"changes with gmin by {off[worst]:.3g} of its current off the junctions' fit")
     currents = []
     for gate, node, current, gate_twice, node_twice, current_twice in parts:
         moved = weights[0] * (gate_twice - gate) + weights[1] * (node_twice - node)

@@ -40,7 +40,8 @@ The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with 
 | bootstrap_loop, peak gain | ≤ 0.5, project row | 0.055 | 0.067 | 0.046 | met |
 | changeover, pin current beyond zero and its running value at ready (µA) | ±41.5, project row | 3.7 to 4.0 | 19.5 to 21.9 | -16.2 to -13.7 | met |
 | start rows, after a 1 µs and a 100 µs supply ramp | project rows | | | | met, see the datasheet |
-| offset_equilibrium (µA) | ≤ 0.2, project row | 0.002 to 0.044 | 0.013 to 0.303 | 0.037 to 0.153 | pending, ss_cold |
+| offset_settled, after calibration plus the gates' equilibrium, magnitude plus the spread over two sweep settings (µA), settled bench at commit f96ab20 | ≤ 0.2, project row | 0.005 to 0.041 | 0.016 to 0.724 | 0.005 to 0.080 | pending, ss_cold unresolved |
+| offset_equilibrium, the same bound (µA), settled bench at commit f96ab20 | ≤ 0.2, project row | 0.003 to 0.046 | 0.037 to 0.688 | 0.022 to 0.036 | pending, ss_cold unresolved |
 | qfg_gate_vb, first decision (mV) | ≤ 12, project row | 0.29 to 0.33 | 1.43 to 1.54 | 0.016 to 0.026 | met |
 | qfg_gate_pair, first decision (mV) | ≤ 0.3, project row | 0.0001 to 0.0013 | 0.0018 to 0.018 | 0 to 0.0005 | met |
 | leg_high, leg_low (V) | ≤ 1.27, ≥ 0.55, project rows | 0.676 to 0.718 | 0.763 to 0.805 | 0.604 to 0.646 | met |
@@ -81,6 +82,8 @@ Figures outside CI, converter extracted:
 | tt, passives low | 47.0 | 0.995 | 0.152 |
 
 The CI run took 12 minutes of wall time on the 8 cores of this machine (86 CPU-minutes), with an empty HOME in a clean clone. The CI run of commit e199988, the same circuit with the offset_after row still pending, took 11.5 minutes; the CI runs of the earlier design took 27 minutes (193 CPU-minutes) in an earlier session. We did not rerun an earlier commit on this machine, so how much of that difference comes from the machine is not known.
+
+The settled bench, which makes offset_settled and offset_equilibrium and replaced the qfg_drift bench after that run, takes 93 to 106 s of CPU per sample at tt, 95 to 101 s at ss_cold and 69 to 98 s at ff_hot, with three samples running side by side (`signoff sim signoff/ashquad.toml settled --samples 6 -j 3` at each corner, commit f96ab20); qfg_drift took about 55 s per sample at ff_hot the same way. Its 18 runs take about 28 CPU-minutes, against about 17 for qfg_drift at that rate.
 
 ![Output currents and trim code through power-up, calibration and the sine, converter extracted, tt](doc/calibration_tt.png)
 
