@@ -96,8 +96,8 @@ def measure(folder, gmins):
     print(f"gate_pair_mv = {abs(shift_a - shift_b) * 1e3:.4g}")
     print(f"pseudo_resistor_swing_mv = {max(swing_a, swing_b) * 1e3:.4g}")
     print(f"sensitivity_na_per_mv = {sensitivity * 1e6:.4g}")
-    # gmin's share of each gate's current per volt of the gate and of its bias node: two junctions at the gate,
-    # one of them to the bias node, read 2 and -1
+    # gmin's share of each gate's current per volt of the gate and of its bias node; the two junctions at the gate,
+    # one of them to the bias node, read near 2 and -1 where the devices' own currents are small, at tt and ss_cold
     for gate, fit in zip("ab", fits):
         print(f"gmin_gate_junctions_{gate} = {fit[0]:.4g}")
         print(f"gmin_node_junctions_{gate} = {fit[1]:.4g}")

@@ -73,7 +73,6 @@ def equilibrium(across, gate_offset, curve, other, limit=0.1, steps=60):
     return 0.5 * (low + high)
 
 
-
 def gmin_free(gmin, sweeps):
     """Forced currents at a gate with its junctions' gmin current taken to zero gmin, sweep by sweep.
 
