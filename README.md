@@ -83,7 +83,7 @@ Figures outside CI, converter extracted:
 
 The CI run took 12 minutes of wall time on the 8 cores of this machine (86 CPU-minutes), with an empty HOME in a clean clone. The CI run of commit e199988, the same circuit with the offset_after row still pending, took 11.5 minutes; the CI runs of the earlier design took 27 minutes (193 CPU-minutes) in an earlier session. We did not rerun an earlier commit on this machine, so how much of that difference comes from the machine is not known.
 
-The settled bench, which makes offset_settled and offset_equilibrium and replaced the qfg_drift bench after that run, takes 93 to 106 s of CPU per sample at tt, 95 to 101 s at ss_cold and 69 to 98 s at ff_hot, with three samples running side by side (`signoff sim signoff/ashquad.toml settled --samples 6 -j 3` at each corner, commit f96ab20); qfg_drift took about 55 s per sample at ff_hot the same way. Its 18 runs take about 28 CPU-minutes, against about 17 for qfg_drift at that rate. `make test` on commit f7efdf6, held to three cores with `taskset -c 0-2` because the machine was shared, took 38.5 minutes and 105 CPU-minutes and ended SIGNOFF OPEN for both configurations, with offset_settled and offset_equilibrium open at ss_cold only; at eight cores that is about 13 to 16 minutes.
+The settled bench, which makes offset_settled and offset_equilibrium and replaced the qfg_drift bench after that run, takes 93 to 106 s of CPU per sample at tt, 95 to 101 s at ss_cold and 69 to 98 s at ff_hot, with three samples running side by side (`signoff sim signoff/ashquad.toml settled --samples 6 -j 3` at each corner, commit f96ab20); qfg_drift took about 55 s per sample at ff_hot the same way. Its 18 runs take about 28 CPU-minutes, against about 17 for qfg_drift at that rate. `make test` on commit f7efdf6, held to three cores with `taskset -c 0-2` because the machine was shared, took 38.5 minutes and 105 CPU-minutes and ended SIGNOFF OPEN for both configurations, with offset_settled and offset_equilibrium open at ss_cold only; scaled by CPU-minutes from the CI run above, eight cores would take about 15 minutes, which we did not run.
 
 ![Output currents and trim code through power-up, calibration and the sine, converter extracted, tt](doc/calibration_tt.png)
 
