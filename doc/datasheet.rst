@@ -71,7 +71,7 @@ Ports
      - current
      - DC ± 25 µA peak into 1 kΩ to 0.9 V and 1 pF
 
-The DC current of each output is 41.5 µA at tt, 42.5 µA at ss_cold and 40.8 µA at ff_hot (model bench, common_a, converter extracted, CI run of commit 159074b).
+The DC current of each output is 44.4 µA at tt, 45.3 µA at ss_cold and 43.6 µA at ff_hot (model bench, common_a, converter extracted, CI run of commit 46fabd0).
 
 Inner interfaces
 ----------------
@@ -82,7 +82,7 @@ Inner interfaces
    * - Signal
      - Meaning
    * - trim[5:0]
-     - a set bit k steers 2^k units to outp_i, a clear bit to outn_i, so the differential trim is (2k - 63) units; the unit is 49.1 nA at tt, 45.3 nA at ss_cold and 52.1 nA at ff_hot (model bench)
+     - a set bit k steers 2^k units to outp_i, a clear bit to outn_i, so the differential trim is (2k - 63) units; the unit is 49.7 nA at tt, 48.9 nA at ss_cold and 49.9 nA at ff_hot (model bench, CI run of commit 46fabd0), so the trim reaches 3.08 to 3.15 µA either way
    * - trim_half
      - 1 adds one unit to outn_i during the search, 0 turns it off
    * - comp_out
@@ -97,11 +97,11 @@ Inner interfaces
 Transconductance
 ----------------
 
-The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through the batteries (89 × 89 µm MIM). M1 is pfet_01v8_lvt at 225/1.5 µm. The transconductance keeps a few losses: M2's output conductance (about 3.6% at every corner), M1's (about 2% at tt, more at 125 °C, where its intrinsic gain falls), the battery coupling loss 1 - α (0.8 to 1.4%) and the bootstrap branch (0.2%). The output mirrors of 30 fingers to 28 make them up, together with the 1.9% full-scale compression of the fundamental, so that gm_r sits near 1.00 at tt and within 0.98 to 1.02 over the corners and crossings. M1's loss and 1 - α do not track the corners, so gm_r still moves by about 3% between ff_hot and ss_cold.
+The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through the batteries (89 × 89 µm MIM). M1 is pfet_01v8_lvt at 225/1.5 µm. The transconductance keeps a few losses: M2's output conductance (about 3.6% at every corner), M1's (about 2% at tt, more at 125 °C, where its intrinsic gain falls), the battery coupling loss 1 - α (0.8 to 1.4%) and the bootstrap branch (0.2%). The output mirrors of 30 fingers to 28 make them up, together with the 1.9% full-scale compression of the fundamental, so that gm_r sits near 1.00 at tt, 1.022 at ss_cold and 0.987 at ff_hot, and 0.985 to 1.012 at the crossings (CI run of commit 46fabd0 and `make crossings` on commit 916dab2); the mirrors' degeneration took ss_cold up by about 0.6%. M1's loss and 1 - α do not track the corners, so gm_r still moves by about 3% between ff_hot and ss_cold.
 
 The offset before trim comes mostly from the Vt mismatch of the output mirrors' main devices and of the fold sinks. Each mirror's main devices stand on source resistors of about 1.65 kΩ, 14 parallel res_high_po strips under the input device and 15 under the output device, so the 28 to 30 ratio holds over the resistor corners. The resistors divide the devices' mismatch by 1 + gm Rs without a larger gate, so the mirror pole stays where it was, and their own mismatch averages over the strips. The mirror cascode bias vcp moves down with them through one strip at 5 µA. The fold sinks are 585/3, built of the bias master's 30/3 fingers as every NMOS copy is, and a 50 fF capacitor on each fold cascode's gate keeps the boosters' phase margin.
 
-The fold level vcn comes from an M1 replica in aq_bias. Two M1 fingers at 2.5 µA with their gate at vrefl sit where node X does at the trough of the sine, and a diode of five M1 fingers at the same current hangs below them, so vcn is vrefl plus the difference of the two VSG, 0.115 V at ss_cold, 0.129 V at tt and 0.142 V at ff_hot (nominal), and M1 keeps a drain room that follows its own VSG. Each fold cascode is regulated by a small booster from its fold node to vcn, whose 15 µA tail is held still above a few MHz by 1 pF, so that the fold sink takes 0.15 to 0.26% of the signal over the corners and crossings, and each pseudo-resistor returns to a bootstrapped bias node that follows its gate's battery above about 60 kHz. A 1 pF capacitor on each converter input keeps the M1 gates from following their sources at high frequency, which with the ladder's 20 kΩ would otherwise raise the cross-coupling loop gain above one.
+The fold level vcn comes from an M1 replica in aq_bias. Two M1 fingers at 2.5 µA with their gate at vrefl sit where node X does at the trough of the sine, and a diode of five M1 fingers at the same current hangs below them, so vcn is vrefl plus the difference of the two VSG, 0.115 V at ss_cold, 0.129 V at tt and 0.142 V at ff_hot (nominal), and M1 keeps a drain room that follows its own VSG. Each fold cascode is regulated by a small booster from its fold node to vcn, whose 15 µA tail is held still above a few MHz by 1 pF, so that the fold sink takes 0.16 to 0.38% of the signal over the corners and crossings (0.21, 0.19 and 0.31% at tt, ss_cold and ff_hot; gm bench in the CI run of commit 46fabd0 and `make crossings` on commit 916dab2), above the plan's 0.2% since the 50 fF that keeps the boosters' margin with the larger sinks lowers their gain at 1 MHz, and each pseudo-resistor returns to a bootstrapped bias node that follows its gate's battery above about 60 kHz. A 1 pF capacitor on each converter input keeps the M1 gates from following their sources at high frequency, which with the ladder's 20 kΩ would otherwise raise the cross-coupling loop gain above one.
 
 The QFG bias VB is vrefh plus four times a PTAT current through two resistor strips in parallel, which vrefh takes, a shift of about 0.30, 0.36 and 0.43 V at ss_cold, tt and ff_hot that follows neither vdda nor the resistor corner. Its source resistance is low enough that VB and the batteries it charges settle within the settle phase at ss_cold. It does not follow vdda, so the sine survives a supply fall from 1.98 V at calibration to 1.62 V (supply_fall bench).
 
@@ -146,9 +146,9 @@ enable must rise only once vdda and vccd are both within 1.62 to 1.98 V. The QFG
 Results
 -------
 
-The table holds every row of the sign-off configuration at every corner, as `signoff run signoff/ashquad.toml` measured it through `.ci/run` in a clean clone of commit 159074b on 2026-12-26, which ended SIGNOFF OPEN. Rows with samples give the range over the fixed-seed mismatch samples. "extracted" means transistors with the converter from its extracted layout and the other blocks from their schematics; "model and extracted" compares the model, fitted to block runs, with the transistor path; the logic rows come from the RTL against the model and the flow rows from the routed layout of aq_cal. calibration_noise and release_noise are estimates from .noise. The rows marked pending stand in signoff/pending with their best figures and attempts. The start rows judge the last microsecond after a supply ramp of 1 µs (start_fast) and of 100 µs (start_slow): the larger distance of either fold node from vcn (fold), the least drain room of either booster's output branch (booster), VB above vrefh (vb), the larger distance of either gate from VB (gates), and the lower and higher DC current of the two outputs (low, high).
+The table holds every row of the sign-off configuration at every corner, as `signoff run signoff/ashquad.toml` measured it through `.ci/run` in a clean clone of commit 46fabd0 on 2026-12-26, which ended SIGNOFF OPEN. Rows with samples give the range over the fixed-seed mismatch samples. "extracted" means transistors with the converter from its extracted layout and the other blocks from their schematics; "model and extracted" compares the model, fitted to block runs, with the transistor path; the logic rows come from the RTL against the model and the flow rows from the routed layout of aq_cal. calibration_noise and release_noise are estimates from .noise. The rows marked pending stand in signoff/pending with their best figures and attempts. The start rows judge the last microsecond after a supply ramp of 1 µs (start_fast) and of 100 µs (start_slow): the larger distance of either fold node from vcn (fold), the least drain room of either booster's output branch (booster), VB above vrefh (vb), the larger distance of either gate from VB (gates), and the lower and higher DC current of the two outputs (low, high).
 
-The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in the same CI run. Its input capacitance is 1.704 pF at tt, 1.900 pF at ss_cold and 1.649 pF at ff_hot against 1.0 to 1.7 pF (extracted, pending), and it covers 122990 µm² against 150000 µm².
+The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in the same CI run. Its input capacitance is 1.705 pF at tt, 1.900 pF at ss_cold and 1.648 pF at ff_hot against 1.0 to 1.7 pF (extracted, pending), and it covers 130092 µm² against 150000 µm².
 
 .. list-table::
    :header-rows: 1
@@ -162,37 +162,37 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - State
    * - function_typical
      - ≥ 23.75 and ≤ 26.25 µA
-     - 24.56 to 24.56
+     - 24.59 to 24.59
      - 
      - 
      - extracted
      - met
    * - function
      - ≥ 20 and ≤ 30 µA
-     - 24.56 to 24.56
-     - 22.74 to 22.79
+     - 24.59 to 24.59
+     - 22.87 to 22.94
      - 26.47 to 26.48
      - extracted
      - met
    * - sfdr
      - ≥ 40 dB
-     - 41.87
-     - 45.21
-     - 40.82
+     - 41.97
+     - 44.75
+     - 41.02
      - extracted
      - met
    * - gm_r
      - ≥ 0.97 and ≤ 1.03
-     - 1.001
-     - 1.016
-     - 0.9865
+     - 1.003
+     - 1.022
+     - 0.9867
      - extracted
      - met
    * - offset_after, 6 samples
      - ≤ 0.2 µA
-     - 0.008036 to 0.05285
-     - 0.01166 to 0.06187
-     - 0.02962 to 0.05355
+     - 0.009316 to 0.07677
+     - 0.02042 to 0.08997
+     - 0.01205 to 0.0693
      - extracted
      - met
    * - cal_time
@@ -204,53 +204,53 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - met
    * - ripple, 8 samples
      - ≤ 20 nA
-     - 0.5728 to 4.167
-     - 1.14 to 10.95
-     - 0.7857 to 3.315
+     - 0.6676 to 2.203
+     - 0.1843 to 5.244
+     - 0.9472 to 2.289
      - extracted
      - met
    * - supply_current
      - ≤ 0.7 mA
-     - 0.3557
+     - 0.3687
      - 
      - 
      - extracted
      - met
    * - model_agreement
      - ≤ 1 %
-     - 0.06261
-     - 0.01184
-     - 0.1136
+     - 0.06298
+     - 0.01195
+     - 0.1138
      - model and extracted
      - met
    * - loop_gain
      - ≤ 0.9
-     - 0.5131
-     - 0.5888
-     - 0.5732
+     - 0.5149
+     - 0.569
+     - 0.605
      - extracted
      - met
    * - offset_before, 8 samples
      - stated, µA
-     - -1.107 to 1.311
-     - -1.279 to 1.481
-     - -0.9552 to 1.155
+     - -1.302 to 0.7585
+     - -1.404 to 0.8465
+     - -1.17 to 0.6569
      - extracted
      - stated
    * - sfdr_stretch
      - ≥ 50 dB
-     - 41.87
+     - 41.97
      - 
      - 
      - extracted
      - stretch
    * - ripple_stretch, 8 samples
      - ≤ 6 nA
-     - 0.5728 to 4.167
-     - 1.14 to 10.95
-     - 0.7857 to 3.315
+     - 0.6676 to 2.203
+     - 0.1843 to 5.244
+     - 0.9472 to 2.289
      - extracted
-     - stretch
+     - stretch, met
    * - logic_bench
      - ≤ 0
      - 0
@@ -302,44 +302,51 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - met
    * - msb_mismatch_case
      - ≥ 100 and ≤ 125 nA
-     - 119.8
-     - 119.2
-     - 131.7
+     - 124.2
+     - 117.5
+     - 130.9
      - extracted
      - listed miss
-   * - offset_settled, 6 samples, settled bench at commit f96ab20 (magnitude plus the spread over two sweep settings)
+   * - offset_settled, 6 samples (magnitude plus the change over two sweep settings)
      - ≤ 0.2 µA
-     - 0.004861 to 0.04058
-     - 0.01552 to 0.7241
-     - 0.005159 to 0.08041
+     - 0.004096 to 0.04741
+     - 0.03073 to 0.2438
+     - 0.003405 to 0.0545
      - extracted
      - pending, ss_cold unresolved
-   * - offset_equilibrium, 6 samples, settled bench at commit f96ab20 (magnitude plus the spread over two sweep settings)
+   * - offset_equilibrium, 6 samples (magnitude plus the change over two sweep settings)
      - ≤ 0.2 µA
-     - 0.003483 to 0.04627
-     - 0.03675 to 0.6878
-     - 0.022 to 0.03582
+     - 0.003165 to 0.04467
+     - 0.03721 to 0.3007
+     - 0.01375 to 0.02707
      - extracted
      - pending, ss_cold unresolved
    * - headroom, 6 samples
      - ≥ 0.03 V
-     - 0.05619 to 0.05941
-     - 0.05142 to 0.05837
-     - 0.04762 to 0.052
+     - 0.04993 to 0.05354
+     - 0.04546 to 0.05339
+     - 0.04268 to 0.04619
      - extracted
      - met
    * - supply_fall
      - ≥ 20 and ≤ 30 µA
-     - 24.57
-     - 23.07
-     - 26.4
+     - 24.63
+     - 23.21
+     - 26.44
      - extracted
+     - met
+   * - trim_span
+     - ≥ 3 µA
+     - 3.131
+     - 3.079
+     - 3.145
+     - model bench, trim and bias from their schematics
      - met
    * - comp_step_share
      - ≤ 1
-     - 0.055
-     - 0.0398
-     - 0.0943
+     - 0.05435
+     - 0.03688
+     - 0.09842
      - model and extracted
      - met
    * - comp_overload
@@ -358,163 +365,163 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - met
    * - leg_mismatch_case
      - ≤ 50 nA
-     - 0.05957
-     - 0.1606
-     - 0.007676
+     - 0.05842
+     - 0.2019
+     - 0.07581
      - extracted
      - met
    * - calibration_noise
      - ≤ 25 nA
-     - 33.72
-     - 27.04
-     - 47.06
+     - 38.65
+     - 32.05
+     - 53.25
      - extracted
      - pending
    * - release_noise
      - ≤ 40 nA
-     - 20.24
-     - 15.01
-     - 25.89
+     - 20.28
+     - 15.06
+     - 25.94
      - extracted
      - met
    * - booster_margin
      - ≥ 45 deg
-     - 51.9
-     - 50.62
-     - 52.32
+     - 54.45
+     - 57.26
+     - 50.99
      - extracted
      - met
    * - bootstrap_loop
      - ≤ 0.5
-     - 0.05455
-     - 0.06711
-     - 0.04637
+     - 0.05281
+     - 0.06503
+     - 0.04611
      - extracted
      - met
    * - function_samples, 6 samples
      - ≥ 20 and ≤ 30 µA
-     - 24.29 to 24.9
-     - 22.42 to 23.3
-     - 26.2 to 26.82
+     - 24.48 to 24.65
+     - 22.75 to 23.23
+     - 26.35 to 26.57
      - extracted
      - met
    * - qfg_gate_vb, 6 samples
      - ≤ 12 mV
-     - 0.2949 to 0.3281
-     - 1.427 to 1.541
-     - 0.0156 to 0.0262
+     - 0.3086 to 0.3447
+     - 1.556 to 1.676
+     - 0.0114 to 0.0229
      - extracted
      - met
    * - qfg_gate_pair, 6 samples
      - ≤ 0.3 mV
-     - 0.0001 to 0.0013
-     - 0.0018 to 0.0179
      - 0 to 0.0005
+     - 0.001 to 0.0084
+     - 0 to 0.0002
      - extracted
      - met
    * - leg_high, 6 samples
      - ≤ 1.27 V
-     - 0.7066 to 0.718
-     - 0.7924 to 0.8047
-     - 0.6365 to 0.6456
+     - 0.7593 to 0.7828
+     - 0.8514 to 0.8787
+     - 0.6811 to 0.6999
      - extracted
      - met
    * - leg_low, 6 samples
      - ≥ 0.55 V
-     - 0.6764 to 0.684
-     - 0.7633 to 0.7717
-     - 0.6035 to 0.612
+     - 0.7231 to 0.7464
+     - 0.8117 to 0.8384
+     - 0.6465 to 0.6652
      - extracted
      - met
    * - changeover, 6 samples
      - ≥ -41.5 and ≤ 41.5 µA
-     - 3.733 to 3.977
-     - 19.45 to 21.89
-     - -16.18 to -13.74
+     - 4.136 to 4.484
+     - 27.5 to 33.42
+     - -8.728 to 6.399
      - extracted
      - met
    * - start_fast_fold
      - ≤ 10 mV
-     - 0.9159
-     - 0.5183
-     - 1.944
+     - 0.9055
+     - 0.5165
+     - 1.898
      - extracted
      - met
    * - start_slow_fold
      - ≤ 10 mV
-     - 0.9159
-     - 0.5182
-     - 1.944
+     - 0.9055
+     - 0.5164
+     - 1.898
      - extracted
      - met
    * - start_fast_booster
      - ≥ 0.4 V
-     - 0.6594
-     - 0.7294
-     - 0.5665
+     - 0.6596
+     - 0.726
+     - 0.5664
      - extracted
      - met
    * - start_slow_booster
      - ≥ 0.4 V
-     - 0.6594
-     - 0.7294
-     - 0.5665
+     - 0.6596
+     - 0.726
+     - 0.5664
      - extracted
      - met
    * - start_fast_vb
      - ≥ 290 mV
-     - 388.1
-     - 335
-     - 461.7
+     - 386.7
+     - 336.1
+     - 457.7
      - extracted
      - met
    * - start_slow_vb
      - ≥ 290 mV
-     - 388.1
-     - 334.9
-     - 461.7
+     - 386.7
+     - 336
+     - 457.7
      - extracted
      - met
    * - start_fast_gates
      - ≤ 12 mV
-     - 0.001557
-     - 0.01339
-     - 0.0002009
+     - 0.001612
+     - 0.01398
+     - 0.0001904
      - extracted
      - met
    * - start_slow_gates
      - ≤ 12 mV
-     - 0.000228
-     - 0.0003813
-     - 0.0002581
+     - 0.0002117
+     - 0.0002825
+     - 0.0002483
      - extracted
      - met
    * - start_fast_low
      - ≥ 30 µA
-     - 41.46
-     - 42.45
-     - 40.8
+     - 44.34
+     - 45.28
+     - 43.59
      - extracted
      - met
    * - start_slow_low
      - ≥ 30 µA
-     - 41.46
-     - 42.45
-     - 40.8
+     - 44.34
+     - 45.28
+     - 43.59
      - extracted
      - met
    * - start_fast_high
      - ≤ 50 µA
-     - 41.51
-     - 42.5
-     - 40.85
+     - 44.39
+     - 45.33
+     - 43.64
      - extracted
      - met
    * - start_slow_high
      - ≤ 50 µA
-     - 41.51
-     - 42.5
-     - 40.85
+     - 44.38
+     - 45.33
+     - 43.64
      - extracted
      - met
 
@@ -527,7 +534,7 @@ Figures
 .. image:: offset.png
 .. image:: aq_vi_layout.png
 
-The figures come from the CI run of commit 159074b (doc/plots.py), whose analog figures are those of the table, apart from the layout picture (doc/layout_png.py). The spectrum shows each harmonic of the differential output within 16 MHz against the -40 dBc line. Gm·R stays within 0.98 to 1.02 from 10 kHz to a few MHz at every corner (1.001, 1.016 and 0.987 at 1 MHz); above 10 MHz it rises toward the cross-coupled loop's peak near 60 MHz, whose loop gain stays below 0.59 (loop_gain). The calibration trace shows power-up, the settle phase, the six search steps and the sine after ready at tt. The offset figure shows the signed offset before trim of eight samples and the magnitude after calibration of six samples at each corner, with the trim's ±3 µA and the 0.2 µA limit; every sample ends within 0.062 µA.
+The figures come from the CI run of commit 46fabd0 (doc/plots.py), whose analog figures are those of the table, apart from the layout picture (doc/layout_png.py). The spectrum shows each harmonic of the differential output within 16 MHz against the -40 dBc line. Gm·R stays within the row's 0.97 to 1.03 from 10 kHz to a few MHz at every corner (1.003, 1.022 and 0.987 at 1 MHz); above 10 MHz it rises toward the cross-coupled loop's peak near 60 MHz, whose loop gain stays below 0.61 (loop_gain). The calibration trace shows power-up, the settle phase, the six search steps and the sine after ready at tt. The offset figure shows the signed offset before trim of eight samples and the magnitude after calibration of six samples at each corner, with the specification's ±3 µA trim span and the 0.2 µA limit; every sample ends within 0.090 µA.
 
 Real-number model
 -----------------
@@ -540,7 +547,7 @@ where the stored level follows v through the pseudo-resistors' corner highpass_h
 
 The model bench takes each parameter from block runs at the corner, with the converter extracted. The converter and the trim DAC run together: an operating point, AC from 0.01 Hz to 10 MHz with the gates held by 1 and by 10 GOhm (the two give the pseudo-resistors' own corner) and by the closed short, the trim at codes 0, 63 and 32, and one period of a full-scale 1 MHz sine through the ladders. A small-signal Gm would sit above the full-scale fundamental by about three times the third harmonic's share, so gm_s and the cubic term come from that sine run and together give its measured full-scale Gm; the AC Gm at 1 MHz lies within 0.3% of gm_s. The comparator runs alone: decisions at ±10 mV, nine halvings of the trip point and a .noise estimate. The model then runs in Icarus on the full-scale stream beside the transistor path (ladders, converter and loads, as in the sfdr bench), and the two fundamentals are compared. The bench takes 80 to 95 s of CPU a corner.
 
-The figures below come from the model bench in the CI run of commit 159074b, converter extracted, nominal devices. comp_offset_v lies within the trip point's resolution of 39 µV, since the nominal comparator is symmetric. comp_step_share is the comparator's offset and 3σ of its noise, referred to the output through both legs, over one trim step of two units; the specification wants it below one.
+The figures below come from the model bench in the CI run of commit 46fabd0, converter extracted, nominal devices. comp_offset_v lies within the trip point's resolution of 39 µV, since the nominal comparator is symmetric. comp_step_share is the comparator's offset and 3σ of its noise, referred to the output through both legs, over one trim step of two units; the specification wants it below one.
 
 .. list-table::
    :header-rows: 1
@@ -554,24 +561,24 @@ The figures below come from the model bench in the CI run of commit 159074b, con
      - 0.3099, 0.0601
      - 0.3099, 0.0601
    * - ladder_pole_hz (MHz)
-     - 10.97
-     - 7.15
-     - 27.85
+     - 11.00
+     - 7.13
+     - 30.16
    * - gm_s (µS)
-     - 200.9
-     - 185.9
+     - 201.2
+     - 186.9
      - 216.7
    * - gm_dc_s (µS)
-     - 200.9
-     - 186.1
-     - 217.2
+     - 201.1
+     - 187.1
+     - 217.1
    * - gm_short_s (µS)
      - -2.67
      - -2.60
      - -2.61
    * - cubic_per_v2 (1/V²)
-     - -0.266
-     - -0.097
+     - -0.269
+     - -0.076
      - -0.361
    * - highpass_hz (Hz)
      - 0.69
@@ -583,16 +590,16 @@ The figures below come from the model bench in the CI run of commit 159074b, con
      - 80.1
    * - offset_a (nA)
      - -0.039
-     - -0.049
-     - -2.3
+     - -0.055
+     - -1.9
    * - common_a (µA)
-     - 41.48
-     - 42.47
-     - 40.82
+     - 44.36
+     - 45.30
+     - 43.61
    * - trim_unit_a, trim_half_a (nA)
-     - 49.11, 49.12
-     - 45.29, 45.29
-     - 52.11, 52.12
+     - 49.69, 49.70
+     - 48.87, 48.87
+     - 49.93, 49.94
    * - rcal_ohm (kOhm)
      - 17.01
      - 19.26
@@ -606,21 +613,21 @@ The figures below come from the model bench in the CI run of commit 159074b, con
      - 39.8
      - 89.0
    * - comp_step_share
-     - 0.055
-     - 0.040
-     - 0.094
+     - 0.054
+     - 0.037
+     - 0.098
    * - fundamental, model against transistors (µA)
-     - 24.544, 24.559
-     - 22.764, 22.767
-     - 26.442, 26.472
+     - 24.574, 24.590
+     - 22.904, 22.907
+     - 26.446, 26.476
    * - fund_error_pct (%)
      - 0.063
      - 0.012
      - 0.114
    * - H3, model against transistors (dBc)
-     - -46.0, -41.9
-     - -52.7, -46.2
-     - -43.7, -40.8
+     - -45.9, -42.0
+     - -54.0, -46.3
+     - -43.7, -41.0
 
 The model's H3 is the converter's own; the ladders' code-edge overshoot and INL, which the model leaves out, make the rest of the transistors' H3.
 
@@ -653,7 +660,7 @@ The model's H3 is the converter's own; the ladders' code-edge overshoot and INL,
 Calibration logic
 -----------------
 
-We check aq_cal in Icarus against the real-number model (the logic bench). The model's comparator decides on the chopped legs with 0.372 mV rms of noise from a fixed seed, the calibration_noise estimate at tt for converter and comparator together. The bench calibrates 251 offsets across the ±3.1 µA span and beyond it. It checks each final code, ready 562 cycles after the edge that takes enable and exactly 560 after the first edge that samples the synchronised enable, six decisions, the order of the controls, and the offset that the model leaves in run. It also drops enable and asserts reset in every phase (with enable held high, ready follows the release of reset by 564 cycles, two of them in the reset synchroniser and two in the enable synchroniser), and the reset test counts unknown outputs in and after reset. Enable is raised and dropped at twelve phases of the clock: at the rising edge itself, 0.1 and 0.4 ns after and before it, at 4, 8, 12, 19.5, 23.5 and 27.5 ns, and at the falling edge, in 60 calibrations on the centres of trim codes, where every decision lies at least a unit from its threshold so that noise cannot move the code, and 12 aborts in settle, search, release and run. In each, the synchronised enable must change on the edge after the one that takes enable, which is the first edge after the change or, for a change within 0.5 ns of a rising edge, that edge or the next; ready must follow it as above, every control must reach settle on the edge after the synchronised enable falls (and, when enable falls in run, not before), and the code must be that of the search without noise. Both read 0 (337 cases). The largest excess over half a step is 16.9 nA, from noise. With the decision's sense inverted (the planted logic fault), all 337 cases fail. The RTL test of `make -C rtl test` runs the same phases around an ideal comparator (72 of its 242 cases).
+We check aq_cal in Icarus against the real-number model (the logic bench). The model's comparator decides on the chopped legs with 0.438 mV rms of noise from a fixed seed, the calibration_noise estimate at tt for converter and comparator together (38.7 nA at 3σ on the output, CI run of commit 46fabd0). The bench calibrates 251 offsets across the ±3.1 µA span and beyond it. It checks each final code, ready 562 cycles after the edge that takes enable and exactly 560 after the first edge that samples the synchronised enable, six decisions, the order of the controls, and the offset that the model leaves in run. It also drops enable and asserts reset in every phase (with enable held high, ready follows the release of reset by 564 cycles, two of them in the reset synchroniser and two in the enable synchroniser), and the reset test counts unknown outputs in and after reset. Enable is raised and dropped at twelve phases of the clock: at the rising edge itself, 0.1 and 0.4 ns after and before it, at 4, 8, 12, 19.5, 23.5 and 27.5 ns, and at the falling edge, in 60 calibrations on the centres of trim codes, where every decision lies at least a unit from its threshold so that noise cannot move the code, and 12 aborts in settle, search, release and run. In each, the synchronised enable must change on the edge after the one that takes enable, which is the first edge after the change or, for a change within 0.5 ns of a rising edge, that edge or the next; ready must follow it as above, every control must reach settle on the edge after the synchronised enable falls (and, when enable falls in run, not before), and the code must be that of the search without noise. Both read 0 (337 cases). The largest excess over half a step is 40.3 nA in the CI run of commit 46fabd0, from noise (16.9 nA with the earlier estimate's 0.372 mV). With the decision's sense inverted (the planted logic fault), all 337 cases fail. The RTL test of `make -C rtl test` runs the same phases around an ideal comparator (72 of its 242 cases).
 
 aq_cal goes through the stock OpenROAD flow (OpenROAD-flow-scripts) on sky130_fd_sc_hd at 32 MHz, by benches/flow.py with the configuration in flow/, which signoff runs as the bench flow. The flow repairs the slow and fast corners together, ss_n40C_1v60 and ff_n40C_1v95, the slowest and fastest of the kit's Liberty over the logic's supply range, with a hold margin of 0.1 ns and 5% early and late derates on cells and nets. The bench then extracts the routed design with the kit's max RC rules for the slow corner and its min RC rules for the fast one, and times each corner alone in OpenSTA with the derates applied.
 
@@ -680,7 +687,7 @@ The routed block holds 51 registers, two of them the reset synchroniser and two 
 Long records on the model
 -------------------------
 
-`make records` runs these on the model. The figures below were made on 2026-12-26 with the parameters that the model bench fitted at each corner in the CI run of commit 159074b, passed as plusargs (model). INL and DNL are judged against the record's own marks of 1 and 0.5 LSB, which are not rows of the specification.
+`make records` runs these on the model. The figures below were made on 2026-12-26 with the parameters that the model bench fitted at each corner in the CI run of commit 46fabd0, passed as plusargs (model). INL and DNL are judged against the record's own marks of 1 and 0.5 LSB, which are not rows of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -692,39 +699,38 @@ Long records on the model
      - ff_hot
    * - INL, endpoint (LSB)
      - ≤ 1, own mark
-     - 0.82
-     - 0.30
+     - 0.83
+     - 0.23
      - 1.12, missed
    * - DNL (LSB)
      - ≤ 0.5, own mark
-     - 0.033
-     - 0.012
+     - 0.034
+     - 0.009
      - 0.045
    * - SFDR within 16 MHz, 256 periods (dB)
      - ≥ 40
-     - 46.03
-     - 52.68
+     - 45.93
+     - 54.00
      - 43.68
    * - Worst offset left within the span, 721 offsets (nA)
      - ≤ 200
-     - 75.7
-     - 66.0
-     - 75.7
+     - 82.3
+     - 72.8
+     - 86.2
    * - Offsets beyond the span ending at code 0 or 63
      - all
-     - 218 of 218
-     - 258 of 258
-     - 188 of 188
+     - 212 of 212
+     - 220 of 220
+     - 210 of 210
 
 The model's INL at ff_hot comes from its cubic term, an H3 of -43.7 dBc. The model leaves out the ladders' code-edge overshoot, so its SFDR lies above the transistors'.
 
 Known limits
 ------------
 
-- The offset before trim has a spread above the 0.75 µA (1σ) that keeps 4σ inside the trim range (0.90 µA at tt, 1.02 µA at ss_cold and 0.78 µA at ff_hot over 30 samples, `make offset-spread` on commit e93f729), and the trim spans only ±2.85 µA at ss_cold. Every sample of the whole-circuit bench in the CI run ends within 0.062 µA, but a part far out in the spread would end at a trim code's end.
-- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles 3.7 to 4.2 mV above VB at tt and ff_hot, and the settled bench adds the offset that the two gates' equilibria leave to the offset after calibration in the same run and sample. That settled offset is at most 0.041 µA at tt and 0.081 µA at ff_hot over six samples (converter extracted, `signoff sim signoff/ashquad.toml settled --samples 6` at each corner, commit f96ab20). At ss_cold the currents that set the equilibrium lie at the resolution of the simulator's DC sweeps, and the figure moves by up to 0.47 µA with the sweeps' gmin, so it is not known there, and the servo on the gates' differential level is not built.
-- The noise on the legs at a decision is 47 nA at 3σ at ff_hot against the plan's 25 nA (.noise estimate).
+- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles about 4 mV above VB at tt and ff_hot, and the settled bench adds the offset that the two gates' equilibria leave to the offset after calibration in the same run and sample. That settled offset is at most 0.047 µA at tt and 0.055 µA at ff_hot over six samples (converter extracted, CI run of commit 46fabd0). At ss_cold the currents that set the equilibrium lie at the resolution of the simulator's DC sweeps: the equilibrium's share moves by up to 0.17 µA between the bench's two sweep settings in that run, and by up to 0.45 µA over five gmin values in a study on the earlier converter (commit f96ab20), so the settled offset is not known there, and the servo on the gates' differential level is not built.
+- The noise on the legs at a decision is 53 nA at 3σ at ff_hot and 32 to 39 nA at the other corners against the plan's 25 nA (.noise estimate, CI run of commit 46fabd0). The converter's white noise in the decision's band makes most of it.
 - Each converter input carries 1.90 pF at ss_cold against 1.7 pF.
-- sfdr is 40.8 dB at ff_hot, 0.8 dB above its limit.
+- sfdr is 41.0 dB at ff_hot, 1.0 dB above its limit, and 40.3 dB at ff, 125 °C, 1.62 V.
 
 All of these stand in signoff/pending, with the attempts made so far. Two limits of use are requirements rather than open items: enable must rise only once vdda and vccd are within 1.62 to 1.98 V (Start-up), and each pin's current overshoots its running value by up to 22 µA for about 2 ns at ready at ss_cold (The pins during calibration and at ready).

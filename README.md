@@ -17,41 +17,42 @@ Ashquad is a self-calibrating 8-bit excitation DAC for an inductive position sen
 
 ## Results
 
-The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with Magic, capacitance only, and writes that netlist with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic before every bench simulates it. The other blocks run from their schematics. The rows below were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone of commit 159074b on 2026-12-26, which ended SIGNOFF OPEN: every item that failed is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples, six at each corner (eight for offset_before and ripple). Every figure comes from transistors with the converter extracted, except where a row says model, RTL or routed layout, and the two noise rows are estimates from .noise.
+The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with Magic, capacitance only, and writes that netlist with the fingers of each transistor merged into one multi-finger device (layout/merge_fingers.py), which signoff checks against the schematic before every bench simulates it. The other blocks run from their schematics. The rows below were measured by `signoff run signoff/ashquad.toml` through `.ci/run` in a clean clone of commit 46fabd0 on 2026-12-26, which ended SIGNOFF OPEN: every item that failed is listed in signoff/pending. Rows with samples give the range over the fixed-seed mismatch samples, six at each corner (eight for offset_before and ripple). Every figure comes from transistors with the converter extracted, except where a row says model, RTL or routed layout, and the two noise rows are estimates from .noise.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| function_typical, fundamental per output (µA) | 23.75 to 26.25, tt | 24.56 | | | met |
-| function (µA) | 20 to 30 | 24.56 | 22.74 to 22.79 | 26.47 to 26.48 | met |
-| function_samples (µA) | 20 to 30, project row | 24.29 to 24.90 | 22.42 to 23.30 | 26.21 to 26.82 | met |
+| function_typical, fundamental per output (µA) | 23.75 to 26.25, tt | 24.59 | | | met |
+| function (µA) | 20 to 30 | 24.59 | 22.87 to 22.94 | 26.47 to 26.48 | met |
+| function_samples (µA) | 20 to 30, project row | 24.48 to 24.65 | 22.75 to 23.23 | 26.35 to 26.57 | met |
 | cal_time, enable to ready (µs) | ≤ 25 | 17.58 | 17.58 | 17.58 | met |
-| supply_current (mA) | ≤ 0.7, tt | 0.356 | | | met |
-| gm_r, Gm × replica R at 1 MHz | 0.97 to 1.03 | 1.001 | 1.016 | 0.987 | met |
-| sfdr within 16 MHz (dB) | ≥ 40 | 41.87 | 45.21 | 40.82 | met |
-| sfdr_stretch (dB) | ≥ 50, tt | 41.87 | | | stretch, missed |
-| offset_after, magnitude (µA) | ≤ 0.2 | 0.008 to 0.053 | 0.012 to 0.062 | 0.030 to 0.054 | met |
-| offset_before (µA) | stated | -1.11 to 1.31 | -1.28 to 1.48 | -0.96 to 1.16 | stated |
-| ripple (nA) | ≤ 20 | 0.57 to 4.17 | 1.14 to 10.95 | 0.79 to 3.32 | met |
-| ripple_stretch (nA) | ≤ 6 | as above | as above | as above | stretch, missed at ss_cold |
-| loop_gain, peak over frequency | ≤ 0.9 | 0.513 | 0.589 | 0.573 | met |
-| headroom, least VDS - Vdsat (mV) | ≥ 30, project row | 56.2 to 59.4 | 51.4 to 58.4 | 47.6 to 52.0 | met |
-| supply_fall (µA) | 20 to 30, project row | 24.57 | 23.07 | 26.40 | met |
-| booster_margin (deg) | ≥ 45, project row | 51.9 | 50.6 | 52.3 | met |
-| bootstrap_loop, peak gain | ≤ 0.5, project row | 0.055 | 0.067 | 0.046 | met |
-| changeover, pin current beyond zero and its running value at ready (µA) | ±41.5, project row | 3.7 to 4.0 | 19.5 to 21.9 | -16.2 to -13.7 | met |
+| supply_current (mA) | ≤ 0.7, tt | 0.369 | | | met |
+| gm_r, Gm × replica R at 1 MHz | 0.97 to 1.03 | 1.003 | 1.022 | 0.987 | met |
+| sfdr within 16 MHz (dB) | ≥ 40 | 41.97 | 44.75 | 41.02 | met |
+| sfdr_stretch (dB) | ≥ 50, tt | 41.97 | | | stretch, missed |
+| offset_after, magnitude (µA) | ≤ 0.2 | 0.009 to 0.077 | 0.020 to 0.090 | 0.012 to 0.069 | met |
+| offset_before (µA) | stated | -1.30 to 0.76 | -1.40 to 0.85 | -1.17 to 0.66 | stated |
+| ripple (nA) | ≤ 20 | 0.67 to 2.20 | 0.18 to 5.24 | 0.95 to 2.29 | met |
+| ripple_stretch (nA) | ≤ 6 | as above | as above | as above | stretch, met |
+| loop_gain, peak over frequency | ≤ 0.9 | 0.515 | 0.569 | 0.605 | met |
+| trim_span, 63 trim units either way (µA) | ≥ 3, project row | 3.131 | 3.079 | 3.145 | met |
+| headroom, least VDS - Vdsat (mV) | ≥ 30, project row | 49.9 to 53.5 | 45.5 to 53.4 | 42.7 to 46.2 | met |
+| supply_fall (µA) | 20 to 30, project row | 24.63 | 23.21 | 26.44 | met |
+| booster_margin (deg) | ≥ 45, project row | 54.5 | 57.3 | 51.0 | met |
+| bootstrap_loop, peak gain | ≤ 0.5, project row | 0.053 | 0.065 | 0.046 | met |
+| changeover, pin current beyond zero and its running value at ready (µA) | ±41.5, project row | 4.1 to 4.5 | 27.5 to 33.4 | -8.7 to 6.4 | met |
 | start rows, after a 1 µs and a 100 µs supply ramp | project rows | | | | met, see the datasheet |
-| offset_settled, after calibration plus the gates' equilibrium, magnitude plus the spread over two sweep settings (µA), settled bench at commit f96ab20 | ≤ 0.2, project row | 0.005 to 0.041 | 0.016 to 0.724 | 0.005 to 0.080 | pending, ss_cold unresolved |
-| offset_equilibrium, the same bound (µA), settled bench at commit f96ab20 | ≤ 0.2, project row | 0.003 to 0.046 | 0.037 to 0.688 | 0.022 to 0.036 | pending, ss_cold unresolved |
-| qfg_gate_vb, first decision (mV) | ≤ 12, project row | 0.29 to 0.33 | 1.43 to 1.54 | 0.016 to 0.026 | met |
-| qfg_gate_pair, first decision (mV) | ≤ 0.3, project row | 0.0001 to 0.0013 | 0.0018 to 0.018 | 0 to 0.0005 | met |
-| leg_high, leg_low (V) | ≤ 1.27, ≥ 0.55, project rows | 0.676 to 0.718 | 0.763 to 0.805 | 0.604 to 0.646 | met |
-| calibration_noise, .noise estimate (nA) | ≤ 25, plan's budget | 33.7 | 27.0 | 47.1 | pending |
-| release_noise, .noise estimate (nA) | ≤ 40, plan's budget | 20.2 | 15.0 | 25.9 | met |
-| leg_mismatch_case (nA) | ≤ 50, case | 0.060 | 0.161 | 0.008 | met |
-| msb_mismatch_case (nA) | 100 to 125, case | 119.9 | 119.2 | 131.7 | listed miss |
+| offset_settled, after calibration plus the gates' equilibrium, magnitude plus the change over two sweep settings (µA) | ≤ 0.2, project row | 0.004 to 0.047 | 0.031 to 0.244 | 0.003 to 0.055 | pending, ss_cold unresolved |
+| offset_equilibrium, the same bound (µA) | ≤ 0.2, project row | 0.003 to 0.045 | 0.037 to 0.301 | 0.014 to 0.027 | pending, ss_cold unresolved |
+| qfg_gate_vb, first decision (mV) | ≤ 12, project row | 0.31 to 0.34 | 1.56 to 1.68 | 0.011 to 0.023 | met |
+| qfg_gate_pair, first decision (mV) | ≤ 0.3, project row | 0 to 0.0005 | 0.0010 to 0.0084 | 0 to 0.0002 | met |
+| leg_high, leg_low (V) | ≤ 1.27, ≥ 0.55, project rows | 0.723 to 0.783 | 0.812 to 0.879 | 0.647 to 0.700 | met |
+| calibration_noise, .noise estimate (nA) | ≤ 25, plan's budget | 38.7 | 32.1 | 53.2 | pending |
+| release_noise, .noise estimate (nA) | ≤ 40, plan's budget | 20.3 | 15.1 | 25.9 | met |
+| leg_mismatch_case (nA) | ≤ 50, case | 0.058 | 0.202 | 0.076 | met |
+| msb_mismatch_case (nA) | 100 to 125, case | 124.2 | 117.5 | 130.9 | listed miss |
 | comp_overload, comp_recovery | 1 | 1 | 1 | 1 | met |
 | model_agreement, model fundamental against transistors (%) | ≤ 1 | 0.063 | 0.012 | 0.114 | met |
-| comp_step_share, comparator offset and 3σ noise over one trim step, model | ≤ 1, project row | 0.055 | 0.040 | 0.094 | met |
+| comp_step_share, comparator offset and 3σ noise over one trim step, model | ≤ 1, project row | 0.054 | 0.037 | 0.098 | met |
 | logic_bench, failures of the bench around the model (RTL and model) | 0 | 0 | | | met |
 | logic_reset, unknown output bits after reset (RTL) | 0 | 0 | | | met |
 | flow_violations, routed aq_cal | 0 | 0 | | | met |
@@ -62,28 +63,28 @@ The drawn converter passes DRC (the kit's KLayout deck and Magic's full rules) a
 
 | aq_vi row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| input_cap, extracted (pF) | 1.0 to 1.7 | 1.704 | 1.900 | 1.649 | pending |
-| area, drawn (µm²) | ≤ 150000 | 122990 | | | met |
+| input_cap, extracted (pF) | 1.0 to 1.7 | 1.705 | 1.900 | 1.648 | pending |
+| area, drawn (µm²) | ≤ 150000 | 130092 | | | met |
 
 ![Layout of the converter aq_vi](doc/aq_vi_layout.png)
 
 Figures outside CI, converter extracted:
 
-- The offset bench with 30 samples at each corner, as `make offset-spread` runs it, gives σ of offset_before of 0.90 µA at tt, 1.02 µA at ss_cold and 0.78 µA at ff_hot on commit e93f729, against the plan's 0.75 µA (pending, offset_spread). The output mirrors of 30 fingers to 28 have more area than the 26 to 25 of commit f954fbf, which read 1.08, 1.21 and 0.94 µA with the same command. The widest sample starts at +2.37 µA at ss_cold, inside the trim's ±2.85 µA there.
+- The offset bench with 30 samples at each corner, as `make offset-spread` runs it (the three corners side by side), gives σ of offset_before of 0.557 µA at tt, 0.599 µA at ss_cold and 0.518 µA at ff_hot on commit 58018ca, against the plan's 0.75 µA. The widest sample starts at -1.40 µA at ss_cold, inside the trim's 3.08 µA there. Before the degenerated mirrors and the 585/3 sinks, commit e93f729 read 0.90, 1.02 and 0.78 µA with the same command.
 
-- `make crossings` was run on commit e93f729 and gives the table below. gm_r is within 0.98 to 1.02 at every crossing. The fold sink's share is over the plan's 0.2% at the two hot crossings at 1.62 V, and sfdr at ff, 125 °C, 1.62 V is 40.21 dB, 0.2 dB above its limit (pending, crossings and sfdr_room). The offset bench there reads offset_before of -1.01 to 1.19 µA over eight samples.
+- `make crossings` was run on commit 916dab2 and gives the table below. gm_r is within 0.98 to 1.02 at every crossing. The fold sink's share is over the plan's 0.2% at the hot crossings and at tt with passives high, and sfdr at ff, 125 °C, 1.62 V is 40.29 dB, 0.3 dB above its limit (pending, crossings and sfdr_room). The offset bench there reads offset_before of -1.16 to 0.65 µA over eight samples.
 
 | Crossing | headroom, least of six samples (mV) | gm_r | sink share (%) |
 |---|---|---|---|
-| ss, -40 °C, 1.98 V | 64.4 | 1.011 | 0.114 |
-| ss, 125 °C, 1.62 V | 43.3 | 1.005 | 0.261 |
-| ff, 125 °C, 1.62 V | 43.3 | 0.984 | 0.262 |
-| tt, passives high | 56.4 | 1.006 | 0.155 |
-| tt, passives low | 47.0 | 0.995 | 0.152 |
+| ss, -40 °C, 1.98 V | 57.7 | 1.012 | 0.157 |
+| ss, 125 °C, 1.62 V | 38.2 | 1.007 | 0.384 |
+| ff, 125 °C, 1.62 V | 38.2 | 0.985 | 0.350 |
+| tt, passives high | 50.2 | 1.008 | 0.221 |
+| tt, passives low | 45.6 | 0.996 | 0.198 |
 
-The CI run took 12 minutes of wall time on the 8 cores of this machine (86 CPU-minutes), with an empty HOME in a clean clone. The CI run of commit e199988, the same circuit with the offset_after row still pending, took 11.5 minutes; the CI runs of the earlier design took 27 minutes (193 CPU-minutes) in an earlier session. We did not rerun an earlier commit on this machine, so how much of that difference comes from the machine is not known.
+- `make linearity` on the model with the parameters that the model bench fitted in the CI run of commit 46fabd0 reads an endpoint INL of 0.83, 0.23 and 1.125 LSB at tt, ss_cold and ff_hot (pending at ff_hot, linearity_record).
 
-The settled bench, which makes offset_settled and offset_equilibrium and replaced the qfg_drift bench after that run, takes 93 to 106 s of CPU per sample at tt, 95 to 101 s at ss_cold and 69 to 98 s at ff_hot, with three samples running side by side (`signoff sim signoff/ashquad.toml settled --samples 6 -j 3` at each corner, commit f96ab20); qfg_drift took about 55 s per sample at ff_hot the same way. Its 18 runs take about 28 CPU-minutes, against about 17 for qfg_drift at that rate. `make test` on commit f7efdf6, held to three cores with `taskset -c 0-2` because the machine was shared, took 38.5 minutes and 105 CPU-minutes and ended SIGNOFF OPEN for both configurations, with offset_settled and offset_equilibrium open at ss_cold only; scaled by CPU-minutes from the CI run above, eight cores would take about 15 minutes, which we did not run.
+The CI run took 32.5 minutes of wall time and 157 CPU-minutes, with an empty HOME in a clean clone, while another full sign-off run of the project shared the same 8 cores, so the wall time is an upper bound. The settled bench, which makes offset_settled and offset_equilibrium and replaced the qfg_drift bench, takes about 250 s of CPU per sample in that run; on its own, with three samples side by side, it took 93 to 106 s at tt and 95 to 101 s at ss_cold (commit f96ab20), against about 55 s for qfg_drift.
 
 ![Output currents and trim code through power-up, calibration and the sine, converter extracted, tt](doc/calibration_tt.png)
 
