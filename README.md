@@ -84,7 +84,7 @@ Figures outside CI, converter extracted:
 
 - `make linearity` on the model with the parameters that the model bench fitted in the CI run of commit 46fabd0 reads an endpoint INL of 0.83, 0.23 and 1.125 LSB at tt, ss_cold and ff_hot (pending at ff_hot, linearity_record).
 
-The CI run took 32.5 minutes of wall time and 157 CPU-minutes, with an empty HOME in a clean clone, while another full sign-off run of the project shared the same 8 cores, so the wall time is an upper bound. The settled bench, which makes offset_settled and offset_equilibrium and replaced the qfg_drift bench, takes about 250 s of CPU per sample in that run; on its own, with three samples side by side, it took 93 to 106 s at tt and 95 to 101 s at ss_cold (commit f96ab20), against about 55 s for qfg_drift.
+The CI run took 32.5 minutes of wall time and 157 CPU-minutes, with an empty HOME in a clean clone, while another full sign-off run of the project shared the same 8 cores. The CI run of commit 2898d3a, whose circuit and benches are those of 46fabd0 and whose values.csv is identical, had the cores to itself and took 17.1 minutes and 122 CPU-minutes. The settled bench, which makes offset_settled and offset_equilibrium and replaced the qfg_drift bench, takes about 250 s of CPU per sample in that run; on its own, with three samples side by side, it took 93 to 106 s at tt and 95 to 101 s at ss_cold (commit f96ab20), against about 55 s for qfg_drift.
 
 ![Output currents and trim code through power-up, calibration and the sine, converter extracted, tt](doc/calibration_tt.png)
 
