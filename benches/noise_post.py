@@ -43,10 +43,10 @@ frequency, density, flicker = noise.device_spectra(noise.read_raw(folder / "nois
 # WEIGHTED POWER AT THE PREAMPLIFIER OUTPUT
 powers, flicker_powers, parts = {}, {}, {}
 for path, values in density.items():
-    crossed = part(path) == "converter"
+    parts[path] = part(path)
+    crossed = parts[path] == "converter"
     powers[path] = noise.weighted_power(frequency, values, INTERVAL, crossed)
     flicker_powers[path] = noise.weighted_power(frequency, flicker[path], INTERVAL, crossed)
-    parts[path] = part(path)
 
 # REFERRED TO THE OUTPUT THROUGH BOTH LEGS
 gain, legs = scale["preamp_gain"], scale["r_legs"]

@@ -78,9 +78,9 @@ def measure(folder, gmins):
 
     # EQUILIBRIUM OF EACH GATE
     waves = [window(time, signal, BEFORE) for signal in (gate_a, node_a, gate_b, node_b, vb)]
-    shifts, drift = {}, {}
+    shifts, fits, drift = {}, {}, {}
     for name, gmin in gmins.items():
-        shifts[name], fits = gate_offsets(folder, name, gmin, waves)
+        shifts[name], fits[name] = gate_offsets(folder, name, gmin, waves)
         drift[name] = sensitivity * (shifts[name][0][0] - shifts[name][1][0])
     names = list(gmins)
     (shift_a, swing_a), (shift_b, swing_b) = shifts[names[-1]]
@@ -98,7 +98,7 @@ def measure(folder, gmins):
     print(f"sensitivity_na_per_mv = {sensitivity * 1e6:.4g}")
     # gmin's share of each gate's current per volt of the gate and of its bias node; the two junctions at the gate,
     # one of them to the bias node, read near 2 and -1 where the devices' own currents are small, at tt and ss_cold
-    for gate, fit in zip("ab", fits):
+    for gate, fit in zip("ab", fits[names[-1]]):
         print(f"gmin_gate_junctions_{gate} = {fit[0]:.4g}")
         print(f"gmin_node_junctions_{gate} = {fit[1]:.4g}")
     for name in names:
