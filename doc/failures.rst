@@ -22,9 +22,9 @@ Converter and bias
 - **Output mirrors of 100/2 went into triode at ss_cold and cost sfdr.** At the same W/L and four times the area they would halve the mirrors' share of the offset before trim, but their larger saturation voltage left the main devices -63 mV at ss_cold. A 1.5/2 cascode bias diode mended the headroom, but the mirror pole's movement with the signal current took sfdr at ff_hot from 41.9 to 38.9 dB (converter H3 -44.5 to -41.0 dBc). Fix: the mirrors stay 50/1. The offset spread before trim stays above its target, see below.
 - **The fundamental spread with mismatch comes through the gates' level at release.** In the gm bench no converter device's Vt mismatch moves Gm·R by more than 1% at 3σ (the output mirror pair). Holding both gates above VB moves it far more at ss_cold, because node A rises and the top sources go into triode: +50 mV gave +3.1%, +100 mV +18.8% in the merged cut (+1.4% and +6.2% with VB at l = 96). The first cut's short switch, a 0.42/1 nfet near its threshold at ss_cold, left the gates a different distance from VB in each sample, which matches the 22.7 to 30.5 µA spread.
 - **The spread before trim is still above 0.75 µA.** `make offset-spread` (30 fixed-seed samples, schematic) gives σ of 0.943 µA at tt, 1.09 µA at ss_cold and 0.796 µA at ff_hot. The Vt sensitivity of each device at tt, times the kit's Pelgrom coefficient over its area, puts the output mirrors' main devices at 0.73 µA together, the fold sinks at 0.52 µA, the boosters at 0.25 µA (their offset moves the fold node, which the sinks' 59 µS output conductance turns into current) and M2 at 0.20 µA. Attempts, each recorded above: mirrors of 100/2 (0.73 µA predicted at tt, but sfdr fell to 38.9 dB at ff_hot), sinks of twice the area (phase margin 34 degrees), and a booster pair of 8/2, which is kept and takes the boosters from 0.41 to 0.25 µA. With the booster's 15 µA tails and 4/4 loads (see Fold sink share) the extracted converter gives 0.908 µA (tt), 1.04 µA (ss_cold) and 0.78 µA (ff_hot) in the same command. Fixed by the next entry.
-- **Degenerated mirrors and longer sinks bring the spread inside the trim.** The offset bench with 30 samples at ss_cold on the schematic read σ 1.20 µA before this change (commit e757250). Source resistors under the mirrors' main devices divide their Vt mismatch by 1 + gm Rs without a larger gate, so the mirror pole, whose movement with the signal cost sfdr at 100/2, stays where it was. The input device takes 14 parallel res_high_po strips and the output device 15, so the 28 to 30 ratio holds over the resistor corners and each resistor's own mismatch averages over its strips. With 2.0 kΩ strips (l = 85 µm) σ fell to 0.73 µA at ss_cold, but the fold cascode under the mirror's input kept only 32 mV at ss_cold, since the drop at the trough of the sine comes off its drain. Strips of l = 70 µm (about 1.65 kΩ) give it back. Fold sinks of 585/3 in place of 390/2, with the bias master and every NMOS copy built of the same 30/3 fingers, give 2.25 times the area at the same density, and σ read 0.64 µA at ss_cold with the 2.0 kΩ strips. Fix: both, with vcp moved down by one 23 kΩ strip at 5 µA so that the mirrors' main devices keep their drain room. σ reads 0.518, 0.552 and 0.488 µA at tt, ss_cold and ff_hot (offset bench, 30 samples, schematic, 2026-12-26), and sfdr at ff_hot 41.81 dB against 41.59 dB before (sfdr bench, schematic).
-- **The longer sink took the booster's phase margin again.** The sinks' wider drain put more capacitance on the fold node, and the margin fell to 42.8 degrees at tt (booster bench, schematic). A 0.2 pF MIM on each cascode gate gave 69.2 degrees at tt and 66.3 at ff_hot, but it halved the booster's gain at 1 MHz, and the fold sink's share of the signal rose from 0.18% to 0.41% at ff_hot (gm bench, schematic). Fix: 50 fF, which gives 53.6, 56.6 and 49.8 degrees at tt, ss_cold and ff_hot and a share of 0.29% at ff_hot, whose in-phase part is 0.039% (schematic). The share stays above the plan's 0.2%, as it did at the crossings before.
-- **The trim unit fell with the corner through its reference device.** The trim reference was an 8/2 finger against the master's 20/2 fingers, with its drain at the trim diode's level, 0.46 to 1.11 V, against the master's 0.41 to 0.54 V, so its 2 µA read 2.07, 1.91 and 2.19 µA at tt, ss_cold and ff_hot (operating point, schematic). Fix: one finger of the master at 5 µA under a cascode whose gate is two diode drops up, so its drain sits at the master's level, and 100 trim diode units in place of 42, for a unit of 50 nA. It reads 4.98, 4.91 and 4.99 µA. At ss_cold the trim diode holds ibias_trim at 0.46 V, below the master's 0.53 V, and the cascode passes it on in triode; that 80 mV costs 1.4%.
+- **Degenerated mirrors and longer sinks bring the spread inside the trim.** The offset bench with 30 samples at ss_cold on the schematic read σ 1.20 µA before this change (commit e757250). Source resistors under the mirrors' main devices divide their Vt mismatch by 1 + gm Rs without a larger gate, so the mirror pole, whose movement with the signal cost sfdr at 100/2, stays where it was. The input device takes 14 parallel res_high_po strips and the output device 15, so the 28 to 30 ratio holds over the resistor corners and each resistor's own mismatch averages over its strips. With 2.0 kΩ strips (l = 85 µm) σ fell to 0.73 µA at ss_cold, but the fold cascode under the mirror's input kept only 32 mV at ss_cold, since the drop at the trough of the sine comes off its drain. Strips of l = 70 µm (about 1.65 kΩ) give it back. Fold sinks of 585/3 in place of 390/2, with the bias master and every NMOS copy built of the same 30/3 fingers, give 2.25 times the area at the same density, and σ read 0.64 µA at ss_cold with the 2.0 kΩ strips. Fix: both, with vcp moved down by one 23 kΩ strip at 5 µA so that the mirrors' main devices keep their drain room. σ reads 0.518, 0.552 and 0.488 µA at tt, ss_cold and ff_hot (offset bench, 30 samples, schematic, the working tree of 2026-12-26 just before commit dc379c6, which wrote each device's strips as one resistor of width 14 or 15), and sfdr at ff_hot 41.81 dB against 41.59 dB before (sfdr bench, schematic, the same working tree and commit e757250).
+- **The longer sink took the booster's phase margin again.** The sinks' wider drain put more capacitance on the fold node, and the margin fell to 42.8 degrees at tt (booster bench, schematic, working tree of 2026-12-26 between commits e757250 and dc379c6). A 0.2 pF MIM on each cascode gate gave 69.2 degrees at tt and 66.3 at ff_hot, but it halved the booster's gain at 1 MHz, and the fold sink's share of the signal rose from 0.18% to 0.41% at ff_hot (gm bench, schematic, the same working tree). Fix: 50 fF, which gives 53.6, 56.6 and 49.8 degrees at tt, ss_cold and ff_hot and a share of 0.29% at ff_hot, whose in-phase part is 0.039% (booster and gm benches, schematic, commit dc379c6). The share stays above the plan's 0.2%, as it did at the crossings before.
+- **The trim unit fell with the corner through its reference device.** The trim reference was an 8/2 finger against the master's 20/2 fingers, with its drain at the trim diode's level, 0.46 to 1.11 V, against the master's 0.41 to 0.54 V, so its 2 µA read 2.07, 1.91 and 2.19 µA at tt, ss_cold and ff_hot (operating point, schematic, working tree of 2026-12-26 between commits e757250 and dc379c6). Fix: one finger of the master at 5 µA under a cascode whose gate is two diode drops up, so its drain sits at the master's level, and 100 trim diode units in place of 42, for a unit of 50 nA. It reads 4.98, 4.91 and 4.99 µA. At ss_cold the trim diode holds ibias_trim at 0.46 V, below the master's 0.53 V, and the cascode passes it on in triode; that 80 mV costs 1.4%.
 - **The start-up bench judged ss_cold too early.** At 5 to 6 µs after the supply ramp VB was still 150 mV above its level at ss_cold, because it charges both batteries through the QFG short, and the fold nodes sat 358 mV from vcn (39 mV and 59 µA outputs in the merged cut). At 19 to 20 µs the fold error is 0.26 mV, VB's shift 335 mV and each output 40.9 µA. Fix: the bench runs 20 µs and judges the last microsecond.
 
 - **Gm·R was centred 3% low, and a replica fold level did not narrow its spread.** The extracted converter read gm_r 0.972, 0.986 and 0.957 at tt, ss_cold and ff_hot, with a fold level made by a PTAT current into a resistor, while the plan asked for an M1 replica so that M1's drain room holds at ff_hot. We swept that resistor first (l = 52, 64, 76, 90 and 110 µm): gm_r went 0.959, 0.957, 0.954, 0.947 and 0.928 at ff_hot and 0.987 to 0.985 at ss_cold (gm bench, extracted converter of commit f5038de). Lowering the fold level toward the sink's floor gains under 0.3% at ff_hot, and ss_cold hardly moves, so the spread comes from M1's output conductance, whose intrinsic gain falls at 125 °C, and from 1 - α (0.79% at ss_cold, 1.40% at ff_hot), not from the fold level. A fold level that held M1's drain room at ss_cold to ff_hot's 0.19 V would sit near 0.59 V there, above the output mirror's input, which is at 0.36 V at the trough of the sine (probe of the node levels, nominal). We built the replica, two M1 fingers at 2.5 µA with their gate at vrefl over a diode of M1 fingers, and tried diode density ratios of 5, 3, 2.5 and 2. Ratio 5 put vcn at 0.182 V at ff_hot and gm_r at 0.952. Ratios 3, 2.5 and 2 gave 0.956, 0.958 and 0.958 at ff_hot, 0.986 at ss_cold, and M1 against the sink kept 34 and 76, 55 and 54, and 58 and 50 mV of headroom at ff_hot (gm and headroom benches, nominal). Fix: ratio 2.5, which splits ff_hot's room evenly, and output mirrors of 30 fingers to 28 in place of 26 to 25, which centre what remains: gm_r 1.001, 1.016 and 0.987 at the corners and 0.984 to 1.011 at the crossings (gm bench, extracted, commit 5067bdc).
