@@ -73,21 +73,27 @@ offset-spread:
 	mkdir -p $(RECORDS)
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 2 --out $(RECORDS)/offset_$$corner | tee $(RECORDS)/offset_$$corner.log; done
 
-# Crossings of the ranges that no named corner reaches; the tt corners with passives high and low are in $(OUTSIDE).
-# sfdr and the offset bench run at ff, 125 C, 1.62 V as well, where M1 and the fold sink have least room.
-# Every crossing runs, and the target fails at the end if any of them missed.
+# Crossings of the ranges that no named corner reaches, each as corner:supply:temperature, with vdda and vccd set together
+# and the passives as the named corner pairs them; the tt corners with passives high and low are in $(OUTSIDE).
+# headroom and gm run where a device has least room, sfdr at every crossing of 1.62 and 1.98 V with -40 and 125 C for
+# tt, ss and ff transistors, and the offset bench at ff, 125 C, 1.62 V. CROSSING_JOBS runs go side by side, every run
+# goes, and the target fails at the end if any of them missed.
+ROOM_CROSSINGS := ss_cold:1.98:-40 ss_cold:1.62:125 ff_hot:1.62:125 ff_hot:1.62:-40
+SFDR_CROSSINGS := $(foreach corner,tt ss_cold ff_hot,$(foreach supply,1.62 1.98,$(foreach temp,-40 125,$(corner):$(supply):$(temp))))
+CROSSING_JOBS ?= 4
+
 crossings: cosim
 	mkdir -p $(RECORDS)
 	missed=0; \
+	{ for crossing in $(ROOM_CROSSINGS); do echo headroom:$$crossing; echo gm:$$crossing; done; \
+	  for crossing in $(SFDR_CROSSINGS); do echo sfdr:$$crossing; done; \
+	  echo offset:ff_hot:1.62:125; } | \
+	xargs -P $(CROSSING_JOBS) -I{} bash -c 'IFS=: read bench corner supply temp <<< "{}"; name=crossing_$${bench}_$${corner}_$${supply}_$${temp}; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --at vdd=$$supply --at vccd=$$supply --at temp=$$temp --out $(RECORDS)/$$name > $(RECORDS)/$$name.log 2>&1' || missed=1; \
 	for bench in headroom gm; do \
-	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.98 --out $(RECORDS)/crossing_$${bench}_ss_cold_high | tee $(RECORDS)/crossing_$${bench}_ss_cold_high.log || missed=1; \
-	  signoff sim $(CONFIG) $$bench --corner ss_cold --at temp=125 --out $(RECORDS)/crossing_$${bench}_ss_hot | tee $(RECORDS)/crossing_$${bench}_ss_hot.log || missed=1; \
-	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 --out $(RECORDS)/crossing_$${bench}_ff_low | tee $(RECORDS)/crossing_$${bench}_ff_low.log || missed=1; \
-	  signoff sim $(OUTSIDE) $$bench --corner tt_passives_high,tt_passives_low --out $(RECORDS)/crossing_$${bench}_tt_passives | tee $(RECORDS)/crossing_$${bench}_tt_passives.log || missed=1; \
+	  signoff sim $(OUTSIDE) $$bench --corner tt_passives_high,tt_passives_low --out $(RECORDS)/crossing_$${bench}_tt_passives > $(RECORDS)/crossing_$${bench}_tt_passives.log 2>&1 || missed=1; \
 	done; \
-	for bench in sfdr offset; do \
-	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 --out $(RECORDS)/crossing_$${bench}_ff_low | tee $(RECORDS)/crossing_$${bench}_ff_low.log || missed=1; \
-	done; \
+	grep -h '^row ' $(RECORDS)/crossing_*.log; \
 	exit $$missed
 
 # Block benches that feed no row, at the three corners

@@ -1,4 +1,4 @@
-.subckt aq_bias ibias vrefh vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda vssa
+.subckt aq_bias ibias vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda vssa
 
 * NMOS MASTER
 * 10 uA from the bench; the fold sinks are 9x this device, and each NMOS copy is built of its 30/3 fingers
@@ -15,10 +15,12 @@ XMn1 vbp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=3 nf=2 ad=17.4 as=17.4
 XMp0 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=4 nf=8 ad=58 as=58 pd=404 ps=404
 
 * QFG BIAS
-* VB = vrefh + 2 I2 R2, where I2 R1 = n UT ln(8 I1 / I2) from a pair at a density ratio of 8
-* the shift is a ratio of like resistors times a PTAT voltage, so it ignores vdda and the resistor corner, and it grows with temperature as M2's saturation voltage does: about 0.30, 0.36 and 0.43 V at ss_cold, tt and ff_hot
-* R2 splits the ss_cold room between the top sources and M2; each 1 um of R2 moves VB by about 3 mV there
-* at l = 107 the top sources kept 36 mV at ss_cold, too little for the VB spread with mismatch; at l = 85 M2 kept only 28 mV and sfdr fell at tt
+* VB = R2 (4 I2 + I3), with I2 R1 = n UT ln(8 I1 / I2) from a pair at a density ratio of 8 and I3 R3 = VSG(pfet_01v8) - VSG(pfet_01v8_lvt)
+* The PTAT part grows with temperature as M2's saturation voltage does. The threshold part is nearly flat in temperature and rises
+* as the lvt threshold falls, so M2 gains drain room at the fast corner, whose lower VSG leaves the top sources room to spare.
+* R2 returns to vssa, so the threshold part lifts VB only by its rise above the slow corner's value. R3 sets VB at ss_cold, where
+* the top sources have least room. Both ratios are of like resistors, so VB ignores the resistor corner, and it rises by
+* about 30 mV from 1.62 to 1.98 V: about 0.33, 0.42 and 0.53 V above vrefh at ss_cold, tt and ff_hot, and 0.38 V at ff, -40 C
 XMpd1 vgd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
 XMnd1 vgd vgd vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
 XMnd2 nd2 vgd ns2 vssa sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=16 ad=46.4 as=46.4 pd=330 ps=330
@@ -26,8 +28,13 @@ XR1 ns2 vssa vssa sky130_fd_pr__res_high_po w=1 l=36
 XMpd2 nd2 nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
 * four times I2 into R2 as two strips in parallel, each like R1, gives the same shift from half the source resistance, so VB and the batteries it charges settle within the settle phase at ss_cold
 XMpvb vb nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=29 as=29 pd=202 ps=202
-XR2a vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=100
-XR2b vb vrefh vssa sky130_fd_pr__res_high_po w=1 l=100
+XR2a vb vssa vssa sky130_fd_pr__res_high_po w=1 l=100
+XR2b vb vssa vssa sky130_fd_pr__res_high_po w=1 l=100
+* threshold term: a regular diode at 5 uA and an lvt device at M2's density, each n-well on its own source
+XMnv vgv vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61 ps=61 ; one master finger, 5 uA
+XMpvr vgv vgv vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=61 ps=61
+XR3 vdda sv3 vssa sky130_fd_pr__res_high_po w=1 l=70
+XMpvl vb vgv sv3 sv3 sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=17.4 as=17.4 pd=122 ps=122
 
 * FOLD LEVEL
 * A replica of M1 with its gate at vrefl sits where node X does at the trough of the sine. A diode of M1's fingers at
@@ -64,6 +71,8 @@ Cwirevb vb vssa 20f ; estimated wire load
 Cwirevcn vcn vssa 20f ; estimated wire load
 Cwirexr xr vssa 10f ; estimated wire load
 Cwirens2 ns2 vssa 10f ; estimated wire load
+Cwirevgv vgv vssa 10f ; estimated wire load
+Cwiresv3 sv3 vssa 10f ; estimated wire load
 Cwirevcp vcp vssa 20f ; estimated wire load
 Cwirevtc vtc vssa 10f ; estimated wire load
 Cwirentd ntd vssa 10f ; estimated wire load

@@ -7,7 +7,7 @@ xladder_true cp7 cp6 cp5 cp4 cp3 cp2 cp1 cp0 vrefh vrefl inp vdda vssa aq_ladder
 xladder_inverted cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0 vrefh vrefl inn vdda vssa aq_ladder
 
 * BIAS
-xbias ibias vrefh vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda vssa aq_bias
+xbias ibias vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda vssa aq_bias
 
 * CONVERTER
 xvi inp inn outp_i outn_i qfg_short vb vbp vbn vcn vcp vdda vssa aq_vi

@@ -13,7 +13,7 @@ xlow logic_low low vccd logic_drive
 xhigh logic_high high vccd logic_drive
 xladder_true code_msb code_low code_low code_low code_low code_low code_low code_low vrefh vrefl inp vdda 0 aq_ladder
 xladder_inverted code_msb code_low code_low code_low code_low code_low code_low code_low vrefh vrefl inn vdda 0 aq_ladder
-xbias ibias vrefh vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda 0 aq_bias
+xbias ibias vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda 0 aq_bias
 xvi inp inn outp_i outn_i low vb vbp vbn vcn vcp vdda 0 aq_vi_booster
 xtrim high low low low low low low outp_i outn_i ibias_trim vdda 0 aq_trim
 xcalload outp_i outn_i outp outn legp legn low low vdda 0 aq_calload

@@ -23,7 +23,7 @@ xlow logic_low low vccd logic_drive
 xhigh logic_high high vccd logic_drive
 
 * CIRCUIT
-xbias ibias vrefh vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda 0 aq_bias
+xbias ibias vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda 0 aq_bias
 xvi inp inn outp_i outn_i low vb vbp vbn vcn vcp vdda 0 aq_vi
 xtrim high low low low low low low outp_i outn_i ibias_trim vdda 0 aq_trim
 xcalload outp_i outn_i outp outn legp legn low low vdda 0 aq_calload

@@ -47,7 +47,7 @@ xt0 t0_source t0 vccd code_drive
 xhalf half_source trim_half vccd code_drive
 
 * CIRCUIT
-xbias ibias vrefh vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda 0 aq_bias
+xbias ibias vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda 0 aq_bias
 xvi inp inn outp_i outn_i qfg_short vb vbp vbn vcn vcp vdda 0 aq_vi
 xtrim t5 t4 t3 t2 t1 t0 trim_half outp_i outn_i ibias_trim vdda 0 aq_trim
 xcalload outp_i outn_i outp outn legp legn low low vdda 0 aq_calload

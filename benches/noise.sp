@@ -41,7 +41,7 @@ Rhalf half_source half_in 1k
 xhalf half_in trim_half vccd logic_drive
 
 * CIRCUIT
-xbias ibias vrefh vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda 0 aq_bias
+xbias ibias vrefl vb vbp vbn vcn vcp ibias_trim ibias_comp vdda 0 aq_bias
 xvi inp inn outp_i outn_i qfg_short vb vbp vbn vcn vcp vdda 0 aq_vi
 xtrim high low low low low low trim_half outp_i outn_i ibias_trim vdda 0 aq_trim
 xcalload outp_i outn_i outp outn legp legn cal_load cal_swap vdda 0 aq_calload
