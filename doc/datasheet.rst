@@ -71,7 +71,7 @@ Ports
      - current
      - DC ± 25 µA peak into 1 kΩ to 0.9 V and 1 pF
 
-The DC current of each output is 44.4 µA at tt, 45.3 µA at ss_cold and 43.6 µA at ff_hot (model bench, common_a, converter extracted, CI run of commit 46fabd0).
+The DC current of each output is 44.4 µA at tt, 45.3 µA at ss_cold and 43.6 µA at ff_hot (model bench, common_a, converter extracted, CI run of commit dbb4ac6).
 
 Inner interfaces
 ----------------
@@ -82,7 +82,7 @@ Inner interfaces
    * - Signal
      - Meaning
    * - trim[5:0]
-     - a set bit k steers 2^k units to outp_i, a clear bit to outn_i, so the differential trim is (2k - 63) units; the unit is 49.7 nA at tt, 48.9 nA at ss_cold and 49.9 nA at ff_hot (model bench, CI run of commit 46fabd0), so the trim reaches 3.08 to 3.15 µA either way
+     - a set bit k steers 2^k units to outp_i, a clear bit to outn_i, so the differential trim is (2k - 63) units; the unit is 49.7 nA at tt, 48.9 nA at ss_cold and 49.9 nA at ff_hot (model bench, CI run of commit dbb4ac6), so the trim reaches 3.08 to 3.15 µA either way
    * - trim_half
      - 1 adds one unit to outn_i during the search, 0 turns it off
    * - comp_out
@@ -97,13 +97,13 @@ Inner interfaces
 Transconductance
 ----------------
 
-The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through the batteries (89 × 89 µm MIM). M1 is pfet_01v8_lvt at 225/1.5 µm. The transconductance keeps a few losses: M2's output conductance (about 3.6% at every corner), M1's (about 2% at tt, more at 125 °C, where its intrinsic gain falls), the battery coupling loss 1 - α (0.8 to 1.4%) and the bootstrap branch (0.2%). The output mirrors of 30 fingers to 28 make them up, together with the 1.9% full-scale compression of the fundamental, so that gm_r sits near 1.00 at tt, 1.022 at ss_cold and 0.987 at ff_hot, and 0.985 to 1.012 at the crossings (CI run of commit 46fabd0 and `make crossings` on commit 916dab2); the mirrors' degeneration took ss_cold up by about 0.6%. M1's loss and 1 - α do not track the corners, so gm_r still moves by about 3% between ff_hot and ss_cold.
+The cross-quad makes each output current (inp - inn)/R with R = 10 kΩ, through the batteries (89 × 89 µm MIM). M1 is pfet_01v8_lvt at 225/1.5 µm. The transconductance keeps a few losses: M2's output conductance (about 3.6% at every corner), M1's (about 2% at tt, more at 125 °C, where its intrinsic gain falls), the battery coupling loss 1 - α (0.8 to 1.4%) and the bootstrap branch (0.2%). The output mirrors of 30 fingers to 28 make them up, together with the 1.9% full-scale compression of the fundamental, so that gm_r sits at 1.004 at tt, 1.020 at ss_cold and 0.989 at ff_hot, and 0.987 to 1.012 at the crossings (CI run and `make crossings` of commit dbb4ac6). M1's loss and 1 - α do not track the corners, so gm_r still moves by about 3% between ff_hot and ss_cold.
 
 The offset before trim comes mostly from the Vt mismatch of the output mirrors' main devices and of the fold sinks. Each mirror's main devices stand on source resistors of about 1.65 kΩ, 14 parallel res_high_po strips under the input device and 15 under the output device, so the 28 to 30 ratio holds over the resistor corners. The resistors divide the devices' mismatch by 1 + gm Rs without a larger gate, so the mirror pole stays where it was, and their own mismatch averages over the strips. The mirror cascode bias vcp moves down with them through one strip at 5 µA. The fold sinks are 585/3, built of the bias master's 30/3 fingers as every NMOS copy is, and a 50 fF capacitor on each fold cascode's gate keeps the boosters' phase margin.
 
-The fold level vcn comes from an M1 replica in aq_bias. Two M1 fingers at 2.5 µA with their gate at vrefl sit where node X does at the trough of the sine, and a diode of five M1 fingers at the same current hangs below them, so vcn is vrefl plus the difference of the two VSG, 0.115 V at ss_cold, 0.129 V at tt and 0.142 V at ff_hot (nominal), and M1 keeps a drain room that follows its own VSG. Each fold cascode is regulated by a small booster from its fold node to vcn, whose 15 µA tail is held still above a few MHz by 1 pF, so that the fold sink takes 0.16 to 0.38% of the signal over the corners and crossings (0.21, 0.19 and 0.31% at tt, ss_cold and ff_hot; gm bench in the CI run of commit 46fabd0 and `make crossings` on commit 916dab2), above the plan's 0.2% since the 50 fF that keeps the boosters' margin with the larger sinks lowers their gain at 1 MHz, and each pseudo-resistor returns to a bootstrapped bias node that follows its gate's battery above about 60 kHz. A 1 pF capacitor on each converter input keeps the M1 gates from following their sources at high frequency, which with the ladder's 20 kΩ would otherwise raise the cross-coupling loop gain above one.
+The fold level vcn comes from an M1 replica in aq_bias. Two M1 fingers at 2.5 µA with their gate at vrefl sit where node X does at the trough of the sine, and a diode of five M1 fingers at the same current hangs below them, so vcn is vrefl plus the difference of the two VSG, 0.115 V at ss_cold, 0.129 V at tt and 0.142 V at ff_hot (nominal), and M1 keeps a drain room that follows its own VSG. Each fold cascode is regulated by a small booster from its fold node to vcn, whose 15 µA tail is held still above a few MHz by 1 pF, so that the fold sink takes 0.16 to 0.38% of the signal over the corners and crossings (0.21, 0.19 and 0.31% at tt, ss_cold and ff_hot; gm bench in the CI run and `make crossings` of commit dbb4ac6), above the plan's 0.2% since the 50 fF that keeps the boosters' margin with the larger sinks lowers their gain at 1 MHz, and each pseudo-resistor returns to a bootstrapped bias node that follows its gate's battery above about 60 kHz. A 1 pF capacitor on each converter input keeps the M1 gates from following their sources at high frequency, which with the ladder's 20 kΩ would otherwise raise the cross-coupling loop gain above one.
 
-The QFG bias VB is vrefh plus four times a PTAT current through two resistor strips in parallel, which vrefh takes, a shift of about 0.30, 0.36 and 0.43 V at ss_cold, tt and ff_hot that follows neither vdda nor the resistor corner. Its source resistance is low enough that VB and the batteries it charges settle within the settle phase at ss_cold. It does not follow vdda, so the sine survives a supply fall from 1.98 V at calibration to 1.62 V (supply_fall bench).
+The QFG bias VB is the drop of two currents on two resistor strips in parallel that return to vssa. Four times a PTAT current grows with temperature as M2's saturation voltage does. The VSG of a regular pfet_01v8 diode less that of an lvt device at M2's density, across a third strip, adds a current that is nearly flat in temperature and rises as the lvt threshold falls. M2 then keeps its drain room at the fast corner, whose lower VSG leaves the top sources room to spare, while VB holds at ss_cold, where the top sources have least room. VB sits 0.33, 0.42 and 0.53 V above vrefh at ss_cold, tt and ff_hot (start_fast_vb, CI run of commit dbb4ac6), and M2 keeps 77 mV of headroom at ff, 1.62 V, -40 °C (headroom bench without mismatch, commit beba799). The ratios are of like resistors, so VB ignores the resistor corner, and it rises by about 30 mV from 1.62 to 1.98 V (operating point of aq_bias without mismatch, commit beba799). Its source resistance is low enough that VB and the batteries it charges settle within the settle phase at ss_cold, and the sine survives a supply fall from 1.98 V at calibration to 1.62 V (supply_fall bench).
 
 Calibration sequence
 --------------------
@@ -146,7 +146,7 @@ enable must rise only once vdda and vccd are both within 1.62 to 1.98 V. The QFG
 Results
 -------
 
-The table holds every row of the sign-off configuration at every corner, as `signoff run signoff/ashquad.toml` measured it through `.ci/run` in a clean clone of commit 46fabd0 on 2026-12-26, which ended SIGNOFF OPEN. Rows with samples give the range over the fixed-seed mismatch samples. "extracted" means transistors with the converter from its extracted layout and the other blocks from their schematics; "model and extracted" compares the model, fitted to block runs, with the transistor path; the logic rows come from the RTL against the model and the flow rows from the routed layout of aq_cal. calibration_noise and release_noise are estimates from .noise. The rows marked pending stand in signoff/pending with their best figures and attempts. The start rows judge the last microsecond after a supply ramp of 1 µs (start_fast) and of 100 µs (start_slow): the larger distance of either fold node from vcn (fold), the least drain room of either booster's output branch (booster), VB above vrefh (vb), the larger distance of either gate from VB (gates), and the lower and higher DC current of the two outputs (low, high).
+The table holds every row of the sign-off configuration at every corner, as `signoff run signoff/ashquad.toml` measured it through `.ci/run` in a clean clone of commit dbb4ac6 on 2026-12-26, which ended SIGNOFF OPEN. Rows with samples give the range over the fixed-seed mismatch samples. "extracted" means transistors with the converter from its extracted layout and the other blocks from their schematics; "model and extracted" compares the model, fitted to block runs, with the transistor path; the logic rows come from the RTL against the model and the flow rows from the routed layout of aq_cal. calibration_noise and release_noise are estimates from .noise. The rows marked pending stand in signoff/pending with their best figures and attempts. The start rows judge the last microsecond after a supply ramp of 1 µs (start_fast) and of 100 µs (start_slow): the larger distance of either fold node from vcn (fold), the least drain room of either booster's output branch (booster), VB above vrefh (vb), the larger distance of either gate from VB (gates), and the lower and higher DC current of the two outputs (low, high).
 
 The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in the same CI run. Its input capacitance is 1.705 pF at tt, 1.900 pF at ss_cold and 1.648 pF at ff_hot against 1.0 to 1.7 pF (extracted, pending), and it covers 130092 µm² against 150000 µm².
 
@@ -162,37 +162,37 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - State
    * - function_typical
      - ≥ 23.75 and ≤ 26.25 µA
-     - 24.59 to 24.59
+     - 24.64 to 24.64
      - 
      - 
      - extracted
      - met
    * - function
      - ≥ 20 and ≤ 30 µA
-     - 24.59 to 24.59
-     - 22.87 to 22.94
-     - 26.47 to 26.48
+     - 24.64 to 24.64
+     - 22.75 to 22.81
+     - 26.55 to 26.56
      - extracted
      - met
    * - sfdr
      - ≥ 40 dB
-     - 41.97
-     - 44.75
-     - 41.02
+     - 42.67
+     - 44.84
+     - 42.15
      - extracted
      - met
    * - gm_r
      - ≥ 0.97 and ≤ 1.03
-     - 1.003
-     - 1.022
-     - 0.9867
+     - 1.004
+     - 1.02
+     - 0.9886
      - extracted
      - met
    * - offset_after, 6 samples
      - ≤ 0.2 µA
-     - 0.009316 to 0.07677
-     - 0.02042 to 0.08997
-     - 0.01205 to 0.0693
+     - 0.0002856 to 0.02738
+     - 0.004599 to 0.08251
+     - 0.01501 to 0.07089
      - extracted
      - met
    * - cal_time
@@ -204,51 +204,51 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - met
    * - ripple, 8 samples
      - ≤ 20 nA
-     - 0.6676 to 2.203
-     - 0.1843 to 5.244
-     - 0.9472 to 2.289
+     - 0.3518 to 2.143
+     - 0.567 to 4.571
+     - 0.2223 to 2.18
      - extracted
      - met
    * - supply_current
      - ≤ 0.7 mA
-     - 0.3687
+     - 0.3951
      - 
      - 
      - extracted
      - met
    * - model_agreement
      - ≤ 1 %
-     - 0.06298
-     - 0.01195
-     - 0.1138
+     - 0.1141
+     - 0.1244
+     - 0.1201
      - model and extracted
      - met
    * - loop_gain
      - ≤ 0.9
-     - 0.5149
-     - 0.569
-     - 0.605
+     - 0.5176
+     - 0.5563
+     - 0.6071
      - extracted
      - met
    * - offset_before, 8 samples
      - stated, µA
-     - -1.302 to 0.7585
-     - -1.404 to 0.8465
-     - -1.17 to 0.6569
+     - -0.7712 to 1.465
+     - -0.821 to 1.594
+     - -0.7605 to 1.318
      - extracted
      - stated
    * - sfdr_stretch
      - ≥ 50 dB
-     - 41.97
+     - 42.67
      - 
      - 
      - extracted
      - stretch
    * - ripple_stretch, 8 samples
      - ≤ 6 nA
-     - 0.6676 to 2.203
-     - 0.1843 to 5.244
-     - 0.9472 to 2.289
+     - 0.3518 to 2.143
+     - 0.567 to 4.571
+     - 0.2223 to 2.18
      - extracted
      - stretch, met
    * - logic_bench
@@ -302,37 +302,44 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - met
    * - msb_mismatch_case
      - ≥ 100 and ≤ 125 nA
-     - 124.2
-     - 117.5
-     - 130.9
+     - 124.4
+     - 117.2
+     - 132.5
      - extracted
      - listed miss
    * - offset_settled, 6 samples (magnitude plus the change over two sweep settings)
      - ≤ 0.2 µA
-     - 0.004096 to 0.04741
-     - 0.03073 to 0.2438
-     - 0.003405 to 0.0545
+     - 0.005608 to 0.03534
+     - 0.03256 to 0.5786
+     - 0.004014 to 0.04715
      - extracted
      - pending, ss_cold unresolved
    * - offset_equilibrium, 6 samples (magnitude plus the change over two sweep settings)
      - ≤ 0.2 µA
-     - 0.003165 to 0.04467
-     - 0.03721 to 0.3007
-     - 0.01375 to 0.02707
+     - 0.005766 to 0.04381
+     - 0.01749 to 0.6598
+     - 0.01027 to 0.04675
      - extracted
      - pending, ss_cold unresolved
    * - headroom, 6 samples
      - ≥ 0.03 V
-     - 0.04993 to 0.05354
-     - 0.04546 to 0.05339
-     - 0.04268 to 0.04619
+     - 0.04936 to 0.05694
+     - 0.05064 to 0.05812
+     - 0.04191 to 0.04875
+     - extracted
+     - met
+   * - sfdr_fast_cold, ff, 1.62 V, -40 °C, passives low
+     - ≥ 40 dB
+     - 
+     - 
+     - 42.57
      - extracted
      - met
    * - supply_fall
      - ≥ 20 and ≤ 30 µA
-     - 24.63
-     - 23.21
-     - 26.44
+     - 24.71
+     - 23.1
+     - 26.54
      - extracted
      - met
    * - trim_span
@@ -365,92 +372,92 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - met
    * - leg_mismatch_case
      - ≤ 50 nA
-     - 0.05842
-     - 0.2019
-     - 0.07581
+     - 0.04583
+     - 0.1507
+     - 0.07124
      - extracted
      - met
    * - calibration_noise
      - ≤ 25 nA
-     - 38.65
-     - 32.05
-     - 53.25
+     - 38.76
+     - 32.02
+     - 53.5
      - extracted
      - pending
    * - release_noise
      - ≤ 40 nA
-     - 20.28
-     - 15.06
-     - 25.94
+     - 19.86
+     - 15.18
+     - 25.19
      - extracted
      - met
    * - booster_margin
      - ≥ 45 deg
-     - 54.45
-     - 57.26
-     - 50.99
+     - 54.31
+     - 57.11
+     - 50.85
      - extracted
      - met
    * - bootstrap_loop
      - ≤ 0.5
-     - 0.05281
-     - 0.06503
-     - 0.04611
+     - 0.05301
+     - 0.06427
+     - 0.04637
      - extracted
      - met
    * - function_samples, 6 samples
      - ≥ 20 and ≤ 30 µA
-     - 24.48 to 24.65
-     - 22.75 to 23.23
-     - 26.35 to 26.57
+     - 24.55 to 24.75
+     - 22.6 to 23.07
+     - 26.44 to 26.66
      - extracted
      - met
    * - qfg_gate_vb, 6 samples
      - ≤ 12 mV
-     - 0.3086 to 0.3447
-     - 1.556 to 1.676
-     - 0.0114 to 0.0229
+     - 0.0252 to 0.0643
+     - 0.6988 to 0.7491
+     - 0.1114 to 0.1331
      - extracted
      - met
    * - qfg_gate_pair, 6 samples
      - ≤ 0.3 mV
-     - 0 to 0.0005
-     - 0.001 to 0.0084
      - 0 to 0.0002
+     - 0.0001 to 0.0052
+     - 0.0001 to 0.0017
      - extracted
      - met
    * - leg_high, 6 samples
      - ≤ 1.27 V
-     - 0.7593 to 0.7828
-     - 0.8514 to 0.8787
-     - 0.6811 to 0.6999
+     - 0.7557 to 0.7833
+     - 0.8449 to 0.8781
+     - 0.679 to 0.7012
      - extracted
      - met
    * - leg_low, 6 samples
      - ≥ 0.55 V
-     - 0.7231 to 0.7464
-     - 0.8117 to 0.8384
-     - 0.6465 to 0.6652
+     - 0.7182 to 0.7467
+     - 0.8043 to 0.8374
+     - 0.6432 to 0.6651
      - extracted
      - met
    * - changeover, 6 samples
      - ≥ -41.5 and ≤ 41.5 µA
-     - 4.136 to 4.484
-     - 27.5 to 33.42
-     - -8.728 to 6.399
+     - 4.092 to 4.306
+     - 28.14 to 34.14
+     - -8.365 to 7.086
      - extracted
      - met
    * - start_fast_fold
      - ≤ 10 mV
-     - 0.9055
-     - 0.5165
+     - 0.9054
+     - 0.5166
      - 1.898
      - extracted
      - met
    * - start_slow_fold
      - ≤ 10 mV
-     - 0.9055
-     - 0.5164
+     - 0.9054
+     - 0.5166
      - 1.898
      - extracted
      - met
@@ -470,58 +477,58 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - met
    * - start_fast_vb
      - ≥ 290 mV
-     - 386.7
-     - 336.1
-     - 457.7
+     - 421.3
+     - 327.9
+     - 528.3
      - extracted
      - met
    * - start_slow_vb
      - ≥ 290 mV
-     - 386.7
-     - 336
-     - 457.7
+     - 421.3
+     - 327.8
+     - 528.4
      - extracted
      - met
    * - start_fast_gates
      - ≤ 12 mV
-     - 0.001612
-     - 0.01398
-     - 0.0001904
+     - 0.0002134
+     - 0.005202
+     - 0.0005147
      - extracted
      - met
    * - start_slow_gates
      - ≤ 12 mV
-     - 0.0002117
-     - 0.0002825
-     - 0.0002483
+     - 0.0002854
+     - 0.0004484
+     - 0.000311
      - extracted
      - met
    * - start_fast_low
      - ≥ 30 µA
-     - 44.34
-     - 45.28
-     - 43.59
+     - 44.36
+     - 45.26
+     - 43.62
      - extracted
      - met
    * - start_slow_low
      - ≥ 30 µA
-     - 44.34
-     - 45.28
-     - 43.59
+     - 44.36
+     - 45.26
+     - 43.62
      - extracted
      - met
    * - start_fast_high
      - ≤ 50 µA
-     - 44.39
-     - 45.33
-     - 43.64
+     - 44.41
+     - 45.31
+     - 43.67
      - extracted
      - met
    * - start_slow_high
      - ≤ 50 µA
-     - 44.38
-     - 45.33
-     - 43.64
+     - 44.41
+     - 45.3
+     - 43.67
      - extracted
      - met
 
@@ -534,7 +541,7 @@ Figures
 .. image:: offset.png
 .. image:: aq_vi_layout.png
 
-The figures come from the CI run of commit 46fabd0 (doc/plots.py), whose analog figures are those of the table, apart from the layout picture (doc/layout_png.py). The spectrum shows each harmonic of the differential output within 16 MHz against the -40 dBc line. Gm·R stays within the row's 0.97 to 1.03 from 10 kHz to a few MHz at every corner (1.003, 1.022 and 0.987 at 1 MHz); above 10 MHz it rises toward the cross-coupled loop's peak near 60 MHz, whose loop gain stays below 0.61 (loop_gain). The calibration trace shows power-up, the settle phase, the six search steps and the sine after ready at tt. The offset figure shows the signed offset before trim of eight samples and the magnitude after calibration of six samples at each corner, with the specification's ±3 µA trim span and the 0.2 µA limit; every sample ends within 0.090 µA.
+The figures come from the CI run of commit dbb4ac6 (doc/plots.py), whose analog figures are those of the table, apart from the layout picture (doc/layout_png.py). The spectrum shows each harmonic of the differential output within 16 MHz against the -40 dBc line. Gm·R stays within the row's 0.97 to 1.03 from 10 kHz to a few MHz at every corner (1.004, 1.020 and 0.989 at 1 MHz); above 10 MHz it rises toward the cross-coupled loop's peak near 60 MHz, whose loop gain stays below 0.61 (loop_gain). The calibration trace shows power-up, the settle phase, the six search steps and the sine after ready at tt. The offset figure shows the signed offset before trim of eight samples and the magnitude after calibration of six samples at each corner, with the specification's ±3 µA trim span and the 0.2 µA limit; every sample ends within 0.083 µA.
 
 Real-number model
 -----------------
@@ -547,7 +554,7 @@ where the stored level follows v through the pseudo-resistors' corner highpass_h
 
 The model bench takes each parameter from block runs at the corner, with the converter extracted. The converter and the trim DAC run together: an operating point, AC from 0.01 Hz to 10 MHz with the gates held by 1 and by 10 GOhm (the two give the pseudo-resistors' own corner) and by the closed short, the trim at codes 0, 63 and 32, and one period of a full-scale 1 MHz sine through the ladders. A small-signal Gm would sit above the full-scale fundamental by about three times the third harmonic's share, so gm_s and the cubic term come from that sine run and together give its measured full-scale Gm; the AC Gm at 1 MHz lies within 0.3% of gm_s. The comparator runs alone: decisions at ±10 mV, nine halvings of the trip point and a .noise estimate. The model then runs in Icarus on the full-scale stream beside the transistor path (ladders, converter and loads, as in the sfdr bench), and the two fundamentals are compared. The bench takes 80 to 95 s of CPU a corner.
 
-The figures below come from the model bench in the CI run of commit 46fabd0, converter extracted, nominal devices. comp_offset_v lies within the trip point's resolution of 39 µV, since the nominal comparator is symmetric. comp_step_share is the comparator's offset and 3σ of its noise, referred to the output through both legs, over one trim step of two units; the specification wants it below one.
+The figures below come from the model bench in the CI run of commit dbb4ac6, converter extracted, nominal devices. comp_offset_v lies within the trip point's resolution of 39 µV, since the nominal comparator is symmetric. comp_step_share is the comparator's offset and 3σ of its noise, referred to the output through both legs, over one trim step of two units; the specification wants it below one.
 
 .. list-table::
    :header-rows: 1
@@ -562,26 +569,26 @@ The figures below come from the model bench in the CI run of commit 46fabd0, con
      - 0.3099, 0.0601
    * - ladder_pole_hz (MHz)
      - 11.00
-     - 7.13
-     - 30.16
+     - 7.14
+     - 29.91
    * - gm_s (µS)
      - 201.2
-     - 186.9
-     - 216.7
+     - 186.7
+     - 216.9
    * - gm_dc_s (µS)
-     - 201.1
-     - 187.1
-     - 217.1
+     - 201.3
+     - 186.8
+     - 217.5
    * - gm_short_s (µS)
-     - -2.67
      - -2.60
-     - -2.61
+     - -2.63
+     - -2.48
    * - cubic_per_v2 (1/V²)
-     - -0.269
-     - -0.076
-     - -0.361
+     - -0.191
+     - -0.150
+     - -0.262
    * - highpass_hz (Hz)
-     - 0.69
+     - 0.70
      - 0.018
      - 649
    * - bootstrap_hz (kHz)
@@ -593,9 +600,9 @@ The figures below come from the model bench in the CI run of commit 46fabd0, con
      - -0.055
      - -1.9
    * - common_a (µA)
-     - 44.36
-     - 45.30
-     - 43.61
+     - 44.38
+     - 45.28
+     - 43.65
    * - trim_unit_a, trim_half_a (nA)
      - 49.69, 49.70
      - 48.87, 48.87
@@ -617,21 +624,21 @@ The figures below come from the model bench in the CI run of commit 46fabd0, con
      - 0.037
      - 0.098
    * - fundamental, model against transistors (µA)
-     - 24.574, 24.590
-     - 22.904, 22.907
-     - 26.446, 26.476
+     - 24.668, 24.640
+     - 22.807, 22.779
+     - 26.588, 26.556
    * - fund_error_pct (%)
-     - 0.063
-     - 0.012
      - 0.114
+     - 0.124
+     - 0.120
    * - H3, model against transistors (dBc)
-     - -45.9, -42.0
-     - -54.0, -46.3
-     - -43.7, -41.0
+     - -48.4, -42.7
+     - -50.1, -45.5
+     - -46.1, -42.2
 
 The model's H3 is the converter's own; the ladders' code-edge overshoot and INL, which the model leaves out, make the rest of the transistors' H3.
 
-`make model-cases` runs the two review cases on the model at each corner beside the transistor decks; the figures below are from its run on commit df8992a, whose circuit is that of the CI run, and every corner passed its comparison. In the model the chopped load cancels a 1% long Rcal leg to well under a picoampere, against 0.008 to 0.161 nA in the transistors. The MSB case is the step that the batteries store at release, 0.62 mV, times gm_s - gm_short, less the compression that the full-scale sine gives a DC shift (1 + 1.5 c A²).
+`make model-cases` runs the two review cases on the model at each corner beside the transistor decks; the figures below are from its run on commit dbb4ac6, the circuit of the CI run, and every corner passed its comparison. In the model the chopped load cancels a 1% long Rcal leg to 0.01 nA or less, against 0.046 to 0.151 nA in the transistors. The MSB case is the step that the batteries store at release, 0.62 mV, times gm_s - gm_short, less the compression that the full-scale sine gives a DC shift (1 + 1.5 c A²).
 
 .. list-table::
    :header-rows: 1
@@ -641,21 +648,21 @@ The model's H3 is the converter's own; the ladders' code-edge overshoot and INL,
      - ss_cold
      - ff_hot
    * - MSB leg 1% long, model
-     - 122.0
-     - 114.8
-     - 129.8
+     - 123.0
+     - 114.7
+     - 131.1
    * - MSB leg 1% long, transistors
-     - 119.8
-     - 119.2
-     - 131.7
+     - 124.4
+     - 117.2
+     - 132.5
    * - Rcal leg 1% long, model
      - 0.0002
      - 0.0003
-     - 0.011
+     - 0.009
    * - Rcal leg 1% long, transistors
-     - 0.060
-     - 0.161
-     - 0.008
+     - 0.046
+     - 0.151
+     - 0.071
 
 Calibration logic
 -----------------
@@ -687,7 +694,7 @@ The routed block holds 51 registers, two of them the reset synchroniser and two 
 Long records on the model
 -------------------------
 
-`make records` runs these on the model. The figures below were made on 2026-12-26 with the parameters that the model bench fitted at each corner in the CI run of commit 46fabd0, passed as plusargs (model). INL and DNL are judged against the record's own marks of 1 and 0.5 LSB, which are not rows of the specification.
+`make records` runs these on the model. The figures below were made on 2026-12-26 with the parameters that the model bench fitted at each corner in the CI run of commit dbb4ac6, passed as plusargs (model). INL and DNL are judged against the record's own marks of 1 and 0.5 LSB, which are not rows of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -699,19 +706,19 @@ Long records on the model
      - ff_hot
    * - INL, endpoint (LSB)
      - ≤ 1, own mark
-     - 0.83
-     - 0.23
-     - 1.12, missed
+     - 0.59
+     - 0.46
+     - 0.81
    * - DNL (LSB)
      - ≤ 0.5, own mark
-     - 0.034
-     - 0.009
-     - 0.045
+     - 0.024
+     - 0.019
+     - 0.033
    * - SFDR within 16 MHz, 256 periods (dB)
      - ≥ 40
-     - 45.93
-     - 54.00
-     - 43.68
+     - 48.36
+     - 50.10
+     - 46.05
    * - Worst offset left within the span, 721 offsets (nA)
      - ≤ 200
      - 82.3
@@ -723,14 +730,15 @@ Long records on the model
      - 220 of 220
      - 210 of 210
 
-The model's INL at ff_hot comes from its cubic term, an H3 of -43.7 dBc. The model leaves out the ladders' code-edge overshoot, so its SFDR lies above the transistors'.
+The model's INL at ff_hot comes from its cubic term, an H3 of -46.1 dBc. The model leaves out the ladders' code-edge overshoot, so its SFDR lies above the transistors'.
 
 Known limits
 ------------
 
-- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles about 4 mV above VB at tt and ff_hot, and the settled bench adds the offset that the two gates' equilibria leave to the offset after calibration in the same run and sample. That settled offset is at most 0.047 µA at tt and 0.055 µA at ff_hot over six samples (converter extracted, CI run of commit 46fabd0). At ss_cold the currents that set the equilibrium lie at the resolution of the simulator's DC sweeps: the equilibrium's share moves by up to 0.17 µA between the bench's two sweep settings in that run, and by up to 0.45 µA over five gmin values in a study on the earlier converter (commit f96ab20), so the settled offset is not known there, and the servo on the gates' differential level is not built.
-- The noise on the legs at a decision is 53 nA at 3σ at ff_hot and 32 to 39 nA at the other corners against the plan's 25 nA (.noise estimate, CI run of commit 46fabd0). The converter's white noise in the decision's band makes most of it.
+- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles about 4 mV above VB at tt and ff_hot, and the settled bench adds the offset that the two gates' equilibria leave to the offset after calibration in the same run and sample. That settled offset is at most 0.035 µA at tt and 0.047 µA at ff_hot over six samples (converter extracted, CI run of commit dbb4ac6). At ss_cold the currents that set the equilibrium lie at the resolution of the simulator's DC sweeps: the equilibrium's share moves by up to 0.41 µA between the bench's two sweep settings in that run, and by up to 0.45 µA over five gmin values in a study on the earlier converter (commit f96ab20), so the settled offset is not known there, and the servo on the gates' differential level is not built.
+- The noise on the legs at a decision is 53 nA at 3σ at ff_hot and 32 to 39 nA at the other corners against the plan's 25 nA (.noise estimate, CI run of commit dbb4ac6). The converter's white noise in the decision's band makes most of it.
 - Each converter input carries 1.90 pF at ss_cold against 1.7 pF.
-- sfdr is 41.0 dB at ff_hot, 1.0 dB above its limit, and 40.3 dB at ff, 125 °C, 1.62 V.
+- The spread of the offset before trim, σ over 30 fixed-seed samples, is 0.80 µA at ss_cold against the plan's 0.75 µA (0.74 and 0.68 µA at tt and ff_hot, `make offset-spread` on commit dbb4ac6). Its widest sample, -1.96 µA, lies inside the trim's 3.08 µA.
+- sfdr is 42.2 dB at ff_hot and 41.3 dB at ss, 125 °C, 1.98 V, the least over the twelve supply and temperature crossings of tt, ss and ff (`make crossings`, commit dbb4ac6), so about 1.3 dB above its limit.
 
 All of these stand in signoff/pending, with the attempts made so far. Two limits of use are requirements rather than open items: enable must rise only once vdda and vccd are within 1.62 to 1.98 V (Start-up), and each pin's current overshoots its running value by up to 22 µA for about 2 ns at ready at ss_cold (The pins during calibration and at ready).
