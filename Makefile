@@ -89,11 +89,11 @@ crossings: cosim
 	  for crossing in $(SFDR_CROSSINGS); do echo sfdr:$$crossing; done; \
 	  echo offset:ff_hot:1.62:125; } | \
 	xargs -P $(CROSSING_JOBS) -I{} bash -c 'IFS=: read bench corner supply temp <<< "{}"; name=crossing_$${bench}_$${corner}_$${supply}_$${temp}; \
-	  signoff sim $(CONFIG) $$bench --corner $$corner --at vdd=$$supply --at vccd=$$supply --at temp=$$temp --out $(RECORDS)/$$name > $(RECORDS)/$$name.log 2>&1' || missed=1; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --at vdd=$$supply --at vccd=$$supply --at temp=$$temp --out $(RECORDS)/$$name > $(RECORDS)/$$name.log 2>&1; \
+	  status=$$?; grep -h "^row " $(RECORDS)/$$name.log; exit $$status' || missed=1; \
 	for bench in headroom gm; do \
-	  signoff sim $(OUTSIDE) $$bench --corner tt_passives_high,tt_passives_low --out $(RECORDS)/crossing_$${bench}_tt_passives > $(RECORDS)/crossing_$${bench}_tt_passives.log 2>&1 || missed=1; \
+	  signoff sim $(OUTSIDE) $$bench --corner tt_passives_high,tt_passives_low --out $(RECORDS)/crossing_$${bench}_tt_passives | tee $(RECORDS)/crossing_$${bench}_tt_passives.log || missed=1; \
 	done; \
-	grep -h '^row ' $(RECORDS)/crossing_*.log; \
 	exit $$missed
 
 # Block benches that feed no row, at the three corners
