@@ -131,10 +131,14 @@ The logic runs from the 32 MHz code clock (31.25 ns). enable may change at any p
 
 Enable to ready is 562 cycles, 17.56 µs, from the rising edge that takes enable: two in the enable synchroniser and the 560 of the sequence above. From the change at the pin that is 562 to 563 cycles, 17.56 to 17.59 µs, against the specification's 25 µs; the whole-circuit bench at tt, which raises enable between edges, reads 17.58 µs (`signoff sim signoff/ashquad.toml top --corner tt --samples 0`, 2026-12-25). The figure calibration_tt.png shows a whole-circuit run at tt, with the trim code as the search sets and clears its bits.
 
+The search finds the trim once, at enable, and the offset after calibration holds at the temperature and supplies at which it ran. Afterwards it moves with temperature, more than with the supplies, since the trim code stays while the converter's offset drifts. Dropping enable and raising it again calibrates anew, from the settle phase.
+
 The pins during calibration and at ready
 ----------------------------------------
 
-Each pin current, i(vmeasp) or i(vmeasn) in the benches, is the current flowing from the pin into its load, 41.5 µA DC plus the sine; outp rises with the code. During calibration the pins carry no current and sit at the return level (0.9 V into 1 kΩ), while the converter outputs are switched onto the on-chip 17 kΩ calibration legs at 0.6 to 0.8 V. At ready the calibration load lets go of its leg capacitors first, then opens both leg paths, and closes the pin paths a few ns later through slow gate lines, once the converter's own current has lifted its outputs toward the pins' level. Each pin current then rises to its running value within a few ns and follows the code stream from about 10 ns after ready. The changeover row holds the largest excursion of either pin's current beyond zero and its running current within 200 ns of ready to ±41.5 µA; it is an overshoot at ss_cold, where the outputs rise past the pins' level before the pins close, and a short reversal at ff_hot, where they close early (results table).
+Each pin current, i(vmeasp) or i(vmeasn) in the benches, is the current flowing from the pin into its load, 41.5 µA DC plus the sine; outp rises with the code. During calibration the pins carry no current and sit at the return level (0.9 V into 1 kΩ), while the converter outputs are switched onto the on-chip 17 kΩ calibration legs at 0.6 to 0.8 V. At ready the calibration load lets go of its leg capacitors first, then opens both leg paths, and closes the pin paths a few ns later through slow gate lines, once the converter's own current has lifted its outputs toward the pins' level. Each pin current then rises to its running value within a few ns and follows the code stream from about 10 ns after ready. The changeover row holds the largest excursion of either pin's current beyond zero and its running current within 200 ns of ready to ±41.5 µA (results table). At ss_cold the outputs rise past the pins' level before the pins close, and each pin's current peaks at 68.5 to 76.8 µA about 3 ns after ready, alike on both pins. At tt outn peaks at 42.9 to 44.5 µA about 10 ns after ready and outp rises without overshoot. At ff_hot the pins close early, and each pin's current reverses to -4.9 to -8.4 µA for about 2 ns (whole-circuit bench, nominal and six samples at each corner, `signoff sim signoff/ashquad.toml top --samples 6` on commit 4465010).
+
+The peak at ss_cold does not follow the code, so its excess over the running value depends on the code at ready. The row's figure, 28.1 to 34.1 µA at ss_cold, is for the bench's code at ready, where the pins run near 48 and 41 µA. With the code at ready near the sine's crest or trough one pin runs near its trough, about 19 µA at ss_cold, the same peak lies some 50 to 58 µA above it, and the row fails its band.
 
 Start-up
 --------
@@ -174,7 +178,7 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - 26.55 to 26.56
      - extracted
      - met
-   * - sfdr
+   * - sfdr, differential (outp - outn)
      - ≥ 40 dB
      - 42.67
      - 44.84
@@ -446,7 +450,7 @@ The drawn converter passes DRC and LVS in `signoff run signoff/aq_vi.toml` in th
      - 28.14 to 34.14
      - -8.365 to 7.086
      - extracted
-     - met
+     - met at the bench's code at ready; near the crest or trough pending (changeover_code)
    * - start_fast_fold
      - ≤ 10 mV
      - 0.9054
@@ -541,7 +545,7 @@ Figures
 .. image:: offset.png
 .. image:: aq_vi_layout.png
 
-The figures come from the CI run of commit dbb4ac6 (doc/plots.py), whose analog figures are those of the table, apart from the layout picture (doc/layout_png.py). The spectrum shows each harmonic of the differential output within 16 MHz against the -40 dBc line. Gm·R stays within the row's 0.97 to 1.03 from 10 kHz to a few MHz at every corner (1.004, 1.020 and 0.989 at 1 MHz); above 10 MHz it rises toward the cross-coupled loop's peak near 60 MHz, whose loop gain stays below 0.61 (loop_gain). The calibration trace shows power-up, the settle phase, the six search steps and the sine after ready at tt. The offset figure shows the signed offset before trim of eight samples and the magnitude after calibration of six samples at each corner, with the specification's ±3 µA trim span and the 0.2 µA limit; every sample ends within 0.083 µA.
+The figures come from the CI run of commit dbb4ac6 (doc/plots.py), whose analog figures are those of the table, apart from the layout picture (doc/layout_png.py). The spectrum shows each harmonic of the differential output within 16 MHz against the -40 dBc line. Each pin alone reads lower, 35.4 dB at ss_cold, because both pins carry the same second harmonic at -35.5 dBc, which the difference cancels (sfdr bench at ss_cold on commit 4465010, each pin's current taken alone from its wave). Gm·R stays within the row's 0.97 to 1.03 from 10 kHz to a few MHz at every corner (1.004, 1.020 and 0.989 at 1 MHz); above 10 MHz it rises toward the cross-coupled loop's peak near 60 MHz, whose loop gain stays below 0.61 (loop_gain). The calibration trace shows power-up, the settle phase, the six search steps and the sine after ready at tt. The offset figure shows the signed offset before trim of eight samples and the magnitude after calibration of six samples at each corner, with the specification's ±3 µA trim span and the 0.2 µA limit; every sample ends within 0.083 µA.
 
 Real-number model
 -----------------
@@ -735,10 +739,12 @@ The model's INL at ff_hot comes from its cubic term, an H3 of -46.1 dBc. The mod
 Known limits
 ------------
 
-- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles about 4 mV above VB at tt and ff_hot, and the settled bench adds the offset that the two gates' equilibria leave to the offset after calibration in the same run and sample. That settled offset is at most 0.035 µA at tt and 0.047 µA at ff_hot over six samples (converter extracted, CI run of commit dbb4ac6). At ss_cold the currents that set the equilibrium lie at the resolution of the simulator's DC sweeps: the equilibrium's share moves by up to 0.41 µA between the bench's two sweep settings in that run, and by up to 0.45 µA over five gmin values in a study on the earlier converter (commit f96ab20), so the settled offset is not known there, and the servo on the gates' differential level is not built.
+- The pseudo-resistors set the floating gates' DC level only weakly. At -40 °C leakage decides it within hundreds of millivolts, so every bench sets the gates with the QFG short at code 128 (or, in AC benches, with 1 GΩ to VB). Under a full-scale signal each gate settles about 4 mV above VB at tt and ff_hot, and the settled bench adds the offset that the two gates' equilibria leave to the offset after calibration in the same run and sample. That settled offset is at most 0.035 µA at tt and 0.047 µA at ff_hot over six samples (converter extracted, CI run of commit dbb4ac6). At ss_cold the currents that set the equilibrium lie at the resolution of the simulator's DC sweeps: the equilibrium's share moves by up to 0.41 µA between the bench's two sweep settings in that run, and by up to 0.45 µA over five gmin values in a study on the earlier converter (commit f96ab20), so the settled offset is not known there. With the codes idle at 128/128 after calibration the settled offset fails at ss, 1.62 V, 125 °C: the gates drift apart to their own equilibrium within milliseconds, since each gate's leakage against its pseudo-resistor differs with mismatch. The servo on the gates' differential level, which is not built, or a leakage balance is so needed at hot corners too.
 - The noise on the legs at a decision is 53 nA at 3σ at ff_hot and 32 to 39 nA at the other corners against the plan's 25 nA (.noise estimate, CI run of commit dbb4ac6). The converter's white noise in the decision's band makes most of it.
 - Each converter input carries 1.90 pF at ss_cold against 1.7 pF.
 - The spread of the offset before trim, σ over 30 fixed-seed samples, is 0.80 µA at ss_cold against the plan's 0.75 µA (0.74 and 0.68 µA at tt and ff_hot, `make offset-spread` on commit dbb4ac6). Its widest sample, -1.96 µA, lies inside the trim's 3.08 µA.
 - sfdr is 42.2 dB at ff_hot and 41.3 dB at ss, 125 °C, 1.98 V, the least over the twelve supply and temperature crossings of tt, ss and ff (`make crossings`, commit dbb4ac6), so about 1.3 dB above its limit.
 
-All of these stand in signoff/pending, with the attempts made so far. Two limits of use are requirements rather than open items: enable must rise only once vdda and vccd are within 1.62 to 1.98 V (Start-up), and each pin's current overshoots its running value by up to 22 µA for about 2 ns at ready at ss_cold (The pins during calibration and at ready).
+- At ready at ss_cold each pin's current peaks at 68.5 to 76.8 µA for about 2 ns whatever the code (The pins during calibration and at ready). The changeover row is met for the bench's code at ready, and fails its ±41.5 µA band with the code at ready near the sine's crest or trough.
+
+All of these stand in signoff/pending, with the attempts made so far. One limit of use is a requirement rather than an open item: enable must rise only once vdda and vccd are within 1.62 to 1.98 V (Start-up).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading it against the specification before any circuit existed (rows 1 to 9), and a second reading added five cases. The first cut was then rerun with mismatch (rows 10 to 16), and the revised plan read again (rows 17 to 21). The drawn converter was then reviewed again (rows 22 to 34), and a run at the fast and cold crossing added row 35. The numbers of rows 1 to 34 follow the plan's design review. Each row below gives the failing case as the review worked it, its severity, the fix now in the design (or why there is none), and the bench or test that covers it. "Exists" says whether that bench or test is in the repository today. Figures quoted here are from the schematic, and the runs that made them are listed in the README's results table.
+The plan was reviewed by reading it against the specification before any circuit existed (rows 1 to 9), and a second reading added five cases. The first cut was then rerun with mismatch (rows 10 to 16), and the revised plan read again (rows 17 to 21). The drawn converter was then reviewed again (rows 22 to 34), a run at the fast and cold crossing added row 35, and a reading of the documents against the runs added row 36. The numbers of rows 1 to 34 follow the plan's design review. Each row below gives the failing case as the review worked it, its severity, the fix now in the design (or why there is none), and the bench or test that covers it. "Exists" says whether that bench or test is in the repository today. Figures quoted here are from the schematic, and the runs that made them are listed in the README's results table.
 
 First review
 ------------
@@ -87,7 +87,7 @@ Cases added after the first review
    * - case 1
      - At 125 °C the pseudo-resistors rectify the ±0.15 V gate swing, so the calibrated offset is lost within milliseconds, long after any CI run ends.
      - serious
-     - A slow servo that holds the gates' differential level belongs to this architecture. It is not built yet. The settled bench adds the gates' equilibrium to the offset after calibration in each sample, which holds 0.2 µA at tt and ff_hot without the servo.
+     - A slow servo that holds the gates' differential level belongs to this architecture. It is not built yet. The settled bench adds the gates' equilibrium to the offset after calibration in each sample, which holds 0.2 µA at tt and ff_hot under the full-scale sine without the servo; with the codes idle it fails at ss, 1.62 V, 125 °C.
      - settled bench; a servo offset run
      - no (pending)
    * - case 2
@@ -317,4 +317,10 @@ The landing with the drawn converter, the model and the logic was rerun whole wi
      - serious
      - A VSG difference of regular and lvt PMOS lifts VB at fast corners.
      - sfdr_fast_cold; ``make crossings``
+     - yes
+   * - 36
+     - Documents call the settled offset met at hot corners, give 22 µA at ready, and leave sfdr's differential reading unsaid.
+     - moderate
+     - Idle-code miss at ss hot, each pin's peak at ready, sfdr differential, recalibration stated.
+     - datasheet; pending rows
      - yes

@@ -27,7 +27,7 @@ The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with 
 | cal_time, enable to ready (µs) | ≤ 25 | 17.58 | 17.58 | 17.58 | met |
 | supply_current (mA) | ≤ 0.7, tt | 0.395 | | | met |
 | gm_r, Gm × replica R at 1 MHz | 0.97 to 1.03 | 1.004 | 1.020 | 0.989 | met |
-| sfdr within 16 MHz (dB) | ≥ 40 | 42.67 | 44.84 | 42.15 | met |
+| sfdr, differential (outp - outn), within 16 MHz (dB) | ≥ 40 | 42.67 | 44.84 | 42.15 | met |
 | sfdr_fast_cold, ff, 1.62 V, -40 °C, passives low (dB) | ≥ 40, project row | | | 42.57 | met |
 | sfdr_stretch (dB) | ≥ 50, tt | 42.67 | | | stretch, missed |
 | offset_after, magnitude (µA) | ≤ 0.2 | 0.0003 to 0.027 | 0.005 to 0.083 | 0.015 to 0.071 | met |
@@ -40,7 +40,7 @@ The converter aq_vi is drawn (layout/aq_vi.tcl). `make layout` extracts it with 
 | supply_fall (µA) | 20 to 30, project row | 24.71 | 23.10 | 26.54 | met |
 | booster_margin (deg) | ≥ 45, project row | 54.3 | 57.1 | 50.9 | met |
 | bootstrap_loop, peak gain | ≤ 0.5, project row | 0.053 | 0.064 | 0.046 | met |
-| changeover, pin current beyond zero and its running value at ready (µA) | ±41.5, project row | 4.1 to 4.3 | 28.1 to 34.1 | -8.4 to 7.1 | met |
+| changeover, pin current beyond zero and its running value at ready (µA) | ±41.5, project row | 4.1 to 4.3 | 28.1 to 34.1 | -8.4 to 7.1 | met at the bench's code at ready; near the crest or trough pending (changeover_code) |
 | start rows, after a 1 µs and a 100 µs supply ramp | project rows | | | | met, see the datasheet |
 | offset_settled, after calibration plus the gates' equilibrium, magnitude plus the change over two sweep settings (µA) | ≤ 0.2, project row | 0.006 to 0.035 | 0.033 to 0.579 | 0.004 to 0.047 | pending, ss_cold unresolved |
 | offset_equilibrium, the same bound (µA) | ≤ 0.2, project row | 0.006 to 0.044 | 0.017 to 0.660 | 0.010 to 0.047 | pending, ss_cold unresolved |
