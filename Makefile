@@ -41,11 +41,13 @@ unit:
 rtl-test:
 	$(MAKE) -C rtl lint test
 
-# The two sign-off runs go side by side; the whole circuit's output follows the drawn converter's.
+# The sign-off runs go side by side; the whole circuit's output follows the drawn converter's, and the crossings of the
+# transistors against the passives follow that.
 signoff: cosim
 	signoff run $(CONFIG) > build/signoff.log 2>&1 & models=$$!; \
 	status=0; \
 	signoff run signoff/aq_vi.toml | tee build/signoff_aq_vi.log || status=1; \
+	signoff run signoff/passives.toml | tee build/signoff_passives.log || status=1; \
 	wait $$models || status=1; \
 	cat build/signoff.log; \
 	echo "Pending rows:"; \
@@ -74,22 +76,26 @@ offset-spread:
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 2 --out $(RECORDS)/offset_$$corner | tee $(RECORDS)/offset_$$corner.log; done
 
 # Crossings of the ranges that no named corner reaches, each as corner:supply:temperature, with vdda and vccd set together
-# and the passives as the named corner pairs them; the tt corners with passives high and low are in $(OUTSIDE).
+# and the passives as the named corner pairs them; the tt corners with passives high and low are in $(OUTSIDE), and the
+# transistors against the passives (ss with them low, ff with them high) in $(AGAINST).
 # headroom and gm run where a device has least room, sfdr at every crossing of 1.62 and 1.98 V with -40 and 125 C for
-# tt, ss and ff transistors, and the offset bench at ff, 125 C, 1.62 V. CROSSING_JOBS runs go side by side, every run
-# goes, and the target fails at the end if any of them missed.
+# tt, ss and ff transistors with the passives as paired and against, and the offset bench at ff, 125 C, 1.62 V.
+# CROSSING_JOBS runs go side by side, every run goes, and the target fails at the end if any of them missed.
+AGAINST := signoff/passives.toml
 ROOM_CROSSINGS := ss_cold:1.98:-40 ss_cold:1.62:125 ff_hot:1.62:125 ff_hot:1.62:-40
-SFDR_CROSSINGS := $(foreach corner,tt ss_cold ff_hot,$(foreach supply,1.62 1.98,$(foreach temp,-40 125,$(corner):$(supply):$(temp))))
+SUPPLY_TEMPERATURE := $(foreach supply,1.62 1.98,$(foreach temp,-40 125,$(supply):$(temp)))
+SFDR_CROSSINGS := $(foreach corner,tt ss_cold ff_hot,$(foreach end,$(SUPPLY_TEMPERATURE),$(CONFIG):sfdr:$(corner):$(end))) \
+	$(foreach corner,ss_passives_low ff_passives_high,$(foreach end,$(SUPPLY_TEMPERATURE),$(AGAINST):sfdr:$(corner):$(end)))
 CROSSING_JOBS ?= 4
 
 crossings: cosim
 	mkdir -p $(RECORDS)
 	missed=0; \
-	{ for crossing in $(ROOM_CROSSINGS); do echo headroom:$$crossing; echo gm:$$crossing; done; \
-	  for crossing in $(SFDR_CROSSINGS); do echo sfdr:$$crossing; done; \
-	  echo offset:ff_hot:1.62:125; } | \
-	xargs -P $(CROSSING_JOBS) -I{} bash -c 'IFS=: read bench corner supply temp <<< "{}"; name=crossing_$${bench}_$${corner}_$${supply}_$${temp}; \
-	  signoff sim $(CONFIG) $$bench --corner $$corner --at vdd=$$supply --at vccd=$$supply --at temp=$$temp --out $(RECORDS)/$$name > $(RECORDS)/$$name.log 2>&1; \
+	{ for crossing in $(ROOM_CROSSINGS); do echo $(CONFIG):headroom:$$crossing; echo $(CONFIG):gm:$$crossing; done; \
+	  for crossing in $(SFDR_CROSSINGS); do echo $$crossing; done; \
+	  echo $(CONFIG):offset:ff_hot:1.62:125; } | \
+	xargs -P $(CROSSING_JOBS) -I{} bash -c 'IFS=: read config bench corner supply temp <<< "{}"; name=crossing_$${bench}_$${corner}_$${supply}_$${temp}; \
+	  signoff sim $$config $$bench --corner $$corner --at vdd=$$supply --at vccd=$$supply --at temp=$$temp --out $(RECORDS)/$$name > $(RECORDS)/$$name.log 2>&1; \
 	  status=$$?; grep -h "^row " $(RECORDS)/$$name.log; exit $$status' || missed=1; \
 	for bench in headroom gm; do \
 	  signoff sim $(OUTSIDE) $$bench --corner tt_passives_high,tt_passives_low --out $(RECORDS)/crossing_$${bench}_tt_passives | tee $(RECORDS)/crossing_$${bench}_tt_passives.log || missed=1; \
