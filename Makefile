@@ -78,11 +78,13 @@ offset-spread:
 # Crossings of the ranges that no named corner reaches, each as corner:supply:temperature, with vdda and vccd set together
 # and the passives as the named corner pairs them; the tt corners with passives high and low are in $(OUTSIDE), and the
 # transistors against the passives (ss with them low, ff with them high) in $(AGAINST).
-# headroom and gm run where a device has least room, sfdr at every crossing of 1.62 and 1.98 V with -40 and 125 C for
-# tt, ss and ff transistors with the passives as paired and against, and the offset bench at ff, 125 C, 1.62 V.
+# headroom and gm run where a device has least room, headroom also with the passives against the transistors at the
+# lowest supply, sfdr at every crossing of 1.62 and 1.98 V with -40 and 125 C for tt, ss and ff transistors with the
+# passives as paired and against, and the offset bench at ff, 125 C, 1.62 V.
 # CROSSING_JOBS runs go side by side, every run goes, and the target fails at the end if any of them missed.
 AGAINST := signoff/passives.toml
 ROOM_CROSSINGS := ss_cold:1.98:-40 ss_cold:1.62:125 ff_hot:1.62:125 ff_hot:1.62:-40
+AGAINST_ROOM := ss_passives_low:1.62:-40 ff_passives_high:1.62:125
 SUPPLY_TEMPERATURE := $(foreach supply,1.62 1.98,$(foreach temp,-40 125,$(supply):$(temp)))
 SFDR_CROSSINGS := $(foreach corner,tt ss_cold ff_hot,$(foreach end,$(SUPPLY_TEMPERATURE),$(CONFIG):sfdr:$(corner):$(end))) \
 	$(foreach corner,ss_passives_low ff_passives_high,$(foreach end,$(SUPPLY_TEMPERATURE),$(AGAINST):sfdr:$(corner):$(end)))
@@ -92,6 +94,7 @@ crossings: cosim
 	mkdir -p $(RECORDS)
 	missed=0; \
 	{ for crossing in $(ROOM_CROSSINGS); do echo $(CONFIG):headroom:$$crossing; echo $(CONFIG):gm:$$crossing; done; \
+	  for crossing in $(AGAINST_ROOM); do echo $(AGAINST):headroom:$$crossing; done; \
 	  for crossing in $(SFDR_CROSSINGS); do echo $$crossing; done; \
 	  echo $(CONFIG):offset:ff_hot:1.62:125; } | \
 	xargs -P $(CROSSING_JOBS) -I{} bash -c 'IFS=: read config bench corner supply temp <<< "{}"; name=crossing_$${bench}_$${corner}_$${supply}_$${temp}; \

@@ -15,26 +15,35 @@ XMn1 vbp vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=3 nf=2 ad=17.4 as=17.4
 XMp0 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=4 nf=8 ad=58 as=58 pd=404 ps=404
 
 * QFG BIAS
-* VB = R2 (4 I2 + I3), with I2 R1 = n UT ln(8 I1 / I2) from a pair at a density ratio of 8 and I3 R3 = VSG(pfet_01v8) - VSG(pfet_01v8_lvt)
+* VB = 4 R2 (I2 + I3 / 4), with I2 R1 = n UT ln(8 I1 / I2) from a pair at a density ratio of 8, 1.5 I3 R3 = VSG(pfet_01v8) - VSG(pfet_01v8_lvt)
+* and I1 = I3 / 2 - 2.5 uA
 * The PTAT part grows with temperature as M2's saturation voltage does. The threshold part is nearly flat in temperature and rises
 * as the lvt threshold falls, so M2 gains drain room at the fast corner, whose lower VSG leaves the top sources room to spare.
-* R2 returns to vssa, so the threshold part lifts VB only by its rise above the slow corner's value. R3 sets VB at ss_cold, where
-* the top sources have least room. Both ratios are of like resistors, so VB ignores the resistor corner, and it rises by
-* about 30 mV from 1.62 to 1.98 V: about 0.33, 0.42 and 0.53 V above vrefh at ss_cold, tt and ff_hot, and 0.38 V at ff, -40 C
-XMpd1 vgd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
+* R2 returns to vssa, so the threshold part lifts VB only by its rise above the slow corner's value. R3 and R2 set VB at ss_cold, where
+* the top sources have least room.
+* I1 comes from R3, so it goes inverse to the resistor corner, and the 2.5 uA that the bench current takes from it makes it grow
+* faster than I2 as the resistors fall. VB so moves by less than 6 mV between the resistor corners, and rises at ss, -40 C with
+* them low, where the lower Rdeg swings more current through M2; with I1 from the bench current alone it fell by 40 mV there.
+* I3 reaches R2 through an NMOS mirror and the PTAT pair's PMOS mirror, so the lvt device keeps its drain room at ff, 125 C, 1.62 V,
+* where VB sits high; the PMOS mirror is long and wide, since its error scales the whole of VB.
+* VB rises by about 40 mV from 1.62 to 1.98 V: about 0.33, 0.48 and 0.66 V above vrefh at ss_cold, tt and ff_hot, and 0.47 V at ff, -40 C
+XMnsub vgd vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=31 ps=31 ; half a master finger, 2.5 uA
 XMnd1 vgd vgd vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
 XMnd2 nd2 vgd ns2 vssa sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=16 ad=46.4 as=46.4 pd=330 ps=330
 XR1 ns2 vssa vssa sky130_fd_pr__res_high_po w=1 l=36
-XMpd2 nd2 nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.3 as=7.3 pd=51 ps=51
-* four times I2 into R2 as two strips in parallel, each like R1, gives the same shift from half the source resistance, so VB and the batteries it charges settle within the settle phase at ss_cold
-XMpvb vb nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=29 as=29 pd=202 ps=202
-XR2a vb vssa vssa sky130_fd_pr__res_high_po w=1 l=100
-XR2b vb vssa vssa sky130_fd_pr__res_high_po w=1 l=100
-* threshold term: a regular diode at 5 uA and an lvt device at M2's density, each n-well on its own source
+XMpd2 nd2 nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=29 as=29 pd=202 ps=202
+* four times the mirror's input into R2 as two strips in parallel, each longer than R1 by VB's scale, so VB and the batteries it charges settle within the settle phase at ss_cold
+XMpvb vb nd2 vdda vdda sky130_fd_pr__pfet_01v8 w=400 l=4 nf=16 ad=116 as=116 pd=808 ps=808
+XR2a vb vssa vssa sky130_fd_pr__res_high_po w=1 l=110.2
+XR2b vb vssa vssa sky130_fd_pr__res_high_po w=1 l=110.2
+* threshold term: a regular diode at 5 uA and lvt devices at M2's density, each n-well on its own source
 XMnv vgv vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61 ps=61 ; one master finger, 5 uA
 XMpvr vgv vgv vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=61 ps=61
-XR3 vdda sv3 vssa sky130_fd_pr__res_high_po w=1 l=70
-XMpvl vb vgv sv3 sv3 sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=17.4 as=17.4 pd=122 ps=122
+XR3 vdda sv3 vssa sky130_fd_pr__res_high_po w=1 l=56
+XMpvl nv vgv sv3 sv3 sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=17.4 as=17.4 pd=122 ps=122 ; I3
+XMpvm vgd vgv sv3 sv3 sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=2 ad=8.7 as=8.7 pd=61 ps=61 ; two of XMpvl's fingers, I1 + 2.5 uA
+XMnvd nv nv vssa vssa sky130_fd_pr__nfet_01v8_lvt w=120 l=3 nf=4 ad=34.8 as=34.8 pd=242 ps=242
+XMnvm nd2 nv vssa vssa sky130_fd_pr__nfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=61 ps=61 ; a quarter of I3 into the PMOS mirror
 
 * FOLD LEVEL
 * A replica of M1 with its gate at vrefl sits where node X does at the trough of the sine. A diode of M1's fingers at
@@ -71,6 +80,8 @@ Cwirevb vb vssa 20f ; estimated wire load
 Cwirevcn vcn vssa 20f ; estimated wire load
 Cwirexr xr vssa 10f ; estimated wire load
 Cwirens2 ns2 vssa 10f ; estimated wire load
+Cwirevgd vgd vssa 10f ; estimated wire load
+Cwirenv nv vssa 10f ; estimated wire load
 Cwirevgv vgv vssa 10f ; estimated wire load
 Cwiresv3 sv3 vssa 10f ; estimated wire load
 Cwirevcp vcp vssa 20f ; estimated wire load
