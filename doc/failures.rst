@@ -30,6 +30,7 @@ Converter and bias
 - **Gm·R was centred 3% low, and a replica fold level did not narrow its spread.** The extracted converter read gm_r 0.972, 0.986 and 0.957 at tt, ss_cold and ff_hot, with a fold level made by a PTAT current into a resistor, while the plan asked for an M1 replica so that M1's drain room holds at ff_hot. We swept that resistor first (l = 52, 64, 76, 90 and 110 µm): gm_r went 0.959, 0.957, 0.954, 0.947 and 0.928 at ff_hot and 0.987 to 0.985 at ss_cold (gm bench, extracted converter of commit f5038de). Lowering the fold level toward the sink's floor gains under 0.3% at ff_hot, and ss_cold hardly moves, so the spread comes from M1's output conductance, whose intrinsic gain falls at 125 °C, and from 1 - α (0.79% at ss_cold, 1.40% at ff_hot), not from the fold level. A fold level that held M1's drain room at ss_cold to ff_hot's 0.19 V would sit near 0.59 V there, above the output mirror's input, which is at 0.36 V at the trough of the sine (probe of the node levels, nominal). We built the replica, two M1 fingers at 2.5 µA with their gate at vrefl over a diode of M1 fingers, and tried diode density ratios of 5, 3, 2.5 and 2. Ratio 5 put vcn at 0.182 V at ff_hot and gm_r at 0.952. Ratios 3, 2.5 and 2 gave 0.956, 0.958 and 0.958 at ff_hot, 0.986 at ss_cold, and M1 against the sink kept 34 and 76, 55 and 54, and 58 and 50 mV of headroom at ff_hot (gm and headroom benches, nominal). Fix: ratio 2.5, which splits ff_hot's room evenly, and output mirrors of 30 fingers to 28 in place of 26 to 25, which centre what remains: gm_r 1.001, 1.016 and 0.987 at the corners and 0.984 to 1.011 at the crossings (gm bench, extracted, commit 5067bdc).
 
 - **sfdr fell to 37.7 dB at ff, 1.62 V, -40 °C.** VB was vrefh plus a PTAT shift, which is smallest at -40 °C, so at the fast and cold crossing VB sat at 0.62 V and M2's source-drain voltage fell to 0.146 V at the crest of the sine, against 0.227 V at tt. M2 kept 13 mV of headroom, the converter's H3 read -38.0 dBc and sfdr 37.72 dB, with 40.19 dB at ff, 1.98 V, -40 °C (sfdr and headroom benches at the twelve supply and temperature crossings of tt, ss and ff, converter extracted, commit d8e35a3). CI ran no fast and cold crossing, and ``make crossings`` ran only ff at 125 °C. A uniform rise of VB cannot serve, because the top sources keep only 53 mV at ss_cold: a 20 mV source in series with VB there raised the fundamental by 1.3%, while 50 mV at ff, -40 °C gave 41.7 dB, at tt 42.8 dB and at ff_hot 41.9 dB (scratch copies of the sfdr deck, same commit). The top sources' room falls as M2's VSG rises, and in the kit the lvt PMOS's VSG at M2's density moves by 167 mV between ss and ff at -40 °C while pfet_01v8's moves by 25 mV, and both fall alike with temperature (operating points of single devices). Fix: a current of (VSG(pfet_01v8) - VSG(pfet_01v8_lvt)) / R3 joins the PTAT current in R2, which now returns to vssa, so VB rises with the fast corner and holds at ss_cold. R3 at l = 73 µm lowered VB at ss_cold by 17 mV and raised it by 51 mV at ff, -40 °C, 1.62 V. At l = 70 µm VB moves by -7 mV at ss_cold, +30 mV at tt, -40 °C and +64 mV at ff, -40 °C, M2 keeps 77 mV at that crossing, and sfdr reads 41.27 to 44.84 dB over the twelve crossings, 42.57 dB at ff, 1.62 V, -40 °C (headroom and sfdr benches at the twelve crossings, nominal, working tree of commit beba799).
+- **sfdr fell to 37.6 dB at ss, 1.62 V, -40 °C with the resistors and capacitors low.** The threshold term's VB sat at 0.598 V there against 0.638 V with them high, since the PTAT pair's reference current came from the bench current while its other current goes as 1/R, so n UT ln(8 I1 / I2) fell by 9%, and the lvt device's current in the threshold term goes as 1/R too. The lower Rdeg also swings more current through M2. M2 kept 11.4 mV of headroom at the crest while the top sources kept 106 mV, the converter's H3 read -37.5 dBc and sfdr 37.61 dB (the sfdr bench of signoff/passives.toml on commit 9dc3b7e, and the headroom bench at that crossing in a scratch copy of it, nominal). CI and `make crossings` paired ss with the passives high and ff with them low, so no bench ran sfdr with the passives against the transistors. The pair's reference taken as a quarter of R3's current made VB independent of the resistors in its PTAT part, 0.626 V there and 40.77 dB. Half of R3's current less 2.5 µA of the bench current made it grow faster than 1/R, 0.643 V and 42.53 dB, but VB rose by 97 mV at ff, 125 °C, 1.62 V, where the lvt device that fed R2 straight from R3 kept 2.3 mV of headroom. With that device's current passed through an NMOS mirror into the PTAT pair's PMOS mirror, the mirror's error scales all of VB, whose σ at ss_cold grew from 9.4 to 13.3 mV over 30 seeds of aq_bias alone and left the top sources 34.5 mV in one sample of six (scratch copies of commit 9dc3b7e). Fix: that PMOS mirror at 100/4 and 400/4 µm (σ of 6.7 mV). VB now moves by less than 6 mV between the resistor corners and sits at 0.644 V at ss, 1.62 V, -40 °C with them low (operating point of aq_bias, commit 3699ecf), where M2 keeps 52.5 mV and sfdr reads 42.62 dB, and sfdr is at least 41.14 dB at the twenty supply and temperature crossings with the passives as paired and against (`make crossings` on commit 3699ecf).
 
 Fold sink share
 ---------------
@@ -134,7 +135,7 @@ Figures in this section are from the model bench with the converter extracted, n
 - **The MSB case takes a moved code out at the plan's 95.2 nA.** tests/cases/msb_leg_long.sp subtracts 95.2 nA for each code that the long leg moves, while the trim block gives two units of 98.2, 90.6 and 104.2 nA at tt, ss_cold and ff_hot. At tt and ss_cold the transistors' code moves from 32 to 31, so their case figure carries 3.0 and 4.6 nA of that difference, which is most of the model's 2.3 and -5.5 nA against them there. The model takes out its own two units. Open (msb_case_step in signoff/pending).
 - **The trim span is short at ss_cold.** The model bench measures a trim unit of 49.1, 45.3 and 52.1 nA at tt, ss_cold and ff_hot at the pins, so 63 units span ±2.85 µA at ss_cold against the specification's ±3 µA. Open (trim_span in signoff/pending).
 - **The logic bench took 183 s.** The model first updated 1024 times per µs. Fix: one update per clock cycle, which is exact because the model's states move only between input changes. The run takes 9 s with the same figures (Icarus, model).
-- **The ramp record read the high-pass as INL at ff_hot.** With highpass_hz at 649 Hz each code left part of its level for the next, giving 2.23 LSB of INL and 0.20 LSB of DNL at code 1 (model, ff_hot parameters). Fix: the opposite code comes first for as long. It now reads 1.19 LSB and 0.048 LSB, which is the model's cubic term alone, over the record's own 1 LSB mark. With VB's threshold term the ff_hot parameters of the CI run of commit dbb4ac6 read 0.81 LSB (`make linearity`).
+- **The ramp record read the high-pass as INL at ff_hot.** With highpass_hz at 649 Hz each code left part of its level for the next, giving 2.23 LSB of INL and 0.20 LSB of DNL at code 1 (model, ff_hot parameters). Fix: the opposite code comes first for as long. It now reads 1.19 LSB and 0.048 LSB, which is the model's cubic term alone, over the record's own 1 LSB mark. The ff_hot parameters of the CI run of commit 3699ecf read 0.64 LSB (`make linearity`).
 
 Calibration logic flow
 ----------------------

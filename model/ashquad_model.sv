@@ -13,22 +13,22 @@ module ashquad_model (
     localparam real PI = 3.141592653589793;
 
     // PARAMETERS
-    // Defaults are the model bench's figures at tt with the converter extracted. Each can be set by a
+    // Defaults are the model bench's figures at tt with the converter extracted (CI run of commit 3699ecf). Each can be set by a
     // plusarg of its own name at time zero and written by a testbench at any time.
     real vrefh_v        = 0.30994;     // ladder high reference
     real vrefl_v        = 0.06012;     // ladder low reference
     real ladder_pole_hz = 10.97e6;     // ladders' 20 kOhm against the converter's inputs, all their loss at 1 MHz
     real msb_leg_error  = 0.0;         // relative excess of the true ladder's MSB 2R leg
-    real gm_s           = 195.0e-6;    // d(outp - outn) / d(inp - inn) at 1 MHz, small signal, gates coupled
-    real gm_dc_s        = 195.0e-6;    // the same below the bootstrap's corner
-    real gm_short_s     = -2.59e-6;    // the same with the QFG short closed, gates held at VB
-    real cubic_per_v2   = -0.2665;     // converter's cubic term, in 1/V^2 of differential input
-    real highpass_hz    = 0.694;       // batteries against the pseudo-resistors
+    real gm_s           = 201.4e-6;    // d(outp - outn) / d(inp - inn) at 1 MHz, small signal, gates coupled
+    real gm_dc_s        = 201.7e-6;    // the same below the bootstrap's corner
+    real gm_short_s     = -2.51e-6;    // the same with the QFG short closed, gates held at VB
+    real cubic_per_v2   = -0.1192;     // converter's cubic term, in 1/V^2 of differential input
+    real highpass_hz    = 0.705;       // batteries against the pseudo-resistors
     real bootstrap_hz   = 58.8e3;      // bootstrap node's Rb against its capacitor
     real offset_a       = 0.0;         // outp - outn with no trim current between the outputs
-    real common_a       = 40.18e-6;    // each output's mean current at trim 100000, trim_half off
-    real trim_unit_a    = 49.11e-9;    // one trim unit
-    real trim_half_a    = 49.12e-9;    // the half step's unit, into outn
+    real common_a       = 44.43e-6;    // each output's mean current at trim 100000, trim_half off
+    real trim_unit_a    = 49.69e-9;    // one trim unit
+    real trim_half_a    = 49.70e-9;    // the half step's unit, into outn
     real rcal_ohm       = 17.01e3;     // each calibration leg
     real rcal_leg_error = 0.0;         // relative excess of legp over legn
     real leg_cap_f      = 4.0e-12;     // each leg's capacitor

@@ -72,7 +72,9 @@ def calibrate(program, arguments):
 def test_calibration_trims_either_sign_and_the_chop_removes_the_legs(tmp_path):
     program = compile_bench(tmp_path, CASE_TB)
     unit = 47.6e-9
-    settings = [f"+trim_unit_a={unit}", f"+trim_half_a={unit}", "+comp_noise_v=0", "+comp_offset_v=0", "+rcal_ohm=17e3", "+gm_short_s=0"]
+    # gm_s and gm_dc_s alike, so the bootstrap's settling after ready adds nothing to the period's mean
+    settings = [f"+trim_unit_a={unit}", f"+trim_half_a={unit}", "+comp_noise_v=0", "+comp_offset_v=0", "+rcal_ohm=17e3", "+gm_short_s=0",
+                "+gm_s=2e-4", "+gm_dc_s=2e-4"]
     for offset, code in ((0.3e-6, 28), (-0.3e-6, 35)):
         result = calibrate(program, [f"+offset_a={offset}", *settings])
         assert result["case_trim_code"] == code
