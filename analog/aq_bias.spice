@@ -23,7 +23,7 @@ XMp0 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=4 nf=8 ad=58 as=58 pd=404
 * the top sources have least room.
 * I1 comes from R3, so it goes inverse to the resistor corner, and the 2.5 uA that the bench current takes from it makes it grow
 * faster than I2 as the resistors fall. VB so moves by less than 6 mV between the resistor corners, and rises at ss, -40 C with
-* them low, where the lower Rdeg swings more current through M2; with I1 from the bench current alone it fell by 40 mV there.
+* them low, where the lower Rdeg swings more current through M2.
 * I3 reaches R2 through an NMOS mirror and the PTAT pair's PMOS mirror, so the lvt device keeps its drain room at ff, 125 C, 1.62 V,
 * where VB sits high; the PMOS mirror is long and wide, since its error scales the whole of VB.
 * VB rises by about 40 mV from 1.62 to 1.98 V: about 0.33, 0.48 and 0.66 V above vrefh at ss_cold, tt and ff_hot, and 0.47 V at ff, -40 C
