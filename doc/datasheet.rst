@@ -559,7 +559,7 @@ Figures
 .. image:: offset.png
 .. image:: aq_vi_layout.png
 
-The figures come from the CI run of commit 3699ecf (doc/plots.py), whose analog figures are those of the table, apart from the layout picture (doc/layout_png.py). The spectrum shows each harmonic of the differential output within 16 MHz against the -40 dBc line. Each pin alone reads lower, 35.4 dB at ss_cold, because both pins carry the same second harmonic at -35.5 dBc, which the difference cancels (sfdr bench at ss_cold on commit 4465010, each pin's current taken alone from its wave). Gm·R stays within the row's 0.97 to 1.03 from 10 kHz to a few MHz at every corner (1.006, 1.020 and 0.990 at 1 MHz); above 10 MHz it rises toward the cross-coupled loop's peak near 60 MHz, whose loop gain stays below 0.62 (loop_gain). The calibration trace shows power-up, the settle phase, the six search steps and the sine after ready at tt. The offset figure shows the signed offset before trim of eight samples and the magnitude after calibration of six samples at each corner, with the specification's ±3 µA trim span and the 0.2 µA limit; every sample ends within 0.082 µA.
+The figures come from the CI run of commit 3699ecf (doc/plots.py), whose analog figures are those of the table, apart from the layout picture (doc/layout_png.py). The spectrum shows each harmonic of the differential output within 16 MHz against the -40 dBc line. Each pin alone reads lower, 35.2 dB at ss_cold, because both pins carry the same second harmonic at -35.2 dBc, which the difference cancels (sfdr bench at ss_cold in the CI run of commit 3699ecf, each pin's current taken alone from its wave). Gm·R stays within the row's 0.97 to 1.03 from 10 kHz to a few MHz at every corner (1.006, 1.020 and 0.990 at 1 MHz); above 10 MHz it rises toward the cross-coupled loop's peak near 60 MHz, whose loop gain stays below 0.62 (loop_gain). The calibration trace shows power-up, the settle phase, the six search steps and the sine after ready at tt. The offset figure shows the signed offset before trim of eight samples and the magnitude after calibration of six samples at each corner, with the specification's ±3 µA trim span and the 0.2 µA limit; every sample ends within 0.082 µA.
 
 Real-number model
 -----------------

@@ -69,7 +69,7 @@ Trim, calibration load and comparator
 - **Decision noise above its budget line.** The .noise estimate of converter and comparator noise at a decision (`signoff sim signoff/ashquad.toml noise` at each corner, 2026-12-25) gives 34.9 nA (tt), 28.4 nA (ss_cold) and 47.6 nA (ff_hot) of offset at 3σ, against the plan's 25 nA. At ff_hot the converter's fold sinks make 47% of the noise power at the preamplifier output, and its output mirrors and top sources most of the rest. The calibration load and the comparator add about 2%. The estimate weights the spectrum by the difference of the two samples that a decision compares, 531 ns apart, which gave 47.6 nA where two uncorrelated samples had given 46.6 nA. On the noise bench alone at ff_hot, 8 pF legs gave 38.9 nA, a 0.5 pF band limit in the comparator 40.7 nA, both together 35.2 nA and 16 pF legs 30.8 nA. The current-equivalent noise falls only with the legs' time constant, and the 750 ns autozero and 500 ns crossed windows bound it, since 16 pF would give about 300 ns at ss_cold, where the 54 mV swap step of the second bit would still leave about 4 mV in the sample that the third bit stores. None was taken into the design. Open; a quieter fold sink or a longer search step is the fix. With the measured ff_hot figure in place of its line, the random terms add to 76 nA at 3σ and the whole offset budget to 144 nA against 0.2 µA. The release noise, 19.5 nA (tt), 14.4 nA (ss_cold) and 24.9 nA (ff_hot), meets its 40 nA line.
 - **Decision noise weighted as the decision sees it.** The outputs are crossed between autozero and the latch clock, so the converter's noise enters a decision as n(t1) + n(t2), weight 4cos²(πfT) with T = 531 ns, and its flicker counts in full. The entry above weighted it as the comparator's own noise, 4sin²(πfT) from 1 kHz. Weighted from 10 Hz, with the comparator's own noise and the Rcal legs' at 4sin²(πfT), the noise bench reads 41.5 nA (tt), 35.5 nA (ss_cold) and 54.4 nA (ff_hot) at 3σ against 25 nA (`signoff sim signoff/ashquad.toml noise`, commit d65d470, extracted converter). The converter makes 98% of the weighted power. Its fold sinks take 40 to 46%, mostly white noise, which in weak inversion follows their 91.5 µA and not their size; its output mirrors take 20 to 29%, 36 to 56% of it flicker, the boosters' NMOS mirrors about 10% and the top sources 7%. The comparator alone gives 3.3 to 9.1 nA. Without any converter flicker the figure would still read 36.3, 29.3 and 50.0 nA, so degenerated mirrors and longer fold sinks leave at least 38.2, 31.7 and 51.8 nA. On scratch copies of the bench, 16 pF legs with a 65-cycle interval read 30.4 nA at tt and 38.1 nA at ff_hot. Open; the fix must cut the converter's white current noise within the decision's bandwidth: a narrower bandwidth with a longer crossed window, several decisions averaged on the last bits, or quieter fold sinks. With 54.4 nA in place of the 25 nA line, the random terms add to 80 nA at 3σ and the whole offset budget to 148 nA against 0.2 µA.
 - **The pins took a spike at ready.** The pin paths closed before the leg paths opened, and the converter outputs, about 0.35 pF each at the legs' 0.6 to 0.8 V, were filled from the pins' 1 pF at 0.9 V. The pins showed -143 µA at tt and -310 µA at ff_hot for about 1 ns (whole-circuit bench, nominal). Fix: the leg capacitors let go on cal_load itself, and the pin paths close only after both leg paths have opened, through slow gate lines, so the converter's own current lifts its outputs toward the pins' level first. Gate lines of 41 and 82 kΩ left a 45 µA overshoot at ss_cold, where the outputs rise past the pins' level before the pins close; 10 and 20 kΩ left -27 µA at ff_hot, where the pins close early; 16 and 31 kΩ read 3.7, 22.1 and -14.8 µA at tt, ss_cold and ff_hot as the excursion beyond zero and the running current (whole-circuit bench, nominal). Those excursions hold for the bench's code at ready only, since the peak at ss_cold does not follow the code (The pins during calibration and at ready).
-- **An ss_cold sample ends the search at code 0.** With the merged converter the whole-circuit bench draws new mismatch, and its ss_cold sample 5 starts the search with the legs 70.9 mV apart, about +3.2 µA of offset before trim, beyond the trim's 3 µA. Every decision clears its bit and 0.720 µA is left (extracted, CI run of commit 806cb65). The cause is the spread before trim, σ of about 1 µA at ss_cold against the plan's 0.75 µA. With the output mirrors of 30 fingers to 28 the samples draw their mismatch anew, and every sample of the CI run of commit e199988 ends within 0.062 µA, the largest offset before trim being +1.48 µA (ss_cold). The spread itself is still open (offset_spread in signoff/pending).
+- **An ss_cold sample ends the search at code 0.** With the merged converter the whole-circuit bench draws new mismatch, and its ss_cold sample 5 starts the search with the legs 70.9 mV apart, about +3.2 µA of offset before trim, beyond the trim's 3 µA. Every decision clears its bit and 0.720 µA is left (extracted, CI run of commit 806cb65). The cause is the spread before trim, σ of about 1 µA at ss_cold against the plan's 0.75 µA. With the output mirrors of 30 fingers to 28 the samples draw their mismatch anew, and every sample of the CI run of commit e199988 ends within 0.062 µA, the largest offset before trim being +1.48 µA (ss_cold). The spread with the draws of commit 3699ecf is within the plan's 0.75 µA at every corner (0.562, 0.618 and 0.503 µA, `make offset-spread` on that commit).
 
 Logic and co-simulation
 -----------------------
