@@ -309,7 +309,7 @@ The landing with the drawn converter, the model and the logic was rerun whole wi
    * - 34
      - A configuration in signoff/ is not run whole by CI.
      - moderate
-     - signoff/ holds the three configurations that CI runs, the lock's copy and the pending list. The tt corners with the passives high and low, the block benches that feed no row and the slow power-up live in benches/records/records.toml beside the records.
+     - signoff/ holds the three configurations that CI runs, the circuit part that two of them include, the lock's copy and the pending list. The tt corners with the passives high and low, the block benches that feed no row and the slow power-up live in benches/records/records.toml beside the records.
      - CI
      - yes
    * - 35
