@@ -123,6 +123,7 @@ Figures in this section are from the settled bench with the converter extracted 
 - **One run lost a trim bit in the co-simulation.** In an ss_cold run of the settled bench before the fix above, sample 5 ended at code 35 with -0.262 µA after calibration, where the whole-circuit bench ends at 38 with 0.025 µA. The converter's trim2 line never rose at 14.08 µs, while in a rerun of the same deck the logic's own trim2_d node rose there (eprint) and the run ended at 38. Runs of that one deck took 9140, 9150, 9156 or 9165 time points depending on the environment they ran in (the shell, `env -i`, signoff, and a co-simulation library rebuilt with a Verilator shim that keeps its context, which ngspice's shim frees at the end of Cosim_setup). d_cosim cannot abandon a time step that ngspice rejects, as ngspice's own comment on the model says, and every whole-circuit run prints "XSPICE time is behind vtime" 40 to 67 times. Fix: the settled bench checks each of the six decisions against the converter's trim lines (benches/measure/search.py) and fails a run in which a line did not follow its decision. Open: the whole-circuit bench and the cases have no such check, and the cause in ngspice is not found.
 - **The gates' equilibrium at ss_cold is still not resolved.** With the force above and the gmin current of each sweep taken to zero gmin point by point, the equilibrium's offset at ss_cold moves with the sweeps' gmin and with nothing else. On the transient waves of sample 6 it reads +0.203, +0.207 and +0.217 µA at gmin 1e-13 S with reltol 1e-4, reltol 1e-5, and abstol 1e-20; -0.247 and -0.242 µA at 5e-14 S with reltol 1e-4 and 5e-5; +0.152 and +0.140 µA at 3e-14 S with reltol 1e-4 and 3e-5; +0.061 and +0.059 µA at 2e-14 and 1e-14 S, where most points fell back to transient operating points. The gates' links at 1 GΩ instead of 1 MΩ read +0.269, -0.263 and +0.167 µA at the first three gmins. Sample 3 reads -0.267 µA at 1e-13 S, +0.198 µA at 5e-14 S and -0.189 µA at 3e-14 S. The current of the gate's other paths at VB, taken to zero gmin, is +1.7e-18 A at 1e-13 S, -1.6e-18 A at 5e-14 S, +1.2e-18 A at 3e-14 S and +0.5e-18 A below, alike in every sample, so it is the solver's and not the devices'. The pseudo-resistors conduct 8e-18 to 6e-17 A at 10 mV, so a gate with a weak one moves by millivolts against it. Since the figure is not monotonic in gmin, no fit to zero gmin exists. At gmin 1e-14 S with reltol 1e-5 the sweeps do not converge, and at 3e-14 S with reltol 3e-5 one point of sample 4 fell back to a transient operating point with VB at 0.31 V. Fix in the bench: the sweeps run at 1e-13 S with the run's reltol and at 5e-14 S with half of it, and the printed magnitudes carry the offset's spread between the two, so over six samples offset_settled reads 0.016 to 0.724 µA as a bound, four above 0.2 µA. A point whose change with gmin leaves the junctions' fit by more than a tenth of its current, as in sample 4, fails the run. Open.
 - **Pseudo-resistors ten times wider did not resolve ss_cold.** A stronger pseudo-resistor should hold each gate closer against the sweeps' unresolved current. With both at w = 4.2 µm (schematic, the QFG section only) the offset's spread between the two sweep settings over six ss_cold samples read 0.005 to 0.157 µA, against 0.007 to 0.164 µA for the same samples with w = 0.42 µm, and the bound on offset_settled 0.083 to 0.275 µA against 0.027 to 0.215 µA (`signoff sim signoff/ashquad.toml settled --corner ss_cold --samples 6 --schematic`, commit f96ab20 with and without the change). At ff_hot the bench could not measure it: through its 1 MΩ link the gate sweep drives the wider pseudo-resistor only to about -0.1 V, short of the range the equilibrium search needs, and one sample fell back to a transient operating point with VB 2.7 mV off. The change was not kept, and the drawn converter was not touched.
+- **A sweep of the settled bench did not converge at ss_cold.** With the mismatch that the new devices of aq_bias draw in commit 3699ecf, sample 2's sweep at gmin 5e-14 S did not converge (at point 45 of its first sweep the current changed with gmin by 1.47e4 of itself off the junctions' fit), and the run gave no value (CI run of commit 3699ecf). The cause is the one of the entries above: at -40 °C the currents that set the gates' equilibrium lie at the sweeps' resolution. No fix yet; offset_settled and offset_equilibrium stay pending with five samples at ss_cold.
 
 Real-number model
 -----------------
